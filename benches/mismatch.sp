@@ -32,8 +32,8 @@ vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
 vb1 bon 0 {vdd}
 vb0 boff 0 0
 xsink col ibias nbias vdda 0 csink
-xcore col out vcm nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff vtrimh vtriml vdda 0 core
+xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
 xcomp out vdark boff bon boff dec vdda 0 comp
 .tran 1n {tsmp} 0 5n

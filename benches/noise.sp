@@ -51,8 +51,8 @@ vazb azb 0 0
 vb1 bon 0 {vdd}
 vb0 boff 0 0
 xsink col ibias nbias vdda 0 csink
-xcore col out vcm nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff vtrimh vtriml vdda 0 core
+xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
 xcomp out vdark boff bon boff dec vdda 0 comp
 * bench elements on x: the DC path and the AZ switch's noiseless stand-in (open until set)

@@ -36,7 +36,7 @@ xota vcm x po nbias vdda 0 ota
 vinj out po dc 0 ac 0
 iinj 0 out dc 0 ac 0
 xcap x out col vcm az azb bon boff bon boff bon boff vdda 0 capnet
-xtrim x vtrimh vtriml boff bon boff bon boff bon boff bon bon boff 0 trimdac
+xtrim x vtrimh vtriml boff bon boff bon boff bon boff bon bon boff boff bon az 0 trimdac
 cadc out 0 1p
 xcomp out vdark boff bon boff dec vdda 0 comp
 

@@ -21,8 +21,8 @@
 
 * ---- analog
 xsink col ibias nbias vdda vss csink
-xcore col out vcm nbias azh azhb b0h b0hb b1h b1hb b2h b2hb
-+ d0h d0hb d1h d1hb d2h d2hb d3h d3hb d4h d4hb vtrimh vtriml vdda vss core
+xcore col out vcm vcm nbias azh azhb b0h b0hb b1h b1hb b2h b2hb
++ d0h d0hb d1h d1hb d2h d2hb d3h d3hb d4h d4hb vss vdda vtrimh vtriml vdda vss core
 xcomp out vdark swh swhb sth dec vdda vss comp
 
 * ---- 1.8 V to 3.3 V: every control of the analog side, with its complement

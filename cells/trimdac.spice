@@ -16,9 +16,22 @@
 * MSB's 147 fF charges through a few kOhm in about 1 ns, and their channel charge lands on the
 * reference side (the bottom plate), not on x.
 *
-* Ports: x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b vss   (d_k, d_kb: 3.3 V from ls_up)
+* Half step (architecture: revisions, rounding; R13): two Ct in series, x to bhm to bh, give
+* Ct/2 on x, since the kit's MIM is at least 2 um a side. bh moves to vtrimh only while searches 3
+* and 4 compare (dh), so those searches see out half a step lower and the mean of four resolves
+* half steps. bhm is reset to vtriml while az is high, so it holds no stray charge.
+*
+* Ports: x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
+*        (d_k, d_kb, dh, dhb, az: 3.3 V from ls_up)
 
-.subckt trimdac x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b vss
+.subckt trimdac x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
+* ---- half step: Ct in series with Ct
+XCH_1 x bhm sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCH_2 bhm bh sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* half-step switches and bhm's reset: minimum size, as every bit
+XHH bh dh  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLH bh dhb vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRH bhm az vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- bit 0: 1 Ct on node b0
 XC0_1 x b0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * bit 0 switches: minimum size (header)
