@@ -35,8 +35,9 @@ vrstb rstb 0 pwl(0 {vdd+vboost} {trow+trst} {vdd+vboost} {trow+trst+tedge} 0)
 vtxa txa 0 pwl(0 0 {ttxon} 0 {ttxon+tedge} {vdd} {ttxoff} {vdd} {ttxoff+tedge} 0)
 vtxb txb 0 pwl(0 0 {trow+ttxon} 0 {trow+ttxon+tedge} {vdd} {trow+ttxoff} {vdd} {trow+ttxoff+tedge} 0)
 vpha pha 0 pwl(0 0 {ttxon+tedge} 0 {ttxon+tedge+1n} {qn*1e-15/(1e-6*tq)} {ttxon+tedge+tq} {qn*1e-15/(1e-6*tq)} {ttxon+tedge+tq+1n} 0)
-vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0 {trow} 0 {trow+tedge} {vdd} {trow+t0row} {vdd} {trow+t0row+tedge} 0)
-vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd} {trow} {vdd} {trow+tedge} 0 {trow+t0row} 0 {trow+t0row+tedge} {vdd})
+* az rises for row n+1 at row n's sample edge, 1 ns after it (readout timing)
+vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0 {tsmp+1n} 0 {tsmp+1n+tedge} {vdd} {trow+t0row} {vdd} {trow+t0row+tedge} 0)
+vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd} {tsmp+1n} {vdd} {tsmp+1n+tedge} 0 {trow+t0row} 0 {trow+t0row+tedge} {vdd})
 vb1 bon 0 {vdd}
 vb0 boff 0 0
 xsink col ibias nbias vdda 0 csink

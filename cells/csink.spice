@@ -39,7 +39,7 @@ RTIE ibias nbias sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
 * net separator: the diode's gate to its drain, one square of metal 1
 
 * ---- column sink: 6 units (12 uA) under a cascode ----
-XMS nsd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=6 mult=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS nsd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=5 mult=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * I_col multiplier: m=6 of the XMD unit
 XMC col vcn nsd vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode, table nfet L=1 gm/ID=13.5: ID/W=0.8 uA/um (12 uA in 15 um); saturation voltage 0.1 V

@@ -3,7 +3,7 @@
 * Ports: inp (vcm, 0.9 V), inn (summing node x), out, nbias (csink's diode gate: the mirror unit,
 * nfet W = 1.5 um, L = 4 um, carries 2 uA), vdda (3.3 V), vss.
 *
-* Current from vdda (tt): tail 23.6 + PMOS tops 2 x 2.5 + bias branches 3 x 2.1 = 35 uA (budget 36).
+* Current from vdda (tt): tail 23.6 + PMOS tops 2 x 2.5 + bias branches 2.1 + 2 x 1.05 = 33 uA (budget 36).
 * Each input device carries 11.8 uA, each NMOS sink 14.3 uA (7 units), so 2.5 uA runs in each
 * output branch (2.7 at ss_hot, 2.9 at ss_cold): small, so that the PMOS tops add little noise;
 * slewing still has the sinks' 14.3 uA at either edge.
@@ -25,28 +25,28 @@
 
 * ---- bias ----
 XMB1 pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one mirror unit of csink's diode: 2 uA
+* one mirror unit of csink's diode: 2 uA; it sets the tail, so it stays a whole unit
 XMPB pb pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS unit, table: pfet L=2 gm/ID=8: ID/W=0.51 uA/um (2 uA in 4 um)
 
-* NMOS cascode bias vnc: 2.2 uA into a self-cascode stack; puts the fold nodes at 0.41-0.53 V,
+* NMOS cascode bias vnc: 1.1 uA into a self-cascode stack; puts the fold nodes at 0.41-0.53 V,
 * 0.16-0.2 V above the sinks' saturation voltage
-XMPB2 vnc pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one PMOS unit
-XMNCB vnc vnc na vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPB2 vnc pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one half PMOS unit: 1.1 uA
+XMNCB vnc vnc na vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * diode at the NMOS cascodes' density (0.22-0.25 uA/um), so its VGS is theirs
-XMNR na vnc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* triode bottom; L set by sweep at ss_hot: L = 5, 6, 8, 10 gave A0 (out 0.9 V) 82.9, 82.7, 80.6,
-* 76.8 dB and GBW 19.6, 20.1, 20.5, 20.6 MHz (first sizing); 8 balances the two
+XMNR na vnc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* triode bottom, W = 1 um at 1.1 uA: L = 10, 12, 16 gave A0 (out 0.9 V) 83.3, 83.2, 80.4 dB and GBW
+* 20.4, 20.8, 21.2 MHz at ss_hot (ota_ol); 12 balances the two
 
-* PMOS cascode bias vpc: 2 uA pulled through a self-cascode PMOS stack (tops at VSD 0.48-0.54 V,
+* PMOS cascode bias vpc: 1 uA pulled through a self-cascode PMOS stack (tops at VSD 0.48-0.54 V,
 * 0.17 V or more above their saturation voltage)
-XMB3 vpc nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one mirror unit: 2 uA
-XMPCB vpc vpc pa vdda sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB3 vpc nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=4 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* half a mirror unit: 1 uA
+XMPCB vpc vpc pa vdda sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * diode at the PMOS cascodes' density, so its VSG is theirs
-XMPR pa vpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* triode top of the stack
+XMPR pa vpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* triode top of the stack: half the width at half the current keeps its drop
 
 * ---- input pair and tail ----
 XMPT tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
