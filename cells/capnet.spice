@@ -86,4 +86,19 @@ XSDN pd bank2  col vss  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 p
 XSDP pd bank2b col vdda sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSDV pd bank2b vcm vss  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ---- estimated wire loads, to vss; dropped where the core is drawn and extracted.
+* Basis: the array about 80 um a side at 10 um pitch (26 units and a dummy ring); metal 2 to 4
+* wires about 0.1 fF/um with fringe; a unit's metal-3 bottom plate (75 um2) about 1.5 fF to
+* substrate.
+CWX  x   vss 30f
+* x: about 500 um of metal 4 over the top plates and to the OTA's gate
+CWO  out vss 20f
+* out: Cf's two bottom plates (3 fF), 150 um to the AZ switch and the pin
+CWC  col vss 20f
+* col: bank A's four bottom plates (6 fF), 150 um to the bank switches and the pin
+CWPB pb  vss 10f
+* bank B: four bottom plates (6 fF), 40 um
+CWPC pc  vss 18f
+CWPD pd  vss 18f
+* banks C, D: eight bottom plates (12 fF), 60 um
 .ends capnet

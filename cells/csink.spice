@@ -46,12 +46,12 @@ XMC col vcn nsd vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 m=3 mult=3 ad=1.45 as=1
 
 * ---- cascode bias: 1 uA into a self-cascode stack that puts XMS's drain 0.1 V above its
 * ---- saturation voltage (0.37 V at tt, 0.34 V at ss_cold, 0.43 V at ss_hot)
-XMB1 pa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one mirror unit: 2 uA into the PMOS diode
-XMPA pa pa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* table pfet L=2 gm/ID=8: ID/W=0.51 uA/um (2 uA in 4 um)
+XMB1 pa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=4 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* half a mirror unit: about 1 uA into the PMOS diode (a whole unit cost 3.3 uW; power margin)
+XMPA pa pa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* table pfet L=2 gm/ID=8: ID/W=0.51 uA/um (1 uA in 2 um)
 XMPB vcn pa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half of XMPA: 1 uA into the stack
+* equal to XMPA: 1 uA into the stack
 XMCB vcn vcn sa vss sky130_fd_pr__nfet_g5v0d10v5 W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * diode at the cascodes' density (1 uA in 1.25 um, 0.8 uA/um), so VGS(XMCB) = VGS(XMC)
 XMR sa vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -72,4 +72,9 @@ XMPM1 t1 m1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=2 ad=0.638 as=0.638 p
 XMPM2 t2 m1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * wide-swing mirror tops, table: pfet L=2 gm/ID=5.5: ID/W=1.1 uA/um (2.5 uA in 2.2 um); low gm/ID
 * so that their noise is small against the pair's
+* ---- estimated wire loads, to vss; dropped where the core is drawn and extracted.
+* Basis: each fold node joins 20 input fingers, 7 sink units and a cascode over about 50 um of
+* metal 1 and 2 at 0.1 fF/um
+CWF1 f1 vss 5f
+CWF2 f2 vss 5f
 .ends ota

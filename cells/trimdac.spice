@@ -83,4 +83,14 @@ XC4_16 x b4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * bit 4 switches: minimum size, as every bit (header)
 XH4 b4 d4  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL4 b4 d4b vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- estimated wire loads, to vss; dropped where the core is drawn and extracted.
+* Basis: a trim unit's metal-3 bottom plate (4.6 um2) about 0.1 fF; 20 um of metal 2 a bit at
+* 0.1 fF/um; bit 4's plates spread over the array (40 um)
+CWB0 b0  vss 2f
+CWB1 b1  vss 2f
+CWB2 b2  vss 2.5f
+CWB3 b3  vss 3f
+CWB4 b4  vss 6f
+CWBH bh  vss 2f
+CWBM bhm vss 2f
 .ends trimdac

@@ -1,0 +1,63 @@
+* pm_loop.spice: the OTA loop's gain, closed loop, for pm_az.sp and pm_x2.sp
+*
+* The core is one block (drawn and extracted), so the loop is not broken: an AC source drives the
+* core's pin inp, which reaches only the OTA's + input (design review R12), with vcm held. With
+* H = v(x)/v(inp), the OTA's difference input is v(inp) - v(x) and x returns T times it:
+* H = T/(1 + T), T = H/(1 - H). On the schematic this agrees with Tian's break at the OTA's
+* output within 1 deg in both configurations (doc/design_review.rst, R12).
+* The including deck sets .param azon (1: AZ switch on) and the bank levels e0 e1 e2.
+* Prints: pm_deg, fu_mhz (loop-gain crossover), t1k_db (loop gain at 1 kHz)
+.include benches/include/readout.spice
+.include cells/csink.spice
+.include cells/ota.spice
+.include cells/capnet.spice
+.include cells/trimdac.spice
+.include cells/comp.spice
+.include cells/core.spice
+
+vdda vdda 0 {vdd}
+ibias vdda ibias 2u
+vcm vcm 0 0.9
+vinp inp 0 dc 0.9 ac 1
+vdark vdark 0 0.9
+vtrh vtrimh 0 0.352
+vtrl vtriml 0 0.3
+xpix colfar rs 0 0 0 vdda 0 benchpix
+xline colfar col colrc
+vrs rs 0 {vdd+vboost}
+vaz  az  0 {azon*vdd}
+vazb azb 0 {(1-azon)*vdd}
+vb0  bk0  0 {e0*vdd}
+vb0b bk0b 0 {(1-e0)*vdd}
+vb1  bk1  0 {e1*vdd}
+vb1b bk1b 0 {(1-e1)*vdd}
+vb2  bk2  0 {e2*vdd}
+vb2b bk2b 0 {(1-e2)*vdd}
+vhi bon 0 {vdd}
+vlo boff 0 0
+xsink col ibias nbias vdda 0 csink
+xcore col out vcm inp nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
+cadc out 0 1p
+xcomp out vdark boff bon boff dec vdda 0 comp
+* x's DC path with the AZ switch off: a noiseless 1 TOhm to out (pole near 0.04 Hz)
+rdc xcore.x out 1T noisy=0
+
+.control
+set num_threads=1
+ac dec 40 10 1g
+let h = v(xcore.x)/v(inp)
+let t = h/(1 - h)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=$&fu
+meas ac tm1k find tmag at=1e3
+* phase unwrapped from 0 at low frequency: the margin is 180 deg plus the phase at crossover
+let pm_deg = 180 + phu
+let fu_mhz = fu/1e6
+let t1k_db = db(tm1k)
+echo "pm_deg = $&pm_deg"
+echo "fu_mhz = $&fu_mhz"
+echo "t1k_db = $&t1k_db"
+.endc
