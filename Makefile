@@ -3,7 +3,8 @@
 #   make sim CORNER=ss TEMP=85       every schematic bench at one corner of the locked limits file
 #   make sim CORNER=ss_hot           the same, by the corner's name
 #   make startup                     whole channel with its ctrl through d_cosim, at tt
-#   make test                        ctrl lint and testbench, then the sign-off (what CI runs)
+#   make test                        pytest, ctrl lint and testbench, then the sign-off (what CI runs)
+#   make results                     the README's results table from the last sign-off run
 #   make layout | extract | fpn | datasheet   not built yet: each stops and names its pending row
 # Everything generated goes to build/.
 
@@ -33,7 +34,7 @@ else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot),)
   endif
 endif
 
-.PHONY: all tables sim startup test rtl vvp layout extract fpn datasheet clean check-corner
+.PHONY: all tables sim startup test pytest results rtl vvp layout extract fpn datasheet clean check-corner
 
 all: test
 
@@ -64,10 +65,17 @@ startup: $(VVP)
 rtl:
 	$(MAKE) -C rtl lint tb synth
 
-test: $(VVP)
+pytest:
+	python3 -m pytest -q tests
+
+test: $(VVP) pytest
 	$(MAKE) -C rtl lint tb
 	@echo "Open items, signoff/pending (not built or not met yet):"; sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# the README's results table, from the last sign-off run (make test)
+results:
+	python3 scripts/results.py
 
 layout:
 	@echo "make layout: the drawn core is not built yet (signoff/pending: core_layout)" >&2; exit 1

@@ -1,0 +1,144 @@
+"""Results table from a sign-off run.
+
+Reads the rows' limits from the sign-off configuration (and the locked file it includes), the
+run's spec/values.csv and its report.json, and writes the README's results table between the
+markers <!-- results:begin --> and <!-- results:end -->.
+"""
+import argparse
+import csv
+import json
+import math
+import pathlib
+import sys
+import tomllib
+
+BEGIN = "<!-- results:begin -->"
+END = "<!-- results:end -->"
+
+
+def load_rows(config):
+    """Rows of a configuration and its includes: name -> dict(min, max, unit, stretch, figure)."""
+    config = pathlib.Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = {}
+    inc = data.get("include")
+    for path in ([inc] if isinstance(inc, str) else inc or []):
+        rows.update(load_rows(pathlib.Path(path)))
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec
+    return rows
+
+
+def load_values(path):
+    """values.csv -> {row: [(where, value, netlist)]}; an unparsed line is an error."""
+    values = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        need = {"row", "where", "value", "unit", "netlist"}
+        if reader.fieldnames is None or not need <= set(reader.fieldnames):
+            raise ValueError(f"{path}: header must hold {sorted(need)}")
+        for n, rec in enumerate(reader, start=2):
+            try:
+                v = float(rec["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}:{n}: value {rec['value']!r} is not a number")
+            if math.isnan(v):
+                raise ValueError(f"{path}:{n}: value is nan")
+            values.setdefault(rec["row"], []).append((rec["where"], v, rec["netlist"]))
+    return values
+
+
+def worst(spec, vals):
+    """The value that lies closest to (or furthest past) the row's bound."""
+    if "max" in spec and "min" not in spec:
+        return max(vals, key=lambda r: r[1])
+    if "min" in spec and "max" not in spec:
+        return min(vals, key=lambda r: r[1])
+    if "max" in spec and "min" in spec:
+        return min(vals, key=lambda r: min(spec["max"] - r[1], r[1] - spec["min"]))
+    return max(vals, key=lambda r: abs(r[1]))
+
+
+def margin_pct(spec, value):
+    """Distance from the bound as a share of it; positive is inside."""
+    if "max" in spec and spec["max"] != 0:
+        return 100.0 * (spec["max"] - value) / abs(spec["max"])
+    if "min" in spec and spec["min"] != 0:
+        return 100.0 * (value - spec["min"]) / abs(spec["min"])
+    return None
+
+
+def limit_text(spec):
+    if "max" in spec and "min" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    if "max" in spec:
+        return f"≤ {spec['max']:g}"
+    if "min" in spec:
+        return f"≥ {spec['min']:g}"
+    return "—"
+
+
+def fmt(v):
+    return f"{v:.4g}"
+
+
+def table(rows, values):
+    out = ["| row | limit | unit | at tt | worst (where) | margin | netlist | status |",
+           "|---|---|---|---|---|---|---|---|"]
+    for name, spec in rows.items():
+        vals = values.get(name)
+        unit = spec.get("unit", "")
+        if not vals:
+            out.append(f"| {name} | {limit_text(spec)} | {unit} | — | — | — | — | no figure in this run |")
+            continue
+        tt = [v for w, v, _ in vals if w == "tt"]
+        w, v, net = worst(spec, vals)
+        m = margin_pct(spec, v)
+        if m is None:
+            status = "reported"
+        elif m >= 0:
+            status = "met (stretch)" if spec.get("stretch") else "met"
+        else:
+            status = "missed (stretch)" if spec.get("stretch") else "missed"
+        mtxt = "—" if m is None else f"{m:.0f} %"
+        nets = sorted({n for _, _, n in vals})
+        out.append(f"| {name} | {limit_text(spec)} | {unit} | {fmt(tt[0]) if tt else '—'} | "
+                   f"{fmt(v)} ({w}) | {mtxt} | {', '.join(nets)} | {status} |")
+    return "\n".join(out)
+
+
+def render(config, run_dir):
+    run_dir = pathlib.Path(run_dir)
+    rows = load_rows(config)
+    values = load_values(run_dir / "spec" / "values.csv")
+    report = json.loads((run_dir / "report.json").read_text())
+    verdict = report["verdict"]
+    head = (f"From the sign-off run `signoff run {config}` whose report is {run_dir}/report.json "
+            f"(verdict {verdict}); written by `make results`. Margin is the distance from the "
+            f"limit as a share of it; netlist says whether the core was simulated as its schematic "
+            f"or extracted from its layout.")
+    return head + "\n\n" + table(rows, values)
+
+
+def splice(text, body):
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise ValueError("the README must hold each results marker once")
+    a = text.index(BEGIN) + len(BEGIN)
+    b = text.index(END)
+    return text[:a] + "\n" + body + "\n" + text[b:]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--config", default="signoff/coltrimamp.toml")
+    ap.add_argument("--run", default="build/signoff/coltrimamp")
+    ap.add_argument("--readme", default="README.md")
+    a = ap.parse_args(argv)
+    body = render(a.config, a.run)
+    p = pathlib.Path(a.readme)
+    p.write_text(splice(p.read_text(), body))
+    print(f"results: {a.readme} written from {a.run}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+"""Tests of scripts/results.py."""
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import results  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_worst_max_row_either_order():
+    spec = {"max": 150}
+    a = [("tt", 120.0, "schematic"), ("ff_hot", 140.0, "schematic")]
+    assert results.worst(spec, a)[0] == "ff_hot"
+    assert results.worst(spec, a[::-1])[0] == "ff_hot"
+
+
+def test_worst_min_row_either_order():
+    spec = {"min": 60}
+    a = [("tt", 86.0, "x"), ("ff_hot", 84.0, "x")]
+    assert results.worst(spec, a)[0] == "ff_hot"
+    assert results.worst(spec, a[::-1])[0] == "ff_hot"
+
+
+def test_margin_known_values():
+    assert results.margin_pct({"max": 150}, 135.0) == pytest.approx(10.0)
+    assert results.margin_pct({"min": 60}, 66.0) == pytest.approx(10.0)
+    assert results.margin_pct({"max": 1.5}, 1.65) == pytest.approx(-10.0)
+
+
+def test_table_from_case():
+    rows = results.load_rows(CASES / "rows.toml")
+    vals = results.load_values(CASES / "values.csv")
+    t = results.table(rows, vals)
+    assert "| noise_x12 | ≤ 150 | uV rms | 127 | 142.4 (ff_hot) | 5 % | schematic | met |" in t
+    assert "| settle_x12 | ≤ 1.5 | us | 1.222 | 1.536 (ff_hot_chigh) | -2 % | schematic | missed |" in t
+    assert "| pm_az | ≥ 60 | deg | — | — | — | — | no figure in this run |" in t
+
+
+def test_garbled_value_fails(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\nnoise_x12,tt,abc,uV rms,schematic\n")
+    with pytest.raises(ValueError):
+        results.load_values(p)
+
+
+def test_missing_header_fails(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("row,value\nnoise_x12,1\n")
+    with pytest.raises(ValueError):
+        results.load_values(p)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.load_values(tmp_path / "none.csv")
+
+
+def test_splice_needs_markers():
+    with pytest.raises(ValueError):
+        results.splice("no markers", "x")
+    s = results.splice(f"a\n{results.BEGIN}\nold\n{results.END}\nb", "new")
+    assert "new" in s and "old" not in s

@@ -113,3 +113,24 @@ Each failure met while building the first cut: what was seen, its cause, and the
     short settling that did not exist. Fix: update first.
 37. **d_cosim with Icarus maps a vector's first listed node to its top bit,** and the image needs a
     single top module. Fix: nodes listed MSB first; `iverilog -s coltrim_cosim`.
+
+## Second stage: margin, crossings and the drawn core
+
+38. **Ghost 2.76 mV at ff_hot_chigh (limit 1).** With az rising at the row's start, the OTA had
+    0.4 us to bring out back from a full-scale row's 2.1 V in unity gain before RST released; x
+    still slewed, its current through Cin (3.6 pF) pulled col 16 mV off the follower, and the
+    floating diffusion kept the error once RST opened (scratch run of ghost.sp's deck with col and
+    fd saved, ff_hot_chigh). Fix: az rises at the previous row's sample edge, 0.2 us before the row
+    ends (a requirement on the timing generator, benches/include/readout.spice): 0.13 mV.
+39. **Halving the OTA's tail reference left A0 at 72 dB (ss_hot).** XMB1 at W = 0.75 um gave less
+    than half a unit's current (narrow-width effect), so the tail fell and the output branches
+    carried more. Fix: the tail's reference stays a whole 2 uA unit; only the two cascode-bias
+    stacks run at half current.
+40. **A0 80.4 dB at ss_hot with the half-current vnc stack at L = 16 (ota_ol).** The larger drop
+    raised the fold nodes and starved the NMOS cascodes at out = 0.9 V. Fix: L = 12 (83.2 dB).
+41. **Settling 1.53 us at ss_hot with the estimated wire loads** (x 30 fF, out 20 fF): the
+    comparator's 0.37 pF sat on out in readout too. Fix: the comparator's swap paths open outside
+    calibration (input cal); 1.26 us with it off out (settle.sp, comparator removed, ss_hot).
+42. **The gain bench printed a largest error of 0.14 % against four errors of at most 0.055 %.**
+    ngspice's `compose ... values` read "-0.050 -0.053" as one subtraction. Fix: the largest
+    magnitude is taken in a loop over the printed values.
