@@ -25,8 +25,18 @@
 // out > vdark: the code is too small, keep the trial bit. With swap = 1 the comparator inputs are
 // exchanged and the decision is inverted (keep = cmp ^ swap), so all four searches look for the
 // same output crossing and the comparator's offset enters them with opposite signs.
-// Held code = (c1 + c2 + c3 + c4 + 2) >> 2 (R4); sat = a search ended at code 0 or 31. The held
-// code, sat and ready change together at the edge that ends search 4.
+// Half step (architecture, revisions: rounding; R13): each search ends on the largest code that
+// leaves out above vdark, a residual of 0 to 1 step. Searches 3 and 4 (one of each polarity)
+// compare with out half a step higher: dh is high while they apply their trial codes and strobe,
+// from the edge that applies the MSB trial to the edge that ends the LSB strobe, and low in every
+// AZ, in the clock after it, in the swap clock and in readout. Those two searches end on the
+// largest code that leaves out above vdark - 1/2 step, and the four resolve half steps.
+// Held code = (c1 + c2 + c3 + c4 + 2) >> 2 (R4): the nearest code where the comparator's offset is
+// zero; sat = a search ended at code 0 or 31. The held code, sat and ready change together at the
+// edge that ends search 4.
+// cal (architecture, revisions: comparator load) is high while ctrl owns az_i, from the falling
+// clk edge after a calibration starts to the falling edge after it ends or aborts; while it is low
+// the comparator's inputs are disconnected from out and vdark.
 // en to ready: ready rises at the 225th rising clk edge after en rises, 22.4-22.5 us at 10 MHz:
 //   edges 1 and 2 synchronise en, edge 3 starts the first AZ, then 20 + 3 x 5 AZ clocks,
 //   3 swap clocks and 4 x (1 + 5 x 9) decision clocks (3 + 222 = 225). The plan's 22 us has
@@ -63,7 +73,9 @@ module coltrim_ctrl #(
     output logic       strobe,  // comparator clock
     output logic       ready,   // calibration done, until en falls
     output logic [4:0] code,    // held trim code
-    output logic       sat      // a search ended at 0 or 31
+    output logic       sat,     // a search ended at 0 or 31
+    output logic       dh,      // half-step plate: out half a step up in searches 3 and 4
+    output logic       cal      // comparator connected: a calibration runs
 );
 
     // ---------------- always-clocked flops: en synchroniser, az flop ----------------
@@ -195,5 +207,7 @@ module coltrim_ctrl #(
     assign az_i = az_c | (~own & az);
     assign swap = srch[0];                            // searches 2 and 4
     assign d    = (az_i | az_d) ? REF_CODE : (own ? trial : code);
+    assign dh   = own & srch[1] & ~gap & ~(az_i | az_d); // searches 3, 4: trial codes, strobes
+    assign cal  = own;
 
 endmodule
