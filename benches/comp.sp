@@ -1,5 +1,7 @@
 * comp bench: trip points with swap 0 and 1 (offset and kickback error), decision
-* time at 0.5 mV overdrive, idle current, energy a strobe, noise estimate.
+* time at 0.5 mV overdrive, idle current, energy a strobe, noise estimate, all
+* with cal high (calb=0); the capacitance that out sees in calibration and in
+* readout (cal low, calb=1: both swap paths open).
 * The out side is driven as the OTA drives it in amplify (design review R3):
 * R_o = 1/(beta*gm) = 15 / 150 uS = 100 kOhm, the OTA's closed-loop output
 * resistance at low frequency; C_o = the 1 pF ADC load (ideal, as the
@@ -22,7 +24,8 @@ vswb swapb 0 {(1-sw)*vdd}
 * (the fourth, at 3.7 us, is held high to read the idle current in that state)
 vst strobe 0 pwl(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0 1000n 0 1000.2n {vdd} 1100n {vdd} 1100.2n 0
 + 1900n 0 1900.2n {vdd} 2000n {vdd} 2000.2n 0 3700n 0 3700.2n {vdd})
-xdut out vdark swap swapb strobe dec vdda 0 comp
+vcb calb 0 0
+xdut out vdark swap swapb strobe calb dec vdda 0 comp
 * fixture: a second comparator, reset, its out on an AC source: the input
 * capacitance that the comparator adds to out (and holds in evaluation); its
 * own supply keeps it out of the idle current and energy figures
@@ -30,15 +33,20 @@ vci cout 0 0.9 ac 1
 vcs cst 0 0
 vcw cswb 0 {vdd}
 vcd cvdd 0 {vdd}
-xcin cout vdark cst cswb cst cdec cvdd 0 comp
+xcin cout vdark cst cswb cst cst cdec cvdd 0 comp
+* and a third, the same in readout: calb high, both swap paths open
+vri rout 0 0.9 ac 1
+xcro rout vdark cst cswb cst cvdd rdec cvdd 0 comp
 btk tk 0 v=temper+273.15
 .control
 set num_threads=1
-save v(dec) v(strobe) v(vdda) i(vdd) v(tk) v(out) v(xdut.vdf) v(xdut.p) v(xdut.q) v(xdut.x) v(xdut.y) i(vci)
+save v(dec) v(strobe) v(vdda) i(vdd) v(tk) v(out) v(xdut.vdf) v(xdut.p) v(xdut.q) v(xdut.x) v(xdut.y) i(vci) i(vri)
 * vectors used across analyses live in the const plot, made before any analysis
 let trip = vector(2)
 let cinv = 0
 let cin_ff = 0
+let cin_ro_ff = 0
+let chold = 0
 let lo = 0
 let hi = 0
 let mid = 0
@@ -49,7 +57,11 @@ let k = 0
 ac lin 1 100k 100k
 let cinv = -imag(i(vci)) / (2 * pi * 100e3)
 let cin_ff = cinv * 1e15
+let cin_ro_ff = -imag(i(vri)) / (2 * pi * 100e3) * 1e15
+* the held input: cin less out's own wire (cwo, 20 fF in comp.spice), which is not held
+let chold = cinv - 20e-15
 echo "cin_ff = $&cin_ff"
+echo "cin_ro_ff = $&cin_ro_ff"
 * --- trip points: bisection on vin, one strobe a run from steady state ---------
 * 12 halvings of +-16 mV: 7.8 uV resolution; dec read 60 ns after strobe rises,
 * the time within which ctrl expects it.
@@ -127,7 +139,8 @@ echo "resid_uv = $&resid_uv"
 * 1.5, 2/3 in strong inversion). A is taken on the held inputs, so it carries
 * the attenuation of the drains' feedback through Cgd, which acts on the
 * devices' own noise as well: the estimate errs high.
-* plus the kT/C of each held input, C_hold = cin (C_l, the pair's gate, switches).
+* plus the kT/C of each held input, C_hold = cin less out's wire (C_l, the pair's
+* gate, switches, the inp wire).
 let sxy = v(xdut.x) + v(xdut.y)
 let dpq = v(xdut.q) - v(xdut.p)
 let mpq = (v(xdut.q) + v(xdut.p)) / 2
@@ -144,7 +157,7 @@ meas tran tkv find v(tk) at=150n
 let a_int = abs(pq2 - pq3) / 0.001
 let gmt = a_int * abs(qt) / 2 / pm2
 let kb = 1.380649e-23
-let vn2 = 4 * kb * tkv * 0.75 / gmt + 2 * kb * tkv / cinv
+let vn2 = 4 * kb * tkv * 0.75 / gmt + 2 * kb * tkv / chold
 let noise_uv = sqrt(vn2) * 1e6
 let t_int_ns = (te2 - tr2) * 1e9
 echo "t_int_ns = $&t_int_ns"

@@ -2,16 +2,32 @@
 * Input swap (CMOS transmission gates that also hold the inputs while strobe=1),
 * PMOS-input StrongARM, NAND SR latch. strobe=1 evaluates, strobe=0 resets;
 * the SR latch holds dec through reset. dec = 1 when in+ > in-; swap=0:
-* in+ = out, in- = vdark; swap=1: exchanged. No static path in either strobe
-* state: the operating point leaks pA; the bench's transient average from
-* 0.5 us after a reset is 1.7 nA at tt, 3.8 nA at ff_hot, with nodes still
-* relaxing (the floating tail node drifts for microseconds).
+* in+ = out, in- = vdark; swap=1: exchanged. calb=1 (readout, cal low) opens
+* both swap paths: out sees only the open gates and the wire (architecture,
+* revisions: comparator load). No static path in either strobe state: the
+* operating point leaks pA; the bench's transient average from 0.5 us after
+* a reset was 1.7 nA at tt, 3.8 nA at ff_hot before the tail clamp (xms),
+* 0.59 nA at ss_hot and 0.23 nA at ss_cold with it.
 * Figures below: comp bench, 2026-12-22, corner as named; mismatch:
 * 20 samples at tt.
-* Input capacitance seen from out: 368 fF at tt (329 ff_hot, 411 ss_cold),
-* mostly C_l; it loads the OTA's output in every phase.
+* Input capacitance seen from out with calb=0: 391 fF at tt (434 ss_hot,
+* 436 ss_cold) with the wire loads below, mostly C_l; with calb=1 (readout)
+* out sees the open gates and its wire: 22.4 fF at tt, 22.5 ss_hot (cin_ro_ff).
 * Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) on every device.
-.subckt comp out vdark swap swapb strobe dec vdda vss
+.subckt comp out vdark swap swapb strobe calb dec vdda vss
+
+* --- estimated wire loads (no layout yet; dropped when one is extracted) ----
+* basis: the kit's Magic tech, metal 2 over substrate 17.5 aF/um2 and 37.8
+* aF/um of edge, 0.08 fF/um for a minimum line; taken as 0.2 fF/um for its
+* neighbours and crossings.
+* out: 100 um of metal 2 from the core's out to the swap, 20 fF.
+cwo out vss 20f
+* vdark: 100 um of metal 2 from the row's vdark line to R_b, 20 fF.
+cwd vdark vss 20f
+* vdf, inp, inn: 20 um each inside the cell, 4 fF each (inp, inn alike).
+cwf vdf vss 4f
+cwp inp vss 4f
+cwn inn vss 4f
 
 * --- balanced vdark input (design review R3) -------------------------------
 * out is the OTA's closed-loop output: about 1/(beta*gm) = 15/150 uS = 100 kOhm
@@ -33,13 +49,17 @@ xcb vdf vss sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15
 * against C_b, whose MIM-against-ideal mismatch (about 9 % at the cap corners)
 * turns it into error that travels with the signal: 1.15 mV at ss_cold with
 * the gates driven by swap alone, 0.004 mV held (kickback error, comp bench).
-* e0 = nor(swap, strobe, s4): out->inp, vdf->inn;  e1 = nor(swapb, strobe, s4).
+* e0 = nor(swap, strobe, s4, calb): out->inp, vdf->inn;
+* e1 = nor(swapb, strobe, s4, calb); calb=1 holds both low (readout).
 * s4 is strobe delayed by four stages: the gates open as soon as strobe rises,
 * before the tail turns on, and close again only after the reset has pulled
 * p, q, x, y low, so the held inputs come back near their samples.
 xe0p1 e0m swap vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xe0p2 e0n strobe e0m vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xe0p3 e0 s4 e0n vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xe0p3 e0c s4 e0n vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* calb: a fourth series PMOS and a fourth NMOS, as the others
+xe0p4 e0 calb e0c vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xe0n4 e0 calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe0n1 e0 swap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe0n2 e0 strobe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe0n3 e0 s4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +67,9 @@ xe0in e0b e0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xe0ip e0b e0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe1p1 e1m swapb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xe1p2 e1n strobe e1m vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xe1p3 e1 s4 e1n vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xe1p3 e1c s4 e1n vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xe1p4 e1 calb e1c vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xe1n4 e1 calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1n1 e1 swapb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1n2 e1 strobe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1n3 e1 s4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,6 +111,14 @@ xs4p s4 strb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * about 44 uA during integration at tt; it sets t_int (5.3 ns tt, 8.5 ns
 * ss_hot) and so the decision time, 13.5 ns tt, 21 ns ss_hot (budget 40 ns).
 xm0 s strb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* tail clamp: s to vss while strobe=0, so the pair is off in reset. Left
+* floating, s fell from 3 V through the pair's subthreshold current for tens
+* of microseconds, and the pair's gates drew about 2 nA from both inputs:
+* 0.24 mV on out and on vdf at ss_hot. The short AZ of searches 2-4 stored
+* out's share and those searches saw out 0.19 mV higher than search 1 did
+* (a startup run with vins -4.06 mV at ss_hot, 2026-12-22). Minimum size:
+* it discharges s in a few ns; t_dec 23.4 ns at ss_hot (21.1 without).
+xms s strb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair: offset. sigma(Vt) = 12 mV um / sqrt(WL) (kit, pfet_g5v0d10v5):
 * W 48 L 2 gives 1.73 mV for the pair; the comparator's offset over 20 samples
 * at tt has sigma 1.73 mV, 3 sigma 5.2 mV (budget 8 mV). At W 32 it was 2.49 mV
