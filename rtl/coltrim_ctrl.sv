@@ -32,7 +32,9 @@
 // AZ, in the clock after it, in the swap clock and in readout. Those two searches end on the
 // largest code that leaves out above vdark - 1/2 step, and the four resolve half steps.
 // Held code = (c1 + c2 + c3 + c4 + 2) >> 2 (R4): the nearest code where the comparator's offset is
-// zero; sat = a search ended at code 0 or 31. The held code, sat and ready change together at the
+// zero; with an offset that is not a whole number of half steps it can be one code below the
+// nearest (worst residual 0.69 step over the ctrl testbench's sweep); sat = a search ended at
+// code 0 or 31. The held code, sat and ready change together at the
 // edge that ends search 4.
 // cal (architecture, revisions: comparator load) is high while ctrl owns az_i, from the falling
 // clk edge after a calibration starts to the falling edge after it ends or aborts; while it is low
