@@ -108,8 +108,9 @@ xs4p s4 strb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 
 * --- StrongARM, PMOS input (inputs near 0.9 V, R3) ----------------------------
 * tail: a switch (no bias pin), so its size sets the current: W 2.5 L 2 gives
-* about 44 uA during integration at tt; it sets t_int (5.3 ns tt, 8.5 ns
-* ss_hot) and so the decision time, 13.5 ns tt, 21 ns ss_hot (budget 40 ns).
+* about 44 uA during integration at tt; it sets t_int (6.6 ns tt, 10.6 ns
+* ss_hot, with s starting from the clamp's 0 V) and so the decision time,
+* 14.9 ns tt, 23.4 ns ss_hot (budget 40 ns).
 xm0 s strb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * tail clamp: s to vss while strobe=0, so the pair is off in reset. Left
 * floating, s fell from 3 V through the pair's subthreshold current for tens
@@ -117,12 +118,15 @@ xm0 s strb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd
 * 0.24 mV on out and on vdf at ss_hot. The short AZ of searches 2-4 stored
 * out's share and those searches saw out 0.19 mV higher than search 1 did
 * (a startup run with vins -4.06 mV at ss_hot, 2026-12-22). Minimum size:
-* it discharges s in a few ns; t_dec 23.4 ns at ss_hot (21.1 without).
+* it discharges s in a few ns; t_dec 23.4 ns at ss_hot (21.1 without), and
+* the idle current falls to 0.33 nA at tt.
 xms s strb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair: offset. sigma(Vt) = 12 mV um / sqrt(WL) (kit, pfet_g5v0d10v5):
 * W 48 L 2 gives 1.73 mV for the pair; the comparator's offset over 20 samples
-* at tt has sigma 1.73 mV, 3 sigma 5.2 mV (budget 8 mV). At W 32 it was 2.49 mV
-* sigma over 10 samples, too close to the budget.
+* at tt had sigma 1.73 mV before the tail clamp, 2.13 mV with it (3 sigma
+* 6.0 mV about the mean, budget 8 mV): with s rising from 0 V the pair's Vt
+* mismatch also sets which side starts to conduct first. At W 32 it was
+* 2.49 mV sigma over 10 samples, too close to the budget.
 * in+ > in- makes xm2 (gate inn) conduct more: q rises first, y goes high.
 xm1 p inp s vdda sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm2 q inn s vdda sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
