@@ -7,8 +7,8 @@
 * comparator's vdark input behind R_b, C_b) differs between searches only by what is still
 * settling, by what an AZ stored, and by the half step of searches 3 and 4.
 * Prints: msb1_mv .. msb4_mv (out - vdf 2 ns before each search's first strobe rises),
-*         vdf1_uv .. vdf4_uv (vdf - vdark there), s2_s1_uv (msb2 - msb1: search 1 against a
-*         search after a short AZ, same polarity of the half step), half_step_mv
+*         vdf1_uv .. vdf4_uv (vdf - vdark there), s2_s1_uv (|msb2 - msb1|: search 1 against
+*         a search after a short AZ, neither with the half step; s2_s1_signed_uv), half_step_mv
 *         ((msb3 + msb4 - msb1 - msb2) / 2: the half step as the comparator sees it)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = -4.06m
@@ -62,7 +62,8 @@ let vdf1_uv = f[0]
 let vdf2_uv = f[1]
 let vdf3_uv = f[2]
 let vdf4_uv = f[3]
-let s2_s1_uv = (m[1] - m[0])*1e3
+let s2_s1_signed_uv = (m[1] - m[0])*1e3
+let s2_s1_uv = abs(s2_s1_signed_uv)
 let half_step_mv = (m[2] + m[3] - m[0] - m[1])/2
 echo "msb1_mv = $&msb1_mv"
 echo "msb2_mv = $&msb2_mv"
@@ -73,6 +74,7 @@ echo "vdf2_uv = $&vdf2_uv"
 echo "vdf3_uv = $&vdf3_uv"
 echo "vdf4_uv = $&vdf4_uv"
 echo "s2_s1_uv = $&s2_s1_uv"
+echo "s2_s1_signed_uv = $&s2_s1_signed_uv"
 echo "half_step_mv = $&half_step_mv"
 .endc
 .end
