@@ -44,7 +44,8 @@ xsink col ibias nbias vdda 0 csink
 xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+* the comparator as in readout: cal low, both swap paths open
+xcomp out vdark boff bon boff bon dec vdda 0 comp
 vp_t2 p_t2 0 {trow+tsmp}
 vp_t1 p_t1 0 {tsmp}
 .tran 2n {trow+tsmp+100n} 0 5n

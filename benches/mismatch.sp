@@ -35,7 +35,8 @@ xsink col ibias nbias vdda 0 csink
 xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+* the comparator as in calibration: cal high, out on its input
+xcomp out vdark boff bon boff boff dec vdda 0 comp
 .tran 1n {tsmp} 0 5n
 
 .control

@@ -21,6 +21,7 @@
 vdda vdda 0 {vdd}
 ibias vdda ibias 2u
 vcm vcm 0 0.9
+vinp inp 0 0.9
 vdark vdark 0 0.9
 vtrh vtrimh 0 0.352
 vtrl vtriml 0 0.3
@@ -32,14 +33,14 @@ vazb azb 0 {vdd}
 vb1 bon 0 {vdd}
 vb0 boff 0 0
 xsink col ibias nbias vdda 0 csink
-xota vcm x po nbias vdda 0 ota
+xota inp x po nbias vdda 0 ota
 * Tian probe: v(out) - v(po) = vinj; iinj flows into out
 vinj out po dc 0 ac 0
 iinj 0 out dc 0 ac 0
 xcap x out col vcm az azb boff bon boff bon boff bon vdda 0 capnet
 xtrim x vtrimh vtriml boff bon boff bon boff bon boff bon bon boff boff bon az 0 trimdac
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+xcomp out vdark boff bon boff bon dec vdda 0 comp
 rdc x out 1T noisy=0
 
 .control

@@ -58,7 +58,8 @@ xsink col ibias nbias vdda 0 csink
 xcore col out vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+* the comparator as in readout: cal low, both swap paths open
+xcomp out vdark boff bon boff bon dec vdda 0 comp
 vp_t2 p_t2 0 {tsmp + 1u}
 .tran 2n {tfin} 0 5n
 

@@ -49,7 +49,8 @@ xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 * the ADC's 1 pF and the comparator's input (idle, strobe low) on out
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+* the comparator as in readout: cal low, both swap paths open
+xcomp out vdark boff bon boff bon dec vdda 0 comp
 
 .tran 1n {tfin} 0 2n
 vp_tq p_tq 0 {ttxoff-tq}

@@ -17,9 +17,10 @@
 * reference side (the bottom plate), not on x.
 *
 * Half step (architecture: revisions, rounding; R13): two Ct in series, x to bhm to bh, give
-* Ct/2 on x, since the kit's MIM is at least 2 um a side. bh moves to vtrimh only while searches 3
-* and 4 compare (dh), so those searches see out half a step lower and the mean of four resolves
-* half steps. bhm is reset to vtriml while az is high, so it holds no stray charge.
+* Ct/2 on x, since the kit's MIM is at least 2 um a side. dh high puts bh on vtrimh, half a step
+* down at out. The top level drives dh with the complement of the ctrl's half-step bit, so bh
+* rests on vtrimh and drops to vtriml only while searches 3 and 4 compare: they see out half a
+* step higher, and the mean of four resolves half steps. bhm is reset to vtriml while az is high.
 *
 * Ports: x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
 *        (d_k, d_kb, dh, dhb, az: 3.3 V from ls_up)

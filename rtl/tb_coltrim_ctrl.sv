@@ -11,7 +11,10 @@
 // (task model below); the RTL must hold the same code and sat for every case.
 // Ideal code: the nearest code, the one whose |out - vdark| is least, clamped to 0..31. Its
 // residual is at most half a step inside the range.
-// A miss is a held code whose residual |out(held) - vdark| is larger than the ideal code's.
+// A miss is a held code whose residual |out(held) - vdark| is larger than the ideal code's: the
+// quantisation of the four-search mean, which no rounding of the sum removes where the
+// comparator's offset is not a whole number of half steps. Misses are counted and listed, not
+// failed; a case fails when the RTL's held code or sat differs from the model's rounded mean (R4).
 // Misses with sat high are the channel reporting that the range does not cover vos_ch plus
 // vos_cmp; they are counted apart.
 // Sweep: vos_ch from -30 to +30 mV in 0.1 mV steps against vos_cmp = 0, +-2, +-5, +-8 mV; each
@@ -450,8 +453,10 @@ module tb_coltrim_ctrl;
                         $display("miss: vos_ch = %0.1f mV vos_cmp = %0.1f mV held %0d ideal %0d residual %0.3f steps (ideal %0.3f) sat %0b",
                                  v / 10.0, vcmps[j] / 10.0, code, held_i, r_h, r_i, sat);
                     end
-                    ok = done && int'(code) == held_m && sat == sat_m
-                         && (pass == 0 || !(miss && !sat));
+                    // a case checks the logic: the held code and sat are the rounded mean of
+                    // the four searches as the model makes them (R4); a held code that is not
+                    // the nearest one is the scheme's quantisation, counted as a miss (R13)
+                    ok = done && int'(code) == held_m && sat == sat_m;
                     if (!ok) begin
                         n_fail++;
                         if (n_fail <= 20)

@@ -39,7 +39,9 @@ xsink col ibias nbias vdda 0 csink
 xcore col out vcm inp nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+* the comparator: on out in auto-zero (calibration's AZ, the heavier load), off in amplify (readout)
+vcalb calb 0 {(1-azon)*vdd}
+xcomp out vdark boff bon boff calb dec vdda 0 comp
 * x's DC path with the AZ switch off: a noiseless 1 TOhm to out (pole near 0.04 Hz)
 rdc xcore.x out 1T noisy=0
 
