@@ -1,7 +1,7 @@
 * csink: cascoded NMOS column sink of coltrimamp, I_col = 6 x ibias (12 uA from the bench's 2 uA).
 *
 * Ports: col (column line, sink drain), ibias (bench bias current in, 2 uA), nbias (the input
-* diode's gate, exported to the OTA's mirrors), vdda (3.3 V), vss.
+* diode's gate, filtered by XCF, exported to the OTA's mirrors), vdda (3.3 V), vss.
 *
 * I_col = 12 uA, not the plan's 4 uA. A dark row after a full-scale row must settle col (pixel
 * source follower into Cin 3.6 pF plus about 1 pF of line) to about 80 uV (1 mV at out, x12)
@@ -26,6 +26,21 @@
 * The diode's gate reaches the nbias pin through a one-square metal-1 resistor, the kit's net
 * separator, so that the bench's current pin and the exported gate stay two named nets.
 *
+* Mirror-gate filter. The mirror copies its input diode's noise current into the column x6 (in
+* power x36): at tt XMD gave 54 of the 93 uV of the noise row's amplify term, spread from 100 kHz
+* to 3 MHz (noise.sp by source). XCF on nbias filters it with the diode's own 1/gm as the R: a
+* resistor in series adds its own 4kTR, and a trial with 40 kOhm of res_high_po and 1 pF feeding
+* XMS alone gave 108.3 uV at tt against 107.1 with XCF on nbias, the resistor alone 22 uV of it
+* (scratch noise runs, 2026-12-22). The filter feeds XMS and the OTA's mirrors alike: they stay on
+* one node, and for the OTA nbias noise is common mode in its folding sinks and tail.
+* Its size is set by start-up, not by noise: ibias (2 uA) must charge every gate on nbias and XCF,
+* and the small-signal time constant, (1 pF + about 0.45 pF of gates)/gm(XMD), is about 0.12 us.
+* I_col within 1e-4 of its final value after ibias steps on (csink with the OTA, col at 1.3 V):
+* 0.85 us without XCF, 1.8-2.15 us with it at the five corners (scratch transient, reltol 1e-6,
+* 2026-12-22): past the 1 us before en, inside the first AZ (en + 2 us). Noise row with 0, 0.5,
+* 1 and 2 pF: 110.9, 108.7, 107.1, 105.0 uV at tt (noise.sp). A larger C needs the sink settled
+* later than the first AZ, or a bypass of the filter at power-up driven from the ctrl.
+*
 * Figures (bench ota_ol, 2026-12-22): I_col 8.02-8.03 uA; compliance (I_col 1 % below its value at
 * col = 1.3 V) 0.38 V at ss_cold, 0.47 V at ss_hot.
 
@@ -37,6 +52,9 @@ XMD di nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 ad=0.435 as=0.435 pd
 * mirror unit, table nfet L=4 gm/ID=6: ID/W=1.25 uA/um (2 uA in 1.5 um)
 RTIE ibias nbias sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
 * net separator: the diode's gate to its drain, one square of metal 1
+XCF nbias vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+* mirror-gate filter, 1.0 pF: (22.35 um)^2 x 2 fF/um^2; its R is the diode's own 1/gm (about
+* 80 kOhm), so it adds no noise source; size set by start-up (header)
 
 * ---- column sink: 6 units (12 uA) under a cascode ----
 XMS nsd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=6 mult=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
