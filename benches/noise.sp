@@ -32,7 +32,14 @@
 *   (tnoimod = 0), which at V_DS = 0 is 4kT g_ds, through altermod on its own model copy. Devices
 *   in saturation keep the kit's model.
 * - One negative or nan point in a spectrum voids the figure: the deck then prints an error and
-*   no figure.
+*   no figure (without the explicit noise: 84 such points at ss, 3.63 V, -20 C).
+* On the schematic this form gives the figure of the same formula read by device names (gds of the
+* AZ switch, MIM and cgg values, a fixed list of switches) within 0.1 % at tt, ss_hot and ff_hot;
+* its R_on is 5 % higher, since the AC test sees the switch's drain and source diffusion
+* resistance, which gds leaves out (signoff sim noise, 2026-12-22).
+* The comparator hangs on out through its swap gates (swap = 0, strobe = 0), as in the first cut;
+* should the swap gates open outside calibration, its noise leaves out and the deck needs
+* no change: its devices are found by their operating point.
 *
 * The bench pixel (benches/include/readout.spice) is the one part read by name, as a bench part:
 * the channel's own noise leaves out its follower and row select.
