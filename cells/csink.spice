@@ -34,15 +34,19 @@
 * (scratch noise runs, 2026-12-22). The filter feeds XMS and the OTA's mirrors alike: they stay on
 * one node, and for the OTA nbias noise is common mode in its folding sinks and tail.
 * Its size is set by start-up, not by noise: ibias (2 uA) must charge every gate on nbias and XCF,
-* and the small-signal time constant, (1 pF + about 0.45 pF of gates)/gm(XMD), is about 0.12 us.
+* and the small-signal time constant is 0.115-0.153 us at the five corners (1.18-1.42 pF on nbias
+* against the diode's 82-108 kOhm; AC into nbias, csink with the OTA, scratch run 2026-12-22).
+* XCF does not depend on XMS's multiplier; XMS's gates are a small part of nbias's capacitance.
 * I_col within 1e-4 of its final value after ibias steps on (csink with the OTA, col at 1.3 V):
 * 0.85 us without XCF, 1.8-2.15 us with it at the five corners (scratch transient, reltol 1e-6,
 * 2026-12-22): past the 1 us before en, inside the first AZ (en + 2 us). Noise row with 0, 0.5,
 * 1 and 2 pF: 110.9, 108.7, 107.1, 105.0 uV at tt (noise.sp). A larger C needs the sink settled
 * later than the first AZ, or a bypass of the filter at power-up driven from the ctrl.
 *
-* Figures (bench ota_ol, 2026-12-22): I_col 8.02-8.03 uA; compliance (I_col 1 % below its value at
-* col = 1.3 V) 0.38 V at ss_cold, 0.47 V at ss_hot.
+* Figures (bench ota_ol, 2026-12-22, with XCF): I_col 12.03 uA at tt, ss_hot and ss_cold;
+* compliance (I_col 1 % below its value at col = 1.3 V) 0.41 V at tt, 0.38 V at ss_cold, 0.47 V at
+* ss_hot, as without XCF. XCF moved settle_x12 at ss_hot from 1.455 to 1.460 us, ghost_x12 at
+* ss_hot from 0.575 to 0.607 mV, offset_x12 at ss_hot from 1.686 to 1.680 mV (signoff sim).
 
 .subckt csink col ibias nbias vdda vss
 * ---- input branch: ibias -> cascode -> diode-connected unit (gate on the cascode's drain) ----
@@ -53,8 +57,8 @@ XMD di nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 ad=0.435 as=0.435 pd
 RTIE ibias nbias sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
 * net separator: the diode's gate to its drain, one square of metal 1
 XCF nbias vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-* mirror-gate filter, 1.0 pF: (22.35 um)^2 x 2 fF/um^2; its R is the diode's own 1/gm (about
-* 80 kOhm), so it adds no noise source; size set by start-up (header)
+* mirror-gate filter, 1.0 pF: (22.35 um)^2 x 2 fF/um^2; its R is the diode's own 1/gm (82-108
+* kOhm), so it adds no noise source; size set by start-up (header)
 
 * ---- column sink: 6 units (12 uA) under a cascode ----
 XMS nsd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=6 mult=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
