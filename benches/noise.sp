@@ -81,7 +81,8 @@ xsink col ibias nbias vdda 0 csink
 xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
-xcomp out vdark boff bon boff dec vdda 0 comp
+* the comparator as in readout: cal low, both swap paths open
+xcomp out vdark boff bon boff bon dec vdda 0 comp
 * bench elements on x: the DC path and the AZ switch's noiseless stand-in (open until set)
 rdc xcore.x out 1T noisy=0
 raz xcore.x out 1e15 noisy=0

@@ -14,10 +14,10 @@
 * Sizes come from the gm/ID tables (make tables: g5v0d10v5, tt, 27 C, |VDS| = 1 V), quoted as
 * "table: device L gm/ID: ID/W".
 *
-* Figures (bench ota_ol, 2026-12-22): A0 82.5 dB (ss_hot, out 0.9 V) to 96.5 dB; GBW into
-* 1.15 pF 21.0 MHz at ss_hot; phase margin with 5.5 pF 82.5 deg or more; AZ noise at out 45.8 uV
-* rms at ss_hot; 34.8-35.0 uA; systematic input offset 31 uV or less; input offset with mismatch
-* (12 samples, tt) 0.09-5.3 mV, 2.6 mV rms.
+* Figures (bench ota_ol, 2026-12-22, half-current cascode bias): A0 83.0 dB (ss_hot, out 0.9 V)
+* to 94.9 dB (tt, out 2.1 V); GBW into 1.15 pF 21.0 MHz at ss_hot; 33.2-33.4 uA. First cut (whole
+* bias branches): A0 82.5 dB at ss_hot, 35 uA; input offset with mismatch (12 samples, tt)
+* 0.09-5.3 mV, 2.6 mV rms.
 * Instances with m also give mult = m: the kit scales a device's mismatch by sqrt(l*w*mult), and
 * m alone left the 20-finger input devices at one finger's mismatch (8.4 mV rms offset, 12 samples).
 
