@@ -3,14 +3,15 @@
 * Ports: col (column line, sink drain), ibias (bench bias current in, 2 uA), nbias (the input
 * diode's gate, filtered by XCF, exported to the OTA's mirrors), vdda (3.3 V), vss.
 *
-* I_col = 5 x ibias = 10 uA, not the plan's 4 uA: a dark row after a full-scale row must settle
+* I_col = 6 x ibias = 12 uA, not the plan's 4 uA: a dark row after a full-scale row must settle
 * col (pixel follower into Cin 3.6 pF plus about 1 pF of line) to about 80 uV (1 mV at out, x12)
-* before az falls. The first cut's 12 uA was chosen while az rose at the row's start; with az
-* rising at the previous row's sample (readout timing), 8, 10 and 12 uA gave ghost_x12 0.47,
-* 0.18 and 0.13 mV at ff_hot_chigh, and 8 uA left 3.88 mV after calibration at ss_hot against
-* 2.40 mV at 10 uA (signoff sim ghost and startup, 2026-12-22, before the half-step rounding).
-* 10 uA saves 6.6 uW of the power row against 12 uA.
-* The multiplier is the one m = 5 on XMS (and 3 cascode units) against the single unit XMD.
+* before az falls, and the column's own tail after RST opens must be small when az falls, since
+* calibration (pixel in reset) never sees it. With az rising at the previous row's sample, 8, 10
+* and 12 uA gave ghost_x12 0.47, 0.18 and 0.13 mV at ff_hot_chigh; 10 uA left 3.45 mV after
+* calibration there (col still 150 uV from its final level when az fell, readrow.sp) against
+* 2.47 mV at 12 uA (signoff sim ghost, readrow and startup, 2026-12-22). 12 uA costs 6.6 uW of the
+* power row against 10 uA.
+* The multiplier is the one m = 6 on XMS (and 3 cascode units) against the single unit XMD.
 *
 * Mirror unit (shared with the OTA): nfet W = 1.5 um, L = 4 um at 2 uA, 1.33 uA/um. Table point
 * nfet L=4 gm/ID=6: ID/W=1.25 uA/um. The low gm/ID keeps the sinks' noise current small (the OTA's
@@ -41,8 +42,8 @@
 * 1 and 2 pF: 110.9, 108.7, 107.1, 105.0 uV at tt (noise.sp). A larger C needs the sink settled
 * later than the first AZ, or a bypass of the filter at power-up driven from the ctrl.
 *
-* Figures (bench ota_ol, 2026-12-22, m = 5, with XCF): I_col 10.07 uA at tt, ss_hot and ss_cold;
-* compliance (I_col 1 % below its value at col = 1.3 V) 0.40 V at tt, 0.36 V at ss_cold, 0.46 V
+* Figures (bench ota_ol, 2026-12-22, with XCF): I_col 12.03 uA at tt, ss_hot and ss_cold;
+* compliance (I_col 1 % below its value at col = 1.3 V) 0.41 V at tt, 0.38 V at ss_cold, 0.47 V
 * at ss_hot. At 12 uA, XCF moved settle_x12 at ss_hot from 1.455 to 1.460 us and ghost_x12 from
 * 0.575 to 0.607 mV (signoff sim).
 
@@ -58,12 +59,11 @@ XCF nbias vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 * mirror-gate filter, 1.0 pF: (22.35 um)^2 x 2 fF/um^2; its R is the diode's own 1/gm (82-108
 * kOhm), so it adds no noise source; size set by start-up (header)
 
-* ---- column sink: 5 units (10 uA) under a cascode ----
-XMS nsd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=5 mult=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* I_col multiplier: m=5 of the XMD unit
+* ---- column sink: 6 units (12 uA) under a cascode ----
+XMS nsd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=6 mult=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* I_col multiplier: m=6 of the XMD unit
 XMC col vcn nsd vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode, table nfet L=1 gm/ID=13.5: ID/W=0.8 uA/um (12 uA in 15 um, sized for the first cut's
-* 12 uA; 10 uA leaves its saturation voltage near 0.1 V)
+* cascode, table nfet L=1 gm/ID=13.5: ID/W=0.8 uA/um (12 uA in 15 um); saturation voltage 0.1 V
 
 * ---- cascode bias: 1 uA into a self-cascode stack that puts XMS's drain 0.1 V above its
 * ---- saturation voltage (0.37 V at tt, 0.34 V at ss_cold, 0.43 V at ss_hot)
