@@ -134,3 +134,25 @@ Each failure met while building the first cut: what was seen, its cause, and the
 42. **The gain bench printed a largest error of 0.14 % against four errors of at most 0.055 %.**
     ngspice's `compose ... values` read "-0.050 -0.053" as one subtraction. Fix: the largest
     magnitude is taken in a loop over the printed values.
+43. **10 uA in the sink left 3.45 mV after calibration at ff_hot_chigh (limit 3).** The column was
+    still 150 uV from its final level when az fell (the follower's bootstrapped gate slows its
+    tail after RST opens); calibration, with the pixel in reset, cannot see it, and x12 puts
+    1.8 mV of it on out (readrow.sp's col_tail_uv, startup.sp). Fix: back to 12 uA (2.47 mV),
+    at 6.6 uW of the power row.
+44. **Half step on the wrong side.** The trim DAC's dh moves out down, which would have held the
+    floor of the code, not the nearest. Fix: the top level drives the core's dh from the
+    shifter's complement, so out moves up in searches 3 and 4 (startup: c3, c4 one above c1, c2).
+45. **Searches 2-4 saw out 0.19 mV higher than search 1 (ss_hot).** The StrongARM's tail node
+    floated in reset and kept falling for tens of microseconds after the first strobe; the input
+    pair drew about 2 nA from both inputs and the 0.5 us AZ of searches 2-4 stored out's share.
+    Fix: a minimum NMOS clamps the tail to vss in reset (searches.sp: 213 to 1.6 uV); cost:
+    comparator offset sigma 2.13 mV (was 1.7) and t_dec 23.4 ns at ss_hot (was 21.1).
+46. **The AZ noise term counted v(x), not charge.** C_Sigma v(x) took in the bank and trim
+    switches' wideband noise that x follows capacitively, and the sink diode's noise through col.
+    Fix: the charge through R_on, col at AC ground (AZ term 84.7 to 46.8 uV at tt, noise.sp).
+47. **nan at ss, 3.63 V, -20 C in noise.sp.** Only the signal-path switches had explicit noise; the
+    comparator's fully-on NMOS devices read negative or nan. Fix: every device fully on at its
+    operating point gets charge-based noise, found from the netlist's listing, and the deck fails
+    on any bad point.
+48. **R_on read from gds was 5 % low.** It leaves out the drain and source diffusion resistance.
+    Fix: R_on, C_Sigma and Cin from one AC test on nets (R14).
