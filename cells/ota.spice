@@ -3,19 +3,20 @@
 * Ports: inp (vcm, 0.9 V), inn (summing node x), out, nbias (csink's diode gate: the mirror unit,
 * nfet W = 1.5 um, L = 4 um, carries 2 uA), vdda (3.3 V), vss.
 *
-* Current from vdda (tt): tail 23.6 + PMOS tops 2 x 2.5 + bias branches 2.1 + 2 x 1.05 = 33 uA (budget 36).
-* Each input device carries 11.8 uA, each NMOS sink 14.3 uA (7 units), so 2.5 uA runs in each
-* output branch (2.7 at ss_hot, 2.9 at ss_cold): small, so that the PMOS tops add little noise;
-* slewing still has the sinks' 14.3 uA at either edge.
-* The PMOS unit (pb) runs about 7 % above 2 uA, since its NMOS puller XMB1 sits at VDS 2.1 V against
-* the csink diode's 0.36 V; 11 tail units therefore give the 23.6 uA that leaves 2.5 uA a branch
-* (the first cut, with 12 units and an L = 2 unit 9 % high, left 0.86 uA).
+* Current from vdda (tt): tail 23 + PMOS tops 2 x 2.5 + bias branches 3 x about 1 = 31.8 uA
+* (budget 36; the first cut's whole bias branches took 35 uA).
+* Each input device carries about 11.5 uA, each NMOS sink 14.3 uA (7 units), so about 2.5 uA runs
+* in each output branch: small, so that the PMOS tops add little noise; slewing still has the
+* sinks' 14.3 uA at either edge.
+* The tail's reference XMB1 is the mirror unit at twice its length (about 0.85 uA); 14 tail units
+* of twice XMPB give the tail: 13 left A0 (ss_hot, out 0.9 V) at 82.5 dB and GBW 20.3 MHz, 14 give
+* 84.7 dB and 20.8 MHz (ota_ol, 2026-12-22).
 *
 * Sizes come from the gm/ID tables (make tables: g5v0d10v5, tt, 27 C, |VDS| = 1 V), quoted as
 * "table: device L gm/ID: ID/W".
 *
-* Figures (bench ota_ol, 2026-12-22, half-current cascode bias): A0 83.0 dB (ss_hot, out 0.9 V)
-* to 94.9 dB (tt, out 2.1 V); GBW into 1.15 pF 21.0 MHz at ss_hot; 33.2-33.4 uA. First cut (whole
+* Figures (bench ota_ol, 2026-12-22): A0 84.7 dB (ss_hot, out 0.9 V) to 95.6 dB (ff_hot, out
+* 2.1 V); GBW into 1.15 pF 20.8 MHz at ss_hot; 31.7-31.8 uA. First cut (whole
 * bias branches): A0 82.5 dB at ss_hot, 35 uA; input offset with mismatch (12 samples, tt)
 * 0.09-5.3 mV, 2.6 mV rms.
 * Instances with m also give mult = m: the kit scales a device's mismatch by sqrt(l*w*mult), and
@@ -24,15 +25,16 @@
 .subckt ota inp inn out nbias vdda vss
 
 * ---- bias ----
-XMB1 pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one mirror unit of csink's diode: 2 uA; it sets the tail, so it stays a whole unit
-XMPB pb pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS unit, table: pfet L=2 gm/ID=8: ID/W=0.51 uA/um (2 uA in 4 um)
+XMB1 pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* the mirror unit at twice its length: about 1 uA (power margin); full width, so no narrow-width
+* error in the tail's reference
+XMPB pb pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half a PMOS unit, table: pfet L=2 gm/ID=8: ID/W=0.51 uA/um (1 uA in 2 um)
 
 * NMOS cascode bias vnc: 1.1 uA into a self-cascode stack; puts the fold nodes at 0.41-0.53 V,
 * 0.16-0.2 V above the sinks' saturation voltage
 XMPB2 vnc pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one half PMOS unit: 1.1 uA
+* equal to XMPB: about 1.1 uA
 XMNCB vnc vnc na vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * diode at the NMOS cascodes' density (0.22-0.25 uA/um), so its VGS is theirs
 XMNR na vnc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,8 +51,8 @@ XMPR pa vpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 p
 * triode top of the stack: half the width at half the current keeps its drop
 
 * ---- input pair and tail ----
-XMPT tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: 11 PMOS units, 23.6 uA at tt
+XMPT tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: 14 PMOS units, about 23 uA at tt
 XMP1 f1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP2 f2 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * input pair, table: pfet L=1 gm/ID=17: ID/W=0.12 uA/um (11.8 uA in 100 um, 20 fingers of 5 um);

@@ -1,10 +1,12 @@
 """Results table from a sign-off run.
 
 Reads the rows' limits from the sign-off configuration (and the locked file it includes), the
-run's spec/values.csv and its report.json, and writes the README's results table between the
-markers <!-- results:begin --> and <!-- results:end -->.
+run's spec/values.csv and its report.json, writes the README's results table between the
+markers <!-- results:begin --> and <!-- results:end -->, and writes the design review table from
+its template, each {{row:corner}} replaced by that run's figure.
 """
 import argparse
+import re
 import csv
 import json
 import math
@@ -120,6 +122,28 @@ def render(config, run_dir):
     return head + "\n\n" + table(rows, values)
 
 
+TOKEN = re.compile(r"\{\{([A-Za-z0-9_]+):([A-Za-z0-9_]+)\}\}")
+
+
+def fill(template, rows, values):
+    """Replace {{row:corner}} by the row's figure there and {{row:worst}} by 'figure (corner)'.
+
+    A token whose row or corner has no figure is an error, never left blank."""
+    def one(m):
+        row, where = m.group(1), m.group(2)
+        vals = values.get(row)
+        if not vals:
+            raise KeyError(f"no figure for row {row}")
+        if where == "worst":
+            w, v, _ = worst(rows.get(row, {}), vals)
+            return f"{fmt(v)} ({w})"
+        hit = [v for w, v, _ in vals if w == where]
+        if not hit:
+            raise KeyError(f"no figure for row {row} at {where}")
+        return fmt(hit[0])
+    return TOKEN.sub(one, template)
+
+
 def splice(text, body):
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ValueError("the README must hold each results marker once")
@@ -133,11 +157,21 @@ def main(argv=None):
     ap.add_argument("--config", default="signoff/coltrimamp.toml")
     ap.add_argument("--run", default="build/signoff/coltrimamp")
     ap.add_argument("--readme", default="README.md")
+    ap.add_argument("--review", default="doc/design_review.rst",
+                    help="written from REVIEW.in with its {{row:corner}} tokens filled")
     a = ap.parse_args(argv)
     body = render(a.config, a.run)
     p = pathlib.Path(a.readme)
     p.write_text(splice(p.read_text(), body))
     print(f"results: {a.readme} written from {a.run}")
+    tpl = pathlib.Path(a.review + ".in")
+    if a.review:
+        rows = load_rows(a.config)
+        values = load_values(pathlib.Path(a.run) / "spec" / "values.csv")
+        head = (f".. Written by `make results` (scripts/results.py) from {tpl} and the sign-off "
+                f"run in {a.run}; edit the template, not this file.\n\n")
+        pathlib.Path(a.review).write_text(head + fill(tpl.read_text(), rows, values))
+        print(f"results: {a.review} written from {tpl}")
 
 
 if __name__ == "__main__":

@@ -63,3 +63,19 @@ def test_splice_needs_markers():
         results.splice("no markers", "x")
     s = results.splice(f"a\n{results.BEGIN}\nold\n{results.END}\nb", "new")
     assert "new" in s and "old" not in s
+
+
+def test_fill_tokens():
+    rows = results.load_rows(CASES / "rows.toml")
+    vals = results.load_values(CASES / "values.csv")
+    out = results.fill("a {{noise_x12:tt}} b {{noise_x12:worst}}", rows, vals)
+    assert out == "a 127 b 142.4 (ff_hot)"
+
+
+def test_fill_missing_figure_fails():
+    rows = results.load_rows(CASES / "rows.toml")
+    vals = results.load_values(CASES / "values.csv")
+    with pytest.raises(KeyError):
+        results.fill("{{noise_x12:ss_cold}}", rows, vals)
+    with pytest.raises(KeyError):
+        results.fill("{{pm_az:tt}}", rows, vals)
