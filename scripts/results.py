@@ -96,12 +96,11 @@ def table(rows, values):
         tt = [v for w, v, _ in vals if w == "tt"]
         w, v, net = worst(spec, vals)
         m = margin_pct(spec, v)
-        if m is None:
+        if "max" not in spec and "min" not in spec:
             status = "reported"
-        elif m >= 0:
-            status = "met (stretch)" if spec.get("stretch") else "met"
         else:
-            status = "missed (stretch)" if spec.get("stretch") else "missed"
+            ok = v <= spec.get("max", math.inf) and v >= spec.get("min", -math.inf)
+            status = ("met" if ok else "missed") + (" (stretch)" if spec.get("stretch") else "")
         mtxt = "—" if m is None else f"{m:.0f} %"
         nets = sorted({n for _, _, n in vals})
         out.append(f"| {name} | {limit_text(spec)} | {unit} | {fmt(tt[0]) if tt else '—'} | "

@@ -79,3 +79,10 @@ def test_fill_missing_figure_fails():
         results.fill("{{noise_x12:ss_cold}}", rows, vals)
     with pytest.raises(KeyError):
         results.fill("{{pm_az:tt}}", rows, vals)
+
+
+def test_zero_bound_row_is_judged(tmp_path):
+    rows = {"fails": {"max": 0, "unit": "cases"}}
+    ok = results.table(rows, {"fails": [("tt", 0.0, "configured")]})
+    bad = results.table(rows, {"fails": [("tt", 3.0, "configured")]})
+    assert "| met |" in ok and "| missed |" in bad
