@@ -1,0 +1,616 @@
+"""core: the drawn core of coltrimamp (ota + capnet + trimdac), placed and wired with gdstk.
+
+Devices come from the kit's Magic generators (layout/gen.tcl); sizes are read from the schematic
+netlists by instance name each run. Writes build/layout/core.gds and prints the core's area.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "layout")
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+# GDS layers
+M1, M2, M3, M4 = (68, 20), (69, 20), (70, 20), (71, 20)
+V1, V2, V3 = (68, 44), (69, 44), (70, 44)
+CAPM, NWELL, HVI = (89, 44), (64, 20), (75, 20)
+LABEL = {M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+G = 0.005  # grid
+
+
+def snap(v):
+    return round(round(v / G) * G, 4)
+
+
+# ---------------------------------------------------------------- schematic
+
+def read_subckts(paths):
+    """Instances of each .subckt: name -> (ports, [(inst, nets, model, params)])."""
+    cells = {}
+    for path in paths:
+        lines = []
+        for raw in open(os.path.join(ROOT, path)):
+            raw = raw.split("$")[0].rstrip()
+            if not raw or raw.lstrip().startswith("*"):
+                continue
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        cur = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                cur = cells[words[1]] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                cur = None
+            elif cur is not None and words[0][0] in "xX":
+                pos = [w for w in words[1:] if "=" not in w]
+                params = dict(w.lower().split("=") for w in words[1:] if "=" in w)
+                cur[1].append((words[0], pos[:-1], pos[-1], params))
+    return cells
+
+
+def flatten():
+    """Devices of the core: inst -> (model, nets, W, L, m), nets named as in the core's ports."""
+    cells = read_subckts(["cells/core.spice", "cells/ota.spice", "cells/capnet.spice",
+                          "cells/trimdac.spice"])
+    ports, insts = cells["core"]
+    devices = {}
+    for sub, nets, model, _ in insts:
+        sports, sinsts = cells[model]
+        net = dict(zip(sports, nets))
+        for name, dnets, dmodel, p in sinsts:
+            mapped = [net.get(n, f"{model}_{n}") for n in dnets]
+            devices[name] = (dmodel, mapped, float(p.get("w", 0)), float(p.get("l", 0)),
+                             int(float(p.get("m", 1))))
+    return ports, devices
+
+
+# ---------------------------------------------------------------- placement plan
+
+# Capacitor array, rows top to bottom inside a ring of dummy units. A, B, C, D: Cin banks;
+# F: Cf (centre); T: a slot of 3 x 3 trim units Ct, given by TRIM below.
+CAPS = ["DCBBCD",
+        "CDAADC",
+        "TTFFTT",
+        "CDAADC",
+        "DCBBCD"]
+BANK = {"A": "XCA", "B": "XCB", "C": "XCC", "D": "XCD", "F": "XCF"}
+# trim slots, left to right in the T columns: bit k -> XCk_*, h1/h2 the half step, - a dummy
+TRIM = [["444", "444", "44-"],
+        ["333", "322", "10-"],
+        ["333", "223", ["h2", "h1", "1"]],
+        ["444", "444", "-44"]]
+CU_PITCH = 10.5   # Cu capm 8.5 plus 2 um: over the 1.48 um that separate bottom plates need
+CT_PITCH = 3.5    # Ct capm 2 plus 1.5 um
+
+# Transistor rows, top to bottom. A row is blocks; a block is units drawn abutted (shared guard
+# ring) or one device. A unit is an instance name, or "dummy:NET" (every terminal on NET).
+# Input pair: 2-finger units, ABBA x 5 between dummies (common centroid in the row).
+PAIR = ["dummy:ota_tail"] + ["XMP1", "XMP2", "XMP2", "XMP1"] * 5 + ["dummy:ota_tail"]
+# PMOS mirror units W/L 4/2: tail, bias and cascode-bias units share one array
+PUNITS = (["dummy:vdda"] + ["XMPT"] * 5 + ["XMPB", "XMPB2"] + ["XMPT"] * 6 + ["dummy:vdda"])
+# NMOS mirror units 1.5/4: sinks interleaved ABBA, x centroids equal over the two rows
+NUNITS_A = ["dummy:vss", "XMB1", "XMN1", "XMN2", "XMN2", "XMN1", "XMN1", "XMN2", "XMN2", "dummy:vss"]
+NUNITS_B = ["dummy:vss", "XMB3", "XMN2", "XMN1", "XMN1", "XMN2", "XMN2", "XMN1", "XMN1", "dummy:vss"]
+ROWS = [
+    ("p", [PAIR]),
+    ("p", [PUNITS, ["XMPM1"], ["XMPM2"], ["XMPR"]]),
+    ("p", [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"]]),
+    ("n", [["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
+           ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]]),
+    ("n", [NUNITS_A] + [[d] for d in ["XHH", "XLH", "XRH", "XH0", "XL0", "XH1"]]),
+    ("n", [NUNITS_B] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]]),
+]
+ABUT = {id(PAIR), id(PUNITS)}  # PMOS arrays share rings; NMOS units are spaced (hvntm 0.7 um)
+GAP = 0.8          # between guard rings of separate devices
+TRACK = 0.7        # track pitch in a channel
+TRUNK = 0.8        # trunk pitch (metal 4)
+
+
+# ---------------------------------------------------------------- drawing helpers
+
+class Drawing:
+    def __init__(self, lib, top):
+        self.lib, self.top = lib, top
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, half):
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, lower, x, y):
+        """Via from metal `lower` (1, 2 or 3) up one level, with its pads."""
+        if lower == 1:
+            self.square(M1, x, y, 0.16); self.square(V1, x, y, 0.075); self.square(M2, x, y, 0.16)
+        elif lower == 2:
+            self.square(M2, x, y, 0.185); self.square(V2, x, y, 0.1); self.square(M3, x, y, 0.2)
+        else:
+            self.square(M3, x, y, 0.2); self.square(V3, x, y, 0.1); self.square(M4, x, y, 0.2)
+
+    def label(self, layer, text, x, y):
+        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0],
+                                 texttype=LABEL[layer][1]))
+
+    def place(self, cell, x, y, mirror=False):
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=mirror))
+
+
+def box(poly):
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return x0, y0, x1, y1
+
+
+# ---------------------------------------------------------------- device cells
+
+def mos_key(model, w, l, nf):
+    kind = "nfet" if "nfet" in model else "pfet"
+    return f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"), kind
+
+
+def generate(cells):
+    """Run Magic's generators for every (name, device, w, l, nf); returns name -> gdstk cell."""
+    os.makedirs(os.path.join(BUILD, "cells"), exist_ok=True)
+    listing = os.path.join(BUILD, "cells", "list.txt")
+    with open(listing, "w") as f:
+        for name, dev, w, l, nf in cells:
+            f.write(f"{name} {dev} {w} {l} {nf}\n")
+    env = dict(os.environ, GEN_LIST=listing, GEN_DIR=os.path.join(BUILD, "cells"))
+    rc = os.path.join(PDK, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    log = os.path.join(BUILD, "cells", "magic.log")
+    with open(log, "w") as out:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc,
+                        os.path.join(ROOT, "layout", "gen.tcl")], env=env, stdout=out,
+                       stderr=subprocess.STDOUT, check=True, stdin=subprocess.DEVNULL)
+    found = {}
+    for name, *_ in cells:
+        lib = gdstk.read_gds(os.path.join(BUILD, "cells", f"{name}.gds"))
+        dev = [c for c in lib.cells if c.name != name][0]
+        dev.name = name
+        found[name] = dev
+    return found
+
+
+class Mos:
+    """Pins of a generated MOS cell, in its own coordinates."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        polys = cell.polygons
+        diff = [box(p) for p in polys if (p.layer, p.datatype) == (65, 20)][0]
+        m1 = sorted((box(p) for p in polys if (p.layer, p.datatype) == M1), key=lambda b: b[1])
+        self.ring = m1[0]                                   # lower side of the guard ring
+        self.sd = sorted((b for b in m1 if b[1] >= diff[1] - 0.01 and b[3] <= diff[3] + 0.01),
+                         key=lambda b: b[0])
+        gates = [b for b in m1[1:] if b[3] < diff[1]]
+        self.gate = (min(b[0] for b in gates), min(b[1] for b in gates),
+                     max(b[2] for b in gates), max(b[3] for b in gates))
+        self.bbox = [v for pt in cell.bounding_box() for v in pt]
+        prb = [box(p) for p in polys if (p.layer, p.datatype) == (235, 4)][0]
+        self.pitch = prb[2] - prb[0]
+
+
+def mim_unit(lib, gen, name):
+    """A MIM unit from the generator, with its bottom-plate contact on metal 4 left out: the
+    bottom plate is reached on metal 3, so that metal 4 carries the top plate (x) alone.
+    Origin at the capm centre."""
+    capm = [box(p) for p in gen.polygons if (p.layer, p.datatype) == CAPM][0]
+    cx, cy = (capm[0] + capm[2]) / 2, (capm[1] + capm[3]) / 2
+    cell = gdstk.Cell(name)
+    inside = lambda b: b[0] >= capm[0] and b[2] <= capm[2]
+    for p in gen.polygons:
+        key = (p.layer, p.datatype)
+        if key in (CAPM,) or (key in (V3, M4) and inside(box(p))):
+            cell.add(p.copy().translate(-cx, -cy))
+    hw, hh = (capm[2] - capm[0]) / 2, (capm[3] - capm[1]) / 2
+    cell.add(gdstk.rectangle((-hw - 0.2, -hh - 0.2), (hw + 0.2, hh + 0.2), layer=M3[0], datatype=M3[1]))
+    lib.add(cell)
+    return cell, hw
+
+
+# ---------------------------------------------------------------- the core
+
+def main():
+    ports, dev = flatten()
+    os.makedirs(BUILD, exist_ok=True)
+
+    # device cells: one per size; m copies become fingers (nf = m), except the arrays' units
+    unit_nf = {"XMP1": 2, "XMP2": 2}
+    arrays = {u for row in ROWS for blk in row[1] if len(blk) > 1 for u in blk}
+    keyof, gen = {}, {}
+    for name, (model, nets, w, l, m) in dev.items():
+        if "cap_mim" in model:
+            continue
+        nf = unit_nf.get(name, 1) if name in arrays else m
+        key, kind = mos_key(model, w, l, nf)
+        keyof[name] = key
+        gen[key] = (key, f"sky130_fd_pr__{kind}_g5v0d10v5", w, l, nf)
+    cu = next(d for d in dev.values() if d[0].endswith("cap_mim_m3_1") and d[2] > 4)
+    ct = next(d for d in dev.values() if d[0].endswith("cap_mim_m3_1") and d[2] < 4)
+    gen["cu_gen"] = ("cu_gen", "sky130_fd_pr__cap_mim_m3_1", cu[2], cu[3], 1)
+    gen["ct_gen"] = ("ct_gen", "sky130_fd_pr__cap_mim_m3_1", ct[2], ct[3], 1)
+    cells = generate(list(gen.values()))
+
+    lib = gdstk.Library("coltrimamp", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("core")
+    lib.add(top)
+    d = Drawing(lib, top)
+    for key, cell in cells.items():
+        if not key.endswith("_gen"):
+            lib.add(cell)
+    cu_cell, cu_h = mim_unit(lib, cells["cu_gen"], "cap_cu")
+    ct_cell, ct_h = mim_unit(lib, cells["ct_gen"], "cap_ct")
+    mos = {k: Mos(c) for k, c in cells.items() if not k.endswith("_gen")}
+
+    def nets_of(unit):
+        """(drain, gate, source, body) of an instance or a dummy."""
+        if unit.startswith("dummy:"):
+            n = unit.split(":")[1]
+            return n, n, n, n
+        return tuple(dev[unit][1])
+
+    def key_of(unit, block):
+        if unit.startswith("dummy:"):
+            ref = next(u for u in block if not u.startswith("dummy:"))
+            return keyof[ref]
+        return keyof[unit]
+
+    # ---- transistor rows: cell positions and pins
+    rows = []
+    for kind, blocks in ROWS:
+        x, placed = 0.5, []
+        for blk in blocks:
+            abut = id(blk) in ABUT
+            for i, unit in enumerate(blk):
+                k = key_of(unit, blk)
+                c = mos[k]
+                if i == 0 or not abut:
+                    x += -c.bbox[0]
+                else:
+                    x += c.pitch
+                placed.append((unit, k, x, abut and i > 0))
+                if not abut or i == len(blk) - 1:
+                    x += c.bbox[2] + GAP
+        h_top = max(mos[k].bbox[3] for _, k, _, _ in placed)
+        h_bot = min(mos[k].bbox[1] for _, k, _, _ in placed)
+        rows.append((kind, placed, h_top, h_bot, x))
+
+    # pins per row: up (source/drain, to the channel above), down (gate and body, below)
+    pins_up, pins_down = [], []
+    for kind, placed, *_ in rows:
+        up, down = [], []
+        for unit, k, x, shared in placed:
+            c = mos[k]
+            dn, gn, sn, bn = nets_of(unit)
+            for i, s in enumerate(c.sd):
+                up.append((sn if i % 2 == 0 else dn, x + (s[0] + s[2]) / 2, (s[1] + s[3]) / 2))
+            down.append((gn, x + (c.gate[0] + c.gate[2]) / 2, (c.gate[1] + c.gate[3]) / 2))
+            if not shared:
+                down.append((bn, x + c.ring[0] + 0.185, (c.ring[1] + c.ring[3]) / 2))
+        pins_up.append(up)
+        pins_down.append(down)
+
+    def order(pins):
+        seen = []
+        for n, *_ in pins:
+            if n not in seen:
+                seen.append(n)
+        return seen
+
+    # ---- vertical plan, top down: capacitor array, then channels and rows
+    ncol = len(CAPS[0])
+    cap_lines = []   # per cap row: nets of its bottom plates, in the channel below it
+    slots = iter(TRIM)
+    counters = {}
+
+    def take(prefix):
+        counters[prefix] = counters.get(prefix, 0) + 1
+        return f"{prefix}{counters[prefix]}"
+
+    site = {}   # (row, col) -> ("cu", inst) | ("slot", grid of insts)
+    for r, line in enumerate(CAPS):
+        for c, ch in enumerate(line):
+            if ch == "T":
+                grid = next(slots)
+                insts = []
+                for tr in grid:
+                    insts.append([{"-": None, "h1": "XCH_1", "h2": "XCH_2"}[t] if t in ("-", "h1", "h2")
+                                  else take(f"XC{t}_") for t in tr])
+                site[r, c] = ("slot", insts)
+            else:
+                site[r, c] = ("cu", take(BANK[ch]))
+    for r in range(len(CAPS)):
+        nets = []
+        for c in range(ncol):
+            kind, v = site[r, c]
+            units = [v] if kind == "cu" else [u for tr in v for u in tr if u]
+            for u in units:
+                if u == "XCH_2":
+                    nets += [dev[u][1][1]]
+                nets.append(dev[u][1][1])
+        cap_lines.append([n for n in dict.fromkeys(nets)])
+
+    # trunks: nets on more than one track; cap bottom-plate nets first (leftmost)
+    tracks = {}  # net -> list of (layer, y, x0, x1)
+    cap_nets = [n for line in cap_lines for n in line]
+    cap_nets = list(dict.fromkeys(cap_nets))
+
+    # x positions of the array
+    trunk_x = {}
+    for i, n in enumerate(cap_nets):
+        trunk_x[n] = snap(0.6 + TRUNK * i)
+    x_arr = snap(trunk_x[cap_nets[-1]] + 3.0 + 1.5 + cu_h + 0.2)  # left dummy column centre
+    col_x = [x_arr + CU_PITCH * (c + 1) for c in range(ncol)]
+    x_spine = snap(col_x[-1] + CU_PITCH / 2)
+
+    # rows of the array: y of each capm centre, going down; channels between
+    y = 0.0
+    dummy_y = [y]
+    row_y, line_y = [], []
+    prev_bottom = y - cu_h - 0.2
+    prev_bottom_capm = y - cu_h
+    y_cursor = prev_bottom_capm - 2.0          # top dummy row: no channel under it
+    for r in range(len(CAPS)):
+        half = cu_h + 0.2
+        has_slot = any(site[r, c][0] == "slot" for c in range(ncol))
+        half_met = CT_PITCH + ct_h + 0.2 if has_slot else half
+        half_capm = max(cu_h, CT_PITCH + ct_h) if has_slot else cu_h
+        yc = y_cursor - half_capm
+        row_y.append(yc)
+        ys = [yc - half_met - 0.8 - TRACK * i for i in range(len(cap_lines[r]))]
+        line_y.append(ys)
+        y_cursor = ys[-1] - 0.8 + 0.2 - 0.0
+        y_cursor -= 0.0
+    dummy_y.append(y_cursor - 0.2 - cu_h)
+    y_array_bottom = dummy_y[-1] - cu_h - 0.2 - 1.5   # below the bottom dummies' tabs
+
+    # ---- draw the array
+    def cap_cell(x, yc, cell):
+        d.place(cell, x, yc)
+
+    def dummy_short(x, yc, h, direction):
+        """Top plate to bottom plate of a dummy unit, through a tab outside its capm."""
+        dx, dy = direction
+        e = h + 0.2
+        if dx:
+            x0, x1 = x + dx * e, x + dx * (h + 1.2)
+            d.rect(M3, x0, yc - 0.5, x1, yc + 0.5)
+            vx = x + dx * (h + 0.7)
+            d.square(V3, vx, yc, 0.1)
+            d.rect(M4, x + dx * (h - 0.3), yc - 0.5, vx + dx * 0.3, yc + 0.5)
+        else:
+            y0, y1 = yc + dy * e, yc + dy * (h + 1.2)
+            d.rect(M3, x - 0.5, y0, x + 0.5, y1)
+            vy = yc + dy * (h + 0.7)
+            d.square(V3, x, vy, 0.1)
+            d.rect(M4, x - 0.5, yc + dy * (h - 0.3), x + 0.5, vy + dy * 0.3)
+
+    all_cols = [x_arr] + col_x + [col_x[-1] + CU_PITCH]
+    # dummy ring
+    for i, x in enumerate(all_cols):
+        for yy, dy in ((dummy_y[0], 1), (dummy_y[1], -1)):
+            cap_cell(x, yy, cu_cell)
+            dummy_short(x, yy, cu_h, (0, dy))
+    for r, yc in enumerate(row_y):
+        for x, dx in ((all_cols[0], -1), (all_cols[-1], 1)):
+            cap_cell(x, yc, cu_cell)
+            dummy_short(x, yc, cu_h, (dx, 0))
+
+    stubs = []  # (net, x, y_from): metal 3 down to the net's line, via 2 there
+
+    for r, yc in enumerate(row_y):
+        # x strap over the row's top plates, to the spine
+        d.rect(M4, col_x[0] - cu_h + 0.3, yc - 1.0, x_spine + 0.4, yc + 1.0)
+        for c in range(ncol):
+            kind, v = site[r, c]
+            xc = col_x[c]
+            if kind == "cu":
+                cap_cell(xc, yc, cu_cell)
+                stubs.append((dev[v][1][1], xc, yc - cu_h))
+                continue
+            # a slot of 3 x 3 Ct
+            pos = lambda i, j: (xc + CT_PITCH * (j - 1), yc + CT_PITCH * (1 - i))
+            net = {}
+            for i in range(3):
+                for j in range(3):
+                    u = v[i][j]
+                    x, yy = pos(i, j)
+                    cap_cell(x, yy, ct_cell)
+                    net[i, j] = dev[u][1][1] if u else None
+            # top plates on x: columns joined through the middle row (the strap)
+            for j in range(3):
+                on_x = [i for i in range(3) if v[i][j] and v[i][j] != "XCH_2"]
+                if len(on_x) > 1:
+                    x = pos(0, j)[0]
+                    d.rect(M4, x - 0.5, pos(max(on_x), j)[1], x + 0.5, pos(min(on_x), j)[1])
+            # bottom plates: bridges between neighbours on the same net
+            for i in range(3):
+                for j in range(3):
+                    if net[i, j] is None:
+                        continue
+                    x, yy = pos(i, j)
+                    if j < 2 and net[i, j + 1] == net[i, j]:
+                        d.rect(M3, x + ct_h, yy - 0.5, x + CT_PITCH - ct_h, yy + 0.5)
+                    if i < 2 and net[i + 1, j] == net[i, j]:
+                        d.rect(M3, x - 0.5, yy - CT_PITCH + ct_h, x + 0.5, yy - ct_h)
+            # each group down to its line: from a bottom-row unit, or by a wire in a gap
+            groups, seen = [], set()
+            for i in range(3):
+                for j in range(3):
+                    if net[i, j] is None or (i, j) in seen:
+                        continue
+                    grp, todo = set(), [(i, j)]
+                    while todo:
+                        a = todo.pop()
+                        if a in grp:
+                            continue
+                        grp.add(a)
+                        for b in ((a[0] + 1, a[1]), (a[0] - 1, a[1]), (a[0], a[1] + 1), (a[0], a[1] - 1)):
+                            if b in net and net[b] == net[a]:
+                                todo.append(b)
+                    seen |= grp
+                    groups.append(grp)
+            used = set()
+            for grp in groups:
+                n = net[next(iter(grp))]
+                low = sorted(a for a in grp if a[0] == 2)
+                if low:
+                    x, yy = pos(*low[0])
+                    stubs.append((n, x, yy - ct_h))
+                    continue
+                mids = sorted(a for a in grp if a[0] == 1)
+                for gap in (0, 1):
+                    if gap in used:
+                        continue
+                    side = [a for a in mids if a[1] in (gap, gap + 1)]
+                    if side:
+                        break
+                used.add(gap)
+                a = side[0]
+                x, yy = pos(*a)
+                gx = pos(1, gap)[0] + CT_PITCH / 2
+                d.rect(M3, x, yy - 0.25, gx, yy + 0.25)
+                d.rect(M3, gx - 0.23, yy + 0.25, gx + 0.23, yy - 0.25 - 0.01)
+                stubs.append((n, gx, yy, 0.46))
+            # dummies: shorted, tab into the channel below
+            for i in range(3):
+                for j in range(3):
+                    if v[i][j] is None:
+                        x, yy = pos(i, j)
+                        dummy_short(x, yy, ct_h, (0, -1))
+            # half step: XCH_2's top plate (bhm) to XCH_1's bottom plate
+            if any("XCH_2" in tr for tr in v):
+                i2, j2 = next((i, j) for i in range(3) for j in range(3) if v[i][j] == "XCH_2")
+                i1, j1 = next((i, j) for i in range(3) for j in range(3) if v[i][j] == "XCH_1")
+                x2, y2 = pos(i2, j2)
+                x1, y1 = pos(i1, j1)
+                yl = y1 - ct_h - 0.2 - 0.6
+                d.square(V3, x1, yl, 0.1)
+                d.rect(M4, x2 - 0.3, y2, x2 + 0.3, yl - 0.3)
+                d.rect(M4, x2 - 0.3, yl - 0.3, x1 + 0.3, yl + 0.3)
+                d.rect(M3, x1 - 0.25, yl - 0.3, x1 + 0.25, yl + 0.3)
+
+        # stubs of this row down to the lines of its channel
+        for s in stubs:
+            n, x, yfrom = s[:3]
+            w = s[3] if len(s) > 3 else 0.5
+            ly = line_y[r][cap_lines[r].index(n)]
+            d.rect(M3, x - w / 2, yfrom, x + w / 2, ly - 0.2)
+            d.via(2, x, ly)
+        for n, ly in zip(cap_lines[r], line_y[r]):
+            xs = [s[1] for s in stubs if s[0] == n]
+            tracks.setdefault(n, []).append((M2, ly, min(xs), max(xs)))
+        stubs = []
+
+    # ---- transistor channels and rows, going down from the array
+    y = y_array_bottom - 1.4
+    row_pos = []
+    for k, (kind, placed, h_top, h_bot, width) in enumerate(rows):
+        upper = order(pins_down[k - 1]) if k else []
+        lower = order(pins_up[k])
+        ys_up = [y - TRACK * i for i in range(len(upper))]
+        y0 = (ys_up[-1] - TRACK * 1.5) if upper else y
+        ys_low = [y0 - TRACK * i for i in range(len(lower))]
+        y = ys_low[-1] - 0.6 - h_top
+        row_pos.append(y)
+        chan = {}
+        for n, yy in zip(upper, ys_up):
+            chan[("d", n)] = yy
+        for n, yy in zip(lower, ys_low):
+            chan[("u", n)] = yy
+        # gate and body stubs of the row above
+        if k:
+            for n, x, py in pins_down[k - 1]:
+                ty = chan[("d", n)]
+                yrow = row_pos[k - 1]
+                d.via(1, x, yrow + py)
+                d.rect(M2, x - 0.16, yrow + py, x + 0.16, ty)
+                d.via(2, x, ty)
+            for n in upper:
+                xs = [x for m, x, _ in pins_down[k - 1] if m == n]
+                tracks.setdefault(n, []).append((M3, chan[("d", n)], min(xs), max(xs)))
+        for n in lower:
+            xs = [x for m, x, _ in pins_up[k] if m == n]
+            tracks.setdefault(n, []).append((M3, chan[("u", n)], min(xs), max(xs)))
+        chan_up = chan
+        for n, x, py in pins_up[k]:
+            ty = chan[("u", n)]
+            d.via(1, x, y + py)
+            d.rect(M2, x - 0.16, y + py, x + 0.16, ty)
+            d.via(2, x, ty)
+        y = y + h_bot - 0.6
+        y -= 0.0
+    # the last row's gates and bodies: a channel below it
+    last = len(rows) - 1
+    lower = order(pins_down[last])
+    ys = [y - 0.4 - TRACK * i for i in range(len(lower))]
+    for n, x, py in pins_down[last]:
+        ty = ys[lower.index(n)]
+        d.via(1, x, row_pos[last] + py)
+        d.rect(M2, x - 0.16, row_pos[last] + py, x + 0.16, ty)
+        d.via(2, x, ty)
+    for n, yy in zip(lower, ys):
+        xs = [x for m, x, _ in pins_down[last] if m == n]
+        tracks.setdefault(n, []).append((M3, yy, min(xs), max(xs)))
+    y_bottom = ys[-1] - 0.8
+
+    # ---- place the transistors; wells and the high-voltage marker
+    for (kind, placed, h_top, h_bot, width), yr in zip(rows, row_pos):
+        for unit, k, x, _ in placed:
+            c = mos[k]
+            d.place(c.cell, x, yr)
+            d.rect(M1, x + c.gate[0], yr + c.gate[1], x + c.gate[2], yr + c.gate[3])  # fingers' gates
+        if kind == "p" and placed[0][0] != PAIR[0]:
+            x0 = min(x + mos[k].bbox[0] for _, k, x, _ in placed)
+            x1 = max(x + mos[k].bbox[2] for _, k, x, _ in placed)
+            d.rect(NWELL, x0, yr + h_bot, x1, yr + h_top)
+    xr0 = min(x + mos[k].bbox[0] for r in rows for _, k, x, _ in r[1])
+    xr1 = max(x + mos[k].bbox[2] for r in rows for _, k, x, _ in r[1])
+    d.rect(HVI, xr0, row_pos[-1] + rows[-1][3], xr1, row_pos[0] + rows[0][2])
+
+    # ---- tracks, trunks and labels
+    x_next = 0.6 + TRUNK * len(cap_nets)
+    trunk_x["x"] = x_spine
+    for n, ts in tracks.items():
+        if len(ts) > 1 and n not in trunk_x:
+            while abs(x_next - x_spine) < TRUNK:
+                x_next += TRUNK
+            trunk_x[n] = snap(x_next)
+            x_next += TRUNK
+    for n, ts in tracks.items():
+        tx = trunk_x.get(n)
+        for layer, ty, x0, x1 in ts:
+            if tx is not None:
+                x0, x1 = min(x0, tx), max(x1, tx)
+            d.rect(layer, x0 - 0.2, ty - 0.15, x1 + 0.2, ty + 0.15)
+            if tx is not None:
+                if layer == M2:
+                    d.via(2, tx, ty)
+                d.via(3, tx, ty)
+        if tx is not None:
+            ys = [t[1] for t in ts]
+            top_y = max(ys)
+            if n == "x":
+                top_y = row_y[0]
+            d.rect(M4, tx - 0.2, min(ys) - 0.2, tx + 0.2, top_y + 0.2)
+    for n in ports:
+        layer, ty, x0, x1 = tracks[n][-1]
+        d.label(layer, n, x0 if n not in trunk_x else min(x0, trunk_x[n]), ty)
+
+    # ---- write
+    out = os.path.join(BUILD, "core.gds")
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {x1 - x0:.2f} um x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2 -> {out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

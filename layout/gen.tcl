@@ -1,0 +1,25 @@
+# Device cells for the core, from the kit's own Magic generators.
+# Reads $::env(GEN_LIST): one cell a line, "name device w l nf guard-vias"; writes NAME.gds
+# into $::env(GEN_DIR). Run by core.py through magic -dnull -noconsole with the sky130A rc.
+
+set dir $::env(GEN_DIR)
+set f [open $::env(GEN_LIST)]
+foreach line [split [read $f] "\n"] {
+    if {[llength $line] < 5} continue
+    lassign $line name dev w l nf
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set p [sky130::${dev}_defaults]
+    dict set p w $w
+    dict set p l $l
+    if {[string match *fet* $dev]} {
+        dict set p nf $nf
+        # metal 1 on the guard ring's lower side: the body is wired from below
+        dict set p viagb 100
+    }
+    magic::gencell sky130::$dev d {*}$p
+    gds write $dir/$name.gds
+}
+close $f
+quit -noprompt
