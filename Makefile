@@ -4,11 +4,15 @@
 #   make sim CORNER=ss_hot           the same, by the corner's name
 #   make startup                     whole channel with its ctrl through d_cosim, at tt
 #   make test                        ctrl lint and testbench, then the sign-off (what CI runs)
-#   make layout | extract | fpn | datasheet   not built yet: each stops and names its pending row
+#   make layout                      draws the core: build/layout/core.gds, its area, a plot
+#   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
+#   make fpn | datasheet             not built yet: each stops and names its pending row
 # Everything generated goes to build/.
 
 SIGNOFF ?= signoff
 NGSPICE ?= ngspice
+PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/coltrimamp.toml
 VVP     := build/rtl/coltrim_cosim.vvp
 
@@ -69,10 +73,14 @@ test: $(VVP)
 	@echo "Open items, signoff/pending (not built or not met yet):"; sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
+# the drawn core: gdstk over the kit's Magic generators, then its plot (KLayout's Python)
 layout:
-	@echo "make layout: the drawn core is not built yet (signoff/pending: core_layout)" >&2; exit 1
-extract:
-	@echo "make extract: no drawn core to extract yet (signoff/pending: core_extracted)" >&2; exit 1
+	$(PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# Magic extraction (capacitance only) and LVS of the core: build/extracted/core.spice
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
 fpn:
 	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
 datasheet:

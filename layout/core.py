@@ -81,13 +81,14 @@ CAPS = ["DCBBCD",
         "CDAADC",
         "DCBBCD"]
 BANK = {"A": "XCA", "B": "XCB", "C": "XCC", "D": "XCD", "F": "XCF"}
-# trim slots, left to right in the T columns: bit k -> XCk_*, h1/h2 the half step, - a dummy
-TRIM = [["444", "444", "44-"],
-        ["333", "322", "10-"],
-        ["333", "223", ["h2", "h1", "1"]],
-        ["444", "444", "-44"]]
-CU_PITCH = 10.5   # Cu capm 8.5 plus 2 um: over the 1.48 um that separate bottom plates need
-CT_PITCH = 3.5    # Ct capm 2 plus 1.5 um
+# trim slots, left to right in the T columns: bit k -> XCk_*, h1/h2 the half step, - empty.
+# Every group of a net touches the top row (wired up) or the bottom row (wired down).
+TRIM = [["444", "444", "441"],
+        ["333", "32-", "02-"],
+        ["333", "-23", ["h2", "2", "h1"]],
+        ["444", "444", "144"]]
+CU_PITCH = 10.8   # a trim slot's capm spans 9.2 um; 1.6 um to the next: metal 3 1.34 um off capm
+CT_PITCH = 3.6    # Ct capm 2 plus 1.6 um: another net's metal 3 stays 1.34 um from a capm
 
 # Transistor rows, top to bottom. A row is blocks; a block is units drawn abutted (shared guard
 # ring) or one device. A unit is an instance name, or "dummy:NET" (every terminal on NET).
@@ -190,9 +191,10 @@ class Mos:
         self.ring = m1[0]                                   # lower side of the guard ring
         self.sd = sorted((b for b in m1 if b[1] >= diff[1] - 0.01 and b[3] <= diff[3] + 0.01),
                          key=lambda b: b[0])
-        gates = [b for b in m1[1:] if b[3] < diff[1]]
+        gates = sorted((b for b in m1[1:] if b[3] < diff[1]), key=lambda b: b[0])
         self.gate = (min(b[0] for b in gates), min(b[1] for b in gates),
                      max(b[2] for b in gates), max(b[3] for b in gates))
+        self.gate_x = (gates[0][0] + gates[0][2]) / 2   # first finger: clear of the drains
         self.bbox = [v for pt in cell.bounding_box() for v in pt]
         prb = [box(p) for p in polys if (p.layer, p.datatype) == (235, 4)][0]
         self.pitch = prb[2] - prb[0]
@@ -224,12 +226,14 @@ def main():
 
     # device cells: one per size; m copies become fingers (nf = m), except the arrays' units
     unit_nf = {"XMP1": 2, "XMP2": 2}
+    fingers = {"XSCP": 2, "XSDP": 2}   # 8 um switches as two fingers of 4 um: a lower row
     arrays = {u for row in ROWS for blk in row[1] if len(blk) > 1 for u in blk}
     keyof, gen = {}, {}
     for name, (model, nets, w, l, m) in dev.items():
         if "cap_mim" in model:
             continue
-        nf = unit_nf.get(name, 1) if name in arrays else m
+        nf = unit_nf.get(name, 1) if name in arrays else m * fingers.get(name, 1)
+        w = w / fingers.get(name, 1)
         key, kind = mos_key(model, w, l, nf)
         keyof[name] = key
         gen[key] = (key, f"sky130_fd_pr__{kind}_g5v0d10v5", w, l, nf)
@@ -292,7 +296,7 @@ def main():
             dn, gn, sn, bn = nets_of(unit)
             for i, s in enumerate(c.sd):
                 up.append((sn if i % 2 == 0 else dn, x + (s[0] + s[2]) / 2, (s[1] + s[3]) / 2))
-            down.append((gn, x + (c.gate[0] + c.gate[2]) / 2, (c.gate[1] + c.gate[3]) / 2))
+            down.append((gn, x + c.gate_x, (c.gate[1] + c.gate[3]) / 2))
             if not shared:
                 down.append((bn, x + c.ring[0] + 0.185, (c.ring[1] + c.ring[3]) / 2))
         pins_up.append(up)
@@ -327,85 +331,99 @@ def main():
                 site[r, c] = ("slot", insts)
             else:
                 site[r, c] = ("cu", take(BANK[ch]))
+    # slots: groups of a net joined by bridges; each leaves by a top unit (up) or a bottom one
+    exits = {}   # (row, col) -> [(net, i, j, "up"|"down")]
+    for (r, c), (kind, v) in site.items():
+        if kind != "slot":
+            continue
+        net = {(i, j): dev[v[i][j]][1][1] if v[i][j] else None for i in range(3) for j in range(3)}
+        seen, out = set(), []
+        for a0 in sorted(net):
+            if net[a0] is None or a0 in seen:
+                continue
+            grp, todo = set(), [a0]
+            while todo:
+                a = todo.pop()
+                if a in grp:
+                    continue
+                grp.add(a)
+                for b in ((a[0] + 1, a[1]), (a[0] - 1, a[1]), (a[0], a[1] + 1), (a[0], a[1] - 1)):
+                    if net.get(b) == net[a]:
+                        todo.append(b)
+            seen |= grp
+            low = sorted(a for a in grp if a[0] == 2)
+            high = sorted((a for a in grp if a[0] == 0), key=lambda a: a[1] == 1)  # off the Cu stubs
+            if low:
+                out.append((net[a0], *low[0], "down"))
+            elif high:
+                out.append((net[a0], *high[0], "up"))
+            else:
+                raise SystemExit(f"trim slot ({r}, {c}): a group of {net[a0]} reaches no edge row")
+        exits[r, c] = out
     for r in range(len(CAPS)):
         nets = []
         for c in range(ncol):
             kind, v = site[r, c]
-            units = [v] if kind == "cu" else [u for tr in v for u in tr if u]
-            for u in units:
-                if u == "XCH_2":
-                    nets += [dev[u][1][1]]
-                nets.append(dev[u][1][1])
-        cap_lines.append([n for n in dict.fromkeys(nets)])
+            if kind == "cu":
+                nets.append(dev[v][1][1])
+            else:
+                nets += [e[0] for e in exits[r, c] if e[3] == "down"]
+        if r + 1 < len(CAPS):   # the next row's groups that leave upwards, lowest in the channel
+            nets += [e[0] for c in range(ncol) if site[r + 1, c][0] == "slot"
+                     for e in exits[r + 1, c] if e[3] == "up"]
+        cap_lines.append(list(dict.fromkeys(nets)))
 
     # trunks: nets on more than one track; cap bottom-plate nets first (leftmost)
     tracks = {}  # net -> list of (layer, y, x0, x1)
-    cap_nets = [n for line in cap_lines for n in line]
-    cap_nets = list(dict.fromkeys(cap_nets))
-
-    # x positions of the array
-    trunk_x = {}
-    for i, n in enumerate(cap_nets):
-        trunk_x[n] = snap(0.6 + TRUNK * i)
-    x_arr = snap(trunk_x[cap_nets[-1]] + 3.0 + 1.5 + cu_h + 0.2)  # left dummy column centre
+    cap_nets = list(dict.fromkeys(n for line in cap_lines for n in line))
+    trunk_x = {n: snap(0.6 + TRUNK * i) for i, n in enumerate(cap_nets)}
+    x_arr = snap(trunk_x[cap_nets[-1]] + 2.0 + cu_h)  # left dummies' capm 1.34 um off the trunks' pads
     col_x = [x_arr + CU_PITCH * (c + 1) for c in range(ncol)]
     x_spine = snap(col_x[-1] + CU_PITCH / 2)
 
-    # rows of the array: y of each capm centre, going down; channels between
-    y = 0.0
-    dummy_y = [y]
+    # rows of the array: capm centres going down, a channel of lines under each row; another
+    # net's metal 3 (a stub's pad) keeps 1.34 um from a capm
+    dummy_y = [0.0]
     row_y, line_y = [], []
-    prev_bottom = y - cu_h - 0.2
-    prev_bottom_capm = y - cu_h
-    y_cursor = prev_bottom_capm - 2.0          # top dummy row: no channel under it
+    y_cursor = -cu_h - 2.0                      # capm top of the first row
     for r in range(len(CAPS)):
-        half = cu_h + 0.2
         has_slot = any(site[r, c][0] == "slot" for c in range(ncol))
-        half_met = CT_PITCH + ct_h + 0.2 if has_slot else half
         half_capm = max(cu_h, CT_PITCH + ct_h) if has_slot else cu_h
         yc = y_cursor - half_capm
         row_y.append(yc)
-        ys = [yc - half_met - 0.8 - TRACK * i for i in range(len(cap_lines[r]))]
+        ys = [yc - half_capm - 1.6 - TRACK * i for i in range(len(cap_lines[r]))]
         line_y.append(ys)
-        y_cursor = ys[-1] - 0.8 + 0.2 - 0.0
-        y_cursor -= 0.0
-    dummy_y.append(y_cursor - 0.2 - cu_h)
-    y_array_bottom = dummy_y[-1] - cu_h - 0.2 - 1.5   # below the bottom dummies' tabs
+        y_cursor = ys[-1] - 1.6
+    dummy_y.append(y_cursor - cu_h)
+    y_array_bottom = dummy_y[-1] - cu_h - 0.2 - 1.0   # below the bottom dummies' tabs
 
     # ---- draw the array
-    def cap_cell(x, yc, cell):
-        d.place(cell, x, yc)
-
     def dummy_short(x, yc, h, direction):
         """Top plate to bottom plate of a dummy unit, through a tab outside its capm."""
         dx, dy = direction
         e = h + 0.2
         if dx:
-            x0, x1 = x + dx * e, x + dx * (h + 1.2)
-            d.rect(M3, x0, yc - 0.5, x1, yc + 0.5)
+            d.rect(M3, x + dx * e, yc - 0.5, x + dx * (h + 1.2), yc + 0.5)
             vx = x + dx * (h + 0.7)
             d.square(V3, vx, yc, 0.1)
             d.rect(M4, x + dx * (h - 0.3), yc - 0.5, vx + dx * 0.3, yc + 0.5)
         else:
-            y0, y1 = yc + dy * e, yc + dy * (h + 1.2)
-            d.rect(M3, x - 0.5, y0, x + 0.5, y1)
+            d.rect(M3, x - 0.5, yc + dy * e, x + 0.5, yc + dy * (h + 1.2))
             vy = yc + dy * (h + 0.7)
             d.square(V3, x, vy, 0.1)
             d.rect(M4, x - 0.5, yc + dy * (h - 0.3), x + 0.5, vy + dy * 0.3)
 
     all_cols = [x_arr] + col_x + [col_x[-1] + CU_PITCH]
-    # dummy ring
-    for i, x in enumerate(all_cols):
+    for x in all_cols:                                   # dummy ring, plates shorted outwards
         for yy, dy in ((dummy_y[0], 1), (dummy_y[1], -1)):
-            cap_cell(x, yy, cu_cell)
+            d.place(cu_cell, x, yy)
             dummy_short(x, yy, cu_h, (0, dy))
-    for r, yc in enumerate(row_y):
+    for yc in row_y:
         for x, dx in ((all_cols[0], -1), (all_cols[-1], 1)):
-            cap_cell(x, yc, cu_cell)
+            d.place(cu_cell, x, yc)
             dummy_short(x, yc, cu_h, (dx, 0))
 
-    stubs = []  # (net, x, y_from): metal 3 down to the net's line, via 2 there
-
+    stubs = []  # (channel, net, x, y from, direction): metal 3 to the net's line, via 2 there
     for r, yc in enumerate(row_y):
         # x strap over the row's top plates, to the spine
         d.rect(M4, col_x[0] - cu_h + 0.3, yc - 1.0, x_spine + 0.4, yc + 1.0)
@@ -413,80 +431,36 @@ def main():
             kind, v = site[r, c]
             xc = col_x[c]
             if kind == "cu":
-                cap_cell(xc, yc, cu_cell)
-                stubs.append((dev[v][1][1], xc, yc - cu_h))
+                d.place(cu_cell, xc, yc)
+                stubs.append((r, dev[v][1][1], xc, yc - cu_h, -1))
                 continue
-            # a slot of 3 x 3 Ct
             pos = lambda i, j: (xc + CT_PITCH * (j - 1), yc + CT_PITCH * (1 - i))
-            net = {}
             for i in range(3):
                 for j in range(3):
-                    u = v[i][j]
-                    x, yy = pos(i, j)
-                    cap_cell(x, yy, ct_cell)
-                    net[i, j] = dev[u][1][1] if u else None
-            # top plates on x: columns joined through the middle row (the strap)
+                    if v[i][j]:
+                        d.place(ct_cell, *pos(i, j))
+            # top plates on x: each column joined through the middle row (under the strap)
             for j in range(3):
-                on_x = [i for i in range(3) if v[i][j] and v[i][j] != "XCH_2"]
-                if len(on_x) > 1:
-                    x = pos(0, j)[0]
-                    d.rect(M4, x - 0.5, pos(max(on_x), j)[1], x + 0.5, pos(min(on_x), j)[1])
+                on_x = [i for i in range(3) if v[i][j] and v[i][j] != "XCH_2"] + [1]
+                x = pos(0, j)[0]
+                d.rect(M4, x - 0.5, pos(max(on_x), j)[1], x + 0.5, pos(min(on_x), j)[1])
             # bottom plates: bridges between neighbours on the same net
-            for i in range(3):
-                for j in range(3):
-                    if net[i, j] is None:
-                        continue
-                    x, yy = pos(i, j)
-                    if j < 2 and net[i, j + 1] == net[i, j]:
-                        d.rect(M3, x + ct_h, yy - 0.5, x + CT_PITCH - ct_h, yy + 0.5)
-                    if i < 2 and net[i + 1, j] == net[i, j]:
-                        d.rect(M3, x - 0.5, yy - CT_PITCH + ct_h, x + 0.5, yy - ct_h)
-            # each group down to its line: from a bottom-row unit, or by a wire in a gap
-            groups, seen = [], set()
-            for i in range(3):
-                for j in range(3):
-                    if net[i, j] is None or (i, j) in seen:
-                        continue
-                    grp, todo = set(), [(i, j)]
-                    while todo:
-                        a = todo.pop()
-                        if a in grp:
-                            continue
-                        grp.add(a)
-                        for b in ((a[0] + 1, a[1]), (a[0] - 1, a[1]), (a[0], a[1] + 1), (a[0], a[1] - 1)):
-                            if b in net and net[b] == net[a]:
-                                todo.append(b)
-                    seen |= grp
-                    groups.append(grp)
-            used = set()
-            for grp in groups:
-                n = net[next(iter(grp))]
-                low = sorted(a for a in grp if a[0] == 2)
-                if low:
-                    x, yy = pos(*low[0])
-                    stubs.append((n, x, yy - ct_h))
+            net = {(i, j): dev[v[i][j]][1][1] if v[i][j] else None for i in range(3) for j in range(3)}
+            for (i, j), n in net.items():
+                if n is None:
                     continue
-                mids = sorted(a for a in grp if a[0] == 1)
-                for gap in (0, 1):
-                    if gap in used:
-                        continue
-                    side = [a for a in mids if a[1] in (gap, gap + 1)]
-                    if side:
-                        break
-                used.add(gap)
-                a = side[0]
-                x, yy = pos(*a)
-                gx = pos(1, gap)[0] + CT_PITCH / 2
-                d.rect(M3, x, yy - 0.25, gx, yy + 0.25)
-                d.rect(M3, gx - 0.23, yy + 0.25, gx + 0.23, yy - 0.25 - 0.01)
-                stubs.append((n, gx, yy, 0.46))
-            # dummies: shorted, tab into the channel below
-            for i in range(3):
-                for j in range(3):
-                    if v[i][j] is None:
-                        x, yy = pos(i, j)
-                        dummy_short(x, yy, ct_h, (0, -1))
-            # half step: XCH_2's top plate (bhm) to XCH_1's bottom plate
+                x, yy = pos(i, j)
+                if j < 2 and net[i, j + 1] == n:
+                    d.rect(M3, x + ct_h, yy - 0.5, x + CT_PITCH - ct_h, yy + 0.5)
+                if i < 2 and net[i + 1, j] == n:
+                    d.rect(M3, x - 0.5, yy - CT_PITCH + ct_h, x + 0.5, yy - ct_h)
+            for n, i, j, way in exits[r, c]:
+                x, yy = pos(i, j)
+                if way == "down":
+                    stubs.append((r, n, x, yy - ct_h, -1))
+                else:
+                    stubs.append((r - 1, n, x, yy + ct_h, 1))
+            # half step: XCH_2's top plate (bhm) to XCH_1's bottom plate, under the slot
             if any("XCH_2" in tr for tr in v):
                 i2, j2 = next((i, j) for i in range(3) for j in range(3) if v[i][j] == "XCH_2")
                 i1, j1 = next((i, j) for i in range(3) for j in range(3) if v[i][j] == "XCH_1")
@@ -496,19 +470,16 @@ def main():
                 d.square(V3, x1, yl, 0.1)
                 d.rect(M4, x2 - 0.3, y2, x2 + 0.3, yl - 0.3)
                 d.rect(M4, x2 - 0.3, yl - 0.3, x1 + 0.3, yl + 0.3)
-                d.rect(M3, x1 - 0.25, yl - 0.3, x1 + 0.25, yl + 0.3)
 
-        # stubs of this row down to the lines of its channel
-        for s in stubs:
-            n, x, yfrom = s[:3]
-            w = s[3] if len(s) > 3 else 0.5
-            ly = line_y[r][cap_lines[r].index(n)]
-            d.rect(M3, x - w / 2, yfrom, x + w / 2, ly - 0.2)
-            d.via(2, x, ly)
-        for n, ly in zip(cap_lines[r], line_y[r]):
-            xs = [s[1] for s in stubs if s[0] == n]
+    # stubs to the lines of their channels; the lines on metal 2
+    for ch, n, x, yfrom, way in stubs:
+        ly = line_y[ch][cap_lines[ch].index(n)]
+        d.rect(M3, x - 0.25, yfrom, x + 0.25, ly - way * 0.2)
+        d.via(2, x, ly)
+    for ch in range(len(CAPS)):
+        for n, ly in zip(cap_lines[ch], line_y[ch]):
+            xs = [s[2] for s in stubs if s[0] == ch and s[1] == n]
             tracks.setdefault(n, []).append((M2, ly, min(xs), max(xs)))
-        stubs = []
 
     # ---- transistor channels and rows, going down from the array
     y = y_array_bottom - 1.4
@@ -564,9 +535,12 @@ def main():
 
     # ---- place the transistors; wells and the high-voltage marker
     for (kind, placed, h_top, h_bot, width), yr in zip(rows, row_pos):
-        for unit, k, x, _ in placed:
+        for n, (unit, k, x, shared) in enumerate(placed):
             c = mos[k]
             d.place(c.cell, x, yr)
+            if shared:   # abutted units: their rings' metal 1 joined
+                px = placed[n - 1][2]
+                d.rect(M1, px + c.ring[0], yr + c.ring[1], x + c.ring[2], yr + c.ring[3])
             d.rect(M1, x + c.gate[0], yr + c.gate[1], x + c.gate[2], yr + c.gate[3])  # fingers' gates
         if kind == "p" and placed[0][0] != PAIR[0]:
             x0 = min(x + mos[k].bbox[0] for _, k, x, _ in placed)
@@ -590,10 +564,12 @@ def main():
         for layer, ty, x0, x1 in ts:
             if tx is not None:
                 x0, x1 = min(x0, tx), max(x1, tx)
-            d.rect(layer, x0 - 0.2, ty - 0.15, x1 + 0.2, ty + 0.15)
+            x1 = max(x1, x0 + 0.6)   # a lone pad: metal area
+            d.rect(layer, x0 - 0.2, ty - 0.2, x1 + 0.2, ty + 0.2)
             if tx is not None:
                 if layer == M2:
                     d.via(2, tx, ty)
+                    d.square(M3, tx, ty, 0.25)      # metal 3 of the stack: 0.24 um2 at least
                 d.via(3, tx, ty)
         if tx is not None:
             ys = [t[1] for t in ts]
