@@ -1,7 +1,9 @@
-* core_op: operating point of the drawn core in its auto-zero phase
+* core_op: the drawn core settled in its auto-zero phase
 *
 * The AZ switch closes the OTA in unity gain (x to out), every bank and trim bit is low, and the
-* column sink's diode gives nbias from the bench's 2 uA, as at the top level. Prints:
+* column sink's diode gives nbias from the bench's 2 uA, as at the top level. The supplies ramp
+* in 1 us and the figures are read 20 us later, from a transient (ngspice's operating point of
+* this loop needs its transient fallback). Prints:
 *   i_core_ua   current from the core's vdda (the OTA and its bias branches)
 *   vaz_mv      magnitude of out - inp: the offset that auto-zero stores on x
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,8 +13,8 @@
 .include cells/trimdac.spice
 .include cells/core.spice
 
-vcore vdda 0 {vdd}
-vcs vdda_cs 0 {vdd}
+vcore vdda 0 pwl(0 0 1u {vdd})
+vcs vdda_cs 0 pwl(0 0 1u {vdd})
 ib vdda_cs ibias 2u
 vcol col 0 1.3
 xcs col ibias nbias vdda_cs 0 csink
@@ -22,9 +24,9 @@ vinp inp 0 0.9
 vth vtrimh 0 0.352
 vtl vtriml 0 0.30
 * 3.3 V logic levels: az on, banks and trim bits off
-vaz az 0 {vdd}
+vaz az 0 pwl(0 0 1u {vdd})
 vazb azb 0 0
-vhi hi 0 {vdd}
+vhi hi 0 pwl(0 0 1u {vdd})
 xcore col out vcm inp nbias az azb 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi
 + vtrimh vtriml vdda 0 core
 cl out 0 1p
@@ -32,9 +34,12 @@ cl out 0 1p
 .control
 set num_threads=1
 save out inp vcore#branch
-op
-let i_core_ua = -vcore#branch * 1e6
-let vaz_mv = abs(v(out) - v(inp)) * 1e3
+tran 10n 21u 0 50n uic
+meas tran i_core find vcore#branch at=21u
+meas tran vout find v(out) at=21u
+meas tran vin find v(inp) at=21u
+let i_core_ua = -i_core * 1e6
+let vaz_mv = abs(vout - vin) * 1e3
 echo "i_core_ua = $&i_core_ua"
 echo "vaz_mv = $&vaz_mv"
 .endc
