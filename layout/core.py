@@ -100,16 +100,17 @@ PUNITS = (["dummy:vdda"] + ["XMPT"] * 5 + ["XMPB", "XMPB2"] + ["XMPT"] * 6 + ["d
 NUNITS_A = ["dummy:vss", "XMB1", "XMN1", "XMN2", "XMN2", "XMN1", "XMN1", "XMN2", "XMN2", "dummy:vss"]
 NUNITS_B = ["dummy:vss", "XMB3", "XMN2", "XMN1", "XMN1", "XMN2", "XMN2", "XMN1", "XMN1", "dummy:vss"]
 ROWS = [
-    ("p", [PAIR]),
-    ("p", [PUNITS, ["XMPM1"], ["XMPM2"], ["XMPR"]]),
-    ("p", [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"]]),
-    ("n", [["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
-           ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]]),
-    ("n", [NUNITS_A] + [[d] for d in ["XHH", "XLH", "XRH", "XH0", "XL0", "XH1"]]),
-    ("n", [NUNITS_B] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]]),
+    [PAIR],
+    [PUNITS, ["XMPM1"], ["XMPM2"], ["XMPR"]],
+    [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"],
+     ["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
+     ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]],
+    [NUNITS_A] + [[d] for d in ["XHH", "XLH", "XRH", "XH0", "XL0", "XH1"]],
+    [NUNITS_B] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]],
 ]
 ABUT = {id(PAIR), id(PUNITS)}  # PMOS arrays share rings; NMOS units are spaced (hvntm 0.7 um)
 GAP = 0.8          # between guard rings of separate devices
+WELL_GAP = 2.0     # more where a row passes from PMOS (n-well) to NMOS
 TRACK = 0.7        # track pitch in a channel
 TRUNK = 0.8        # trunk pitch (metal 4)
 
@@ -227,7 +228,7 @@ def main():
     # device cells: one per size; m copies become fingers (nf = m), except the arrays' units
     unit_nf = {"XMP1": 2, "XMP2": 2}
     fingers = {"XSCP": 2, "XSDP": 2}   # 8 um switches as two fingers of 4 um: a lower row
-    arrays = {u for row in ROWS for blk in row[1] if len(blk) > 1 for u in blk}
+    arrays = {u for row in ROWS for blk in row if len(blk) > 1 for u in blk}
     keyof, gen = {}, {}
     for name, (model, nets, w, l, m) in dev.items():
         if "cap_mim" in model:
@@ -269,10 +270,14 @@ def main():
 
     # ---- transistor rows: cell positions and pins
     rows = []
-    for kind, blocks in ROWS:
-        x, placed = 0.5, []
+    for blocks in ROWS:
+        x, placed, kind = 0.5, [], None
         for blk in blocks:
             abut = id(blk) in ABUT
+            this = key_of(blk[0], blk)[:4]
+            if kind and this != kind:
+                x += WELL_GAP
+            kind = this
             for i, unit in enumerate(blk):
                 k = key_of(unit, blk)
                 c = mos[k]
@@ -422,6 +427,13 @@ def main():
         for x, dx in ((all_cols[0], -1), (all_cols[-1], 1)):
             d.place(cu_cell, x, yc)
             dummy_short(x, yc, cu_h, (dx, 0))
+    for x0, x1 in zip(all_cols, all_cols[1:]):          # the ring's bottom plates joined
+        for yy in dummy_y:
+            d.rect(M3, x0 + cu_h, yy - 0.5, x1 - cu_h, yy + 0.5)
+    ring_y = [dummy_y[0]] + row_y + [dummy_y[1]]
+    for y0, y1 in zip(ring_y, ring_y[1:]):
+        for x in (all_cols[0], all_cols[-1]):
+            d.rect(M3, x - 0.5, y1 + cu_h, x + 0.5, y0 - cu_h)
 
     stubs = []  # (channel, net, x, y from, direction): metal 3 to the net's line, via 2 there
     for r, yc in enumerate(row_y):
@@ -481,57 +493,62 @@ def main():
             xs = [s[2] for s in stubs if s[0] == ch and s[1] == n]
             tracks.setdefault(n, []).append((M2, ly, min(xs), max(xs)))
 
-    # ---- transistor channels and rows, going down from the array
-    y = y_array_bottom - 1.4
-    row_pos = []
-    for k, (kind, placed, h_top, h_bot, width) in enumerate(rows):
-        upper = order(pins_down[k - 1]) if k else []
-        lower = order(pins_up[k])
-        ys_up = [y - TRACK * i for i in range(len(upper))]
-        y0 = (ys_up[-1] - TRACK * 1.5) if upper else y
-        ys_low = [y0 - TRACK * i for i in range(len(lower))]
-        y = ys_low[-1] - 0.6 - h_top
-        row_pos.append(y)
-        chan = {}
-        for n, yy in zip(upper, ys_up):
-            chan[("d", n)] = yy
-        for n, yy in zip(lower, ys_low):
-            chan[("u", n)] = yy
-        # gate and body stubs of the row above
-        if k:
-            for n, x, py in pins_down[k - 1]:
-                ty = chan[("d", n)]
-                yrow = row_pos[k - 1]
+    # ---- transistor channels and rows, going down from the array. A channel holds the gate and
+    # body tracks of the row above it and the source/drain tracks of the row below; x gets a vss
+    # track on either side (the shield from out, col and the rest).
+    def shielded(keys):
+        out = []
+        for k in keys:
+            out += [("~vss", k[1]), k, ("~vss", k[1])] if k[0] == "x" else [k]
+        return out
+
+    def lay_tracks(keys, groups, y_first):
+        """Tracks from y_first down, one a key (net, side); stubs to them from each
+        (pins, row centre, side) of groups: the row above is side "u", the row below "l", and
+        the one net of both rows "b"."""
+        ys = {k: y_first - TRACK * i for i, k in enumerate(keys)}
+        pins, vias = {}, {}
+        for row_pins, yrow, side in groups:
+            for n, x, py in row_pins:
+                key = (n, "b") if (n, "b") in ys else (n, side)
+                ty = ys[key]
                 d.via(1, x, yrow + py)
                 d.rect(M2, x - 0.16, yrow + py, x + 0.16, ty)
-                d.via(2, x, ty)
-            for n in upper:
-                xs = [x for m, x, _ in pins_down[k - 1] if m == n]
-                tracks.setdefault(n, []).append((M3, chan[("d", n)], min(xs), max(xs)))
-        for n in lower:
-            xs = [x for m, x, _ in pins_up[k] if m == n]
-            tracks.setdefault(n, []).append((M3, chan[("u", n)], min(xs), max(xs)))
-        chan_up = chan
-        for n, x, py in pins_up[k]:
-            ty = chan[("u", n)]
-            d.via(1, x, y + py)
-            d.rect(M2, x - 0.16, y + py, x + 0.16, ty)
-            d.via(2, x, ty)
-        y = y + h_bot - 0.6
-        y -= 0.0
+                close = [v for v in vias.get(key, []) if abs(v - x) < 0.6]
+                if close:   # a stub from the other side on the same spot: one pad, one via
+                    d.rect(M2, min(x, close[0]) - 0.185, ty - 0.185, max(x, close[0]) + 0.185, ty + 0.185)
+                if not close or abs(close[0] - x) >= 0.45:
+                    d.via(2, x, ty)
+                    vias.setdefault(key, []).append(x)
+                pins.setdefault(key, []).append(x)
+        for i, (n, side) in enumerate(keys):
+            xs = pins[("x", side)] if n == "~vss" else pins[n, side]
+            tracks.setdefault(n.strip("~"), []).append((M3, y_first - TRACK * i, min(xs), max(xs)))
+
+    def channel(above, below):
+        """Tracks of a channel, top down: the row above's nets, one net of both rows, the row
+        below's; so that no stub from above crosses one from below."""
+        up, low = order(above), order(below)
+        both = [n for n in up if n in low][:1]
+        return shielded([(n, "u") for n in up if n not in both] + [(n, "b") for n in both]
+                        + [(n, "l") for n in low if n not in both])
+
+    y = y_array_bottom - 1.4
+    # the dummy ring's vss: a track at the top of the first channel
+    d.rect(M3, all_cols[0] - 0.25, dummy_y[1] - cu_h, all_cols[0] + 0.25, y - 0.2)
+    tracks.setdefault("vss", []).append((M3, y, all_cols[0], all_cols[0]))
+    y -= TRACK
+    row_pos = []
+    for k, (kind, placed, h_top, h_bot, width) in enumerate(rows):
+        above = pins_down[k - 1] if k else []
+        keys = channel(above, pins_up[k])
+        yrow = y - TRACK * (len(keys) - 1) - 0.6 - h_top
+        row_pos.append(yrow)
+        lay_tracks(keys, ([(above, row_pos[k - 1], "u")] if k else []) + [(pins_up[k], yrow, "l")], y)
+        y = yrow + h_bot - 0.6
     # the last row's gates and bodies: a channel below it
     last = len(rows) - 1
-    lower = order(pins_down[last])
-    ys = [y - 0.4 - TRACK * i for i in range(len(lower))]
-    for n, x, py in pins_down[last]:
-        ty = ys[lower.index(n)]
-        d.via(1, x, row_pos[last] + py)
-        d.rect(M2, x - 0.16, row_pos[last] + py, x + 0.16, ty)
-        d.via(2, x, ty)
-    for n, yy in zip(lower, ys):
-        xs = [x for m, x, _ in pins_down[last] if m == n]
-        tracks.setdefault(n, []).append((M3, yy, min(xs), max(xs)))
-    y_bottom = ys[-1] - 0.8
+    lay_tracks(channel(pins_down[last], []), [(pins_down[last], row_pos[last], "u")], y - 0.4)
 
     # ---- place the transistors; wells and the high-voltage marker
     for (kind, placed, h_top, h_bot, width), yr in zip(rows, row_pos):
@@ -542,10 +559,12 @@ def main():
                 px = placed[n - 1][2]
                 d.rect(M1, px + c.ring[0], yr + c.ring[1], x + c.ring[2], yr + c.ring[3])
             d.rect(M1, x + c.gate[0], yr + c.gate[1], x + c.gate[2], yr + c.gate[3])  # fingers' gates
-        if kind == "p" and placed[0][0] != PAIR[0]:
-            x0 = min(x + mos[k].bbox[0] for _, k, x, _ in placed)
-            x1 = max(x + mos[k].bbox[2] for _, k, x, _ in placed)
-            d.rect(NWELL, x0, yr + h_bot, x1, yr + h_top)
+        wells = [(x, k) for u, k, x, _ in placed if k.startswith("pfet") and nets_of(u)[3] == "vdda"]
+        if wells:   # one n-well over the row's PMOS on vdda (the pair's stays its own, on tail)
+            x0 = min(x + mos[k].bbox[0] for x, k in wells)
+            x1 = max(x + mos[k].bbox[2] for x, k in wells)
+            d.rect(NWELL, x0, yr + min(mos[k].bbox[1] for _, k in wells), x1,
+                   yr + max(mos[k].bbox[3] for _, k in wells))
     xr0 = min(x + mos[k].bbox[0] for r in rows for _, k, x, _ in r[1])
     xr1 = max(x + mos[k].bbox[2] for r in rows for _, k, x, _ in r[1])
     d.rect(HVI, xr0, row_pos[-1] + rows[-1][3], xr1, row_pos[0] + rows[0][2])
