@@ -507,13 +507,18 @@ def main():
         (pins, row centre, side) of groups: the row above is side "u", the row below "l", and
         the one net of both rows "b"."""
         ys = {k: y_first - TRACK * i for i, k in enumerate(keys)}
-        pins, vias = {}, {}
+        pins, vias, spans = {}, {}, []
         for row_pins, yrow, side in groups:
             for n, x, py in row_pins:
                 key = (n, "b") if (n, "b") in ys else (n, side)
                 ty = ys[key]
                 d.via(1, x, yrow + py)
                 d.rect(M2, x - 0.16, yrow + py, x + 0.16, ty)
+                lo, hi = sorted((yrow + py, ty))
+                for m, sx, slo, shi in spans:   # no stub may touch another net's
+                    if m != n and abs(sx - x) < 0.5 and lo < shi + 0.2 and slo < hi + 0.2:
+                        raise SystemExit(f"stubs of {m} and {n} meet at x = {x:.2f}")
+                spans.append((n, x, lo, hi))
                 close = [v for v in vias.get(key, []) if abs(v - x) < 0.6]
                 if close:   # a stub from the other side on the same spot: one pad, one via
                     d.rect(M2, min(x, close[0]) - 0.185, ty - 0.185, max(x, close[0]) + 0.185, ty + 0.185)
