@@ -87,28 +87,48 @@ TRIM = [["444", "444", "441"],
         ["333", "32-", "02-"],
         ["333", "-23", ["h2", "2", "h1"]],
         ["444", "444", "144"]]
-CU_PITCH = 10.8   # a trim slot's capm spans 9.2 um; 1.6 um to the next: metal 3 1.34 um off capm
-CT_PITCH = 3.6    # Ct capm 2 plus 1.6 um: another net's metal 3 stays 1.34 um from a capm
+SPACE = 1.6       # capm to capm: another net's metal 3 (0.2 um beyond its capm) 1.34 um off
 
-# Transistor rows, top to bottom. A row is blocks; a block is units drawn abutted (shared guard
-# ring) or one device. A unit is an instance name, or "dummy:NET" (every terminal on NET).
-# Input pair: 2-finger units, ABBA x 5 between dummies (common centroid in the row).
-PAIR = ["dummy:ota_tail"] + ["XMP1", "XMP2", "XMP2", "XMP1"] * 5 + ["dummy:ota_tail"]
-# PMOS mirror units W/L 4/2: tail, bias and cascode-bias units share one array
-PUNITS = (["dummy:vdda"] + ["XMPT"] * 5 + ["XMPB", "XMPB2"] + ["XMPT"] * 6 + ["dummy:vdda"])
-# NMOS mirror units 1.5/4: sinks interleaved ABBA, x centroids equal over the two rows
-NUNITS_A = ["dummy:vss", "XMB1", "XMN1", "XMN2", "XMN2", "XMN1", "XMN1", "XMN2", "XMN2", "dummy:vss"]
-NUNITS_B = ["dummy:vss", "XMB3", "XMN2", "XMN1", "XMN1", "XMN2", "XMN2", "XMN1", "XMN1", "dummy:vss"]
-ROWS = [
-    [PAIR],
-    [PUNITS, ["XMPM1"], ["XMPM2"], ["XMPR"]],
-    [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"],
-     ["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
-     ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]],
-    [NUNITS_A] + [[d] for d in ["XHH", "XLH", "XRH", "XH0", "XL0", "XH1"]],
-    [NUNITS_B] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]],
-]
-ABUT = {id(PAIR), id(PUNITS)}  # PMOS arrays share rings; NMOS units are spaced (hvntm 0.7 um)
+# Transistor rows, top to bottom, from each instance's multiplier m: a row is blocks; a block is
+# one device (its m copies as fingers) or an array of units abutted on one guard ring (PMOS) or
+# spaced (NMOS: their hvntm keeps 0.7 um). A unit is an instance, or "dummy:NET" (all on NET).
+def abba(a, na, b, nb):
+    """na units of a and nb of b, interleaved a b b a ..."""
+    out = []
+    while na or nb:
+        want = a if "abba"[len(out) % 4] == "a" else b
+        if not (na if want == a else nb):
+            want = b if want == a else a
+        out.append(want)
+        na, nb = na - (want == a), nb - (want == b)
+    return out
+
+
+def plan(m, pair_nf):
+    """Rows, and which blocks are arrays (common-centroid units with dummies at the ends)."""
+    # input pair: ABBA in one row (common centroid), pair_nf fingers a unit
+    pair = (["dummy:ota_tail"] + abba("XMP1", m("XMP1") // pair_nf, "XMP2", m("XMP2") // pair_nf)
+            + ["dummy:ota_tail"])
+    # PMOS mirror units: tail, bias and cascode-bias units in one array
+    tail = ["XMPT"] * m("XMPT")
+    punits = (["dummy:vdda"] + tail[:len(tail) // 2] + ["XMPB"] * m("XMPB") + ["XMPB2"] * m("XMPB2")
+              + tail[len(tail) // 2:] + ["dummy:vdda"])
+    # NMOS mirror units: sinks ABBA over two rows (x centroids equal), bias units at the ends
+    n1, n2 = m("XMN1"), m("XMN2")
+    nunits_a = ["dummy:vss"] + ["XMB1"] * m("XMB1") + abba("XMN1", n1 // 2, "XMN2", n2 - n2 // 2) + ["dummy:vss"]
+    nunits_b = ["dummy:vss"] + ["XMB3"] * m("XMB3") + abba("XMN2", n2 // 2, "XMN1", n1 - n1 // 2) + ["dummy:vss"]
+    rows = [
+        [pair],
+        [punits, ["XMPM1"], ["XMPM2"], ["XMPR"]],
+        [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"],
+         ["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
+         ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]],
+        [nunits_a] + [[d] for d in ["XHH", "XLH", "XRH", "XH0", "XL0", "XH1"]],
+        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]],
+    ]
+    return rows, [pair, punits, nunits_a, nunits_b], {id(pair), id(punits)}
+
+
 GAP = 0.8          # between guard rings of separate devices
 WELL_GAP = 2.0     # more where a row passes from PMOS (n-well) to NMOS
 TRACK = 0.7        # track pitch in a channel
@@ -226,9 +246,11 @@ def main():
     os.makedirs(BUILD, exist_ok=True)
 
     # device cells: one per size; m copies become fingers (nf = m), except the arrays' units
-    unit_nf = {"XMP1": 2, "XMP2": 2}
+    pair_nf = 2 if dev["XMP1"][4] % 2 == 0 and dev["XMP2"][4] % 2 == 0 else 1
+    unit_nf = {"XMP1": pair_nf, "XMP2": pair_nf}
     fingers = {"XSCP": 2, "XSDP": 2}   # 8 um switches as two fingers of 4 um: a lower row
-    arrays = {u for row in ROWS for blk in row if len(blk) > 1 for u in blk}
+    ROWS, array_blocks, ABUT = plan(lambda name: dev[name][4], pair_nf)
+    arrays = {u for blk in array_blocks for u in blk}
     keyof, gen = {}, {}
     for name, (model, nets, w, l, m) in dev.items():
         if "cap_mim" in model:
@@ -253,6 +275,8 @@ def main():
             lib.add(cell)
     cu_cell, cu_h = mim_unit(lib, cells["cu_gen"], "cap_cu")
     ct_cell, ct_h = mim_unit(lib, cells["ct_gen"], "cap_ct")
+    CT_PITCH = 2 * ct_h + SPACE
+    CU_PITCH = max(2 * cu_h + SPACE, 2 * CT_PITCH + 2 * ct_h + SPACE)   # a Cu, or a 3 x 3 slot of Ct
     mos = {k: Mos(c) for k, c in cells.items() if not k.endswith("_gen")}
 
     def nets_of(unit):
@@ -271,6 +295,16 @@ def main():
     # ---- transistor rows: cell positions and pins
     rows = []
     for blocks in ROWS:
+        # a unit resized away from its array's size leaves the array for a place of its own
+        split = []
+        for blk in blocks:
+            ref = key_of(blk[0], blk)
+            alone = [[u] for u in blk if id(blk) in ABUT and key_of(u, blk) != ref]
+            if alone:
+                blk = [u for u in blk if key_of(u, blk) == ref]
+                ABUT.add(id(blk))
+            split += [blk] + alone
+        blocks = split
         x, placed, kind = 0.5, [], None
         for blk in blocks:
             abut = id(blk) in ABUT
