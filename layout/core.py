@@ -1,10 +1,7 @@
-"""core: the drawn core of coltrimamp (ota + capnet + trimdac), placed and wired with gdstk.
-
-Devices come from the kit's Magic generators (layout/gen.tcl); sizes are read from the schematic
-netlists by instance name each run. Writes build/layout/core.gds and prints the core's area.
-"""
+"""Core layout of coltrimamp."""
+# Devices from the kit's Magic generators (layout/gen.tcl), sized from the schematic netlists by
+# instance name on every run; placed and wired here. Writes build/layout/core.gds.
 import os
-import re
 import subprocess
 import sys
 
@@ -138,8 +135,8 @@ TRUNK = 0.8        # trunk pitch (metal 4)
 # ---------------------------------------------------------------- drawing helpers
 
 class Drawing:
-    def __init__(self, lib, top):
-        self.lib, self.top = lib, top
+    def __init__(self, top):
+        self.top = top
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -162,8 +159,8 @@ class Drawing:
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0],
                                  texttype=LABEL[layer][1]))
 
-    def place(self, cell, x, y, mirror=False):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=mirror))
+    def place(self, cell, x, y):
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
 
 def box(poly):
@@ -269,7 +266,7 @@ def main():
     lib = gdstk.Library("coltrimamp", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("core")
     lib.add(top)
-    d = Drawing(lib, top)
+    d = Drawing(top)
     for key, cell in cells.items():
         if not key.endswith("_gen"):
             lib.add(cell)

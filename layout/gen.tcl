@@ -1,6 +1,5 @@
-# Device cells for the core, from the kit's own Magic generators.
-# Reads $::env(GEN_LIST): one cell a line, "name device w l nf guard-vias"; writes NAME.gds
-# into $::env(GEN_DIR). Run by core.py through magic -dnull -noconsole with the sky130A rc.
+# Device cells of the core
+# $::env(GEN_LIST): "name device w l nf" a line (core.py writes it); NAME.gds into $::env(GEN_DIR)
 
 set dir $::env(GEN_DIR)
 set f [open $::env(GEN_LIST)]
