@@ -3,18 +3,23 @@
 #   make sim CORNER=ss TEMP=85       every schematic bench at one corner of the locked limits file
 #   make sim CORNER=ss_hot           the same, by the corner's name
 #   make startup                     whole channel with its ctrl through d_cosim, at tt
-#   make test                        pytest, ctrl lint and testbench, then the sign-off (what CI runs)
-#   make results                     the README's results table from the last sign-off run
-#   make layout | extract | fpn | datasheet   not built yet: each stops and names its pending row
+#   make test                        pytest, ctrl lint and testbench, the core's layout, then the
+#                                    sign-off of the core and of the channel (what CI runs)
+#   make results                     the README's results and the review table from the last run
+#   make layout                      draws the core: build/layout/core.gds, its area, a plot
+#   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
+#   make fpn | datasheet             not built yet: each stops and names its pending row
 # Everything generated goes to build/.
 
 SIGNOFF ?= signoff
 NGSPICE ?= ngspice
+PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/coltrimamp.toml
 VVP     := build/rtl/coltrim_cosim.vvp
 
 # schematic benches that `make sim` runs (startup has its own target)
-BENCHES := noise settle pm_az pm_x2 inl mismatch ghost comp modes power ota_ol
+BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol
 
 # CORNER= TEMP= onto the corners of signoff/coltrimamp.limits.toml
 CORNER ?= tt
@@ -28,7 +33,7 @@ else ifeq ($(CORNER):$(TEMP),ss:-20)
   SIM_CORNER := ss_cold
 else ifeq ($(CORNER):$(TEMP),ff:85)
   SIM_CORNER := ff_hot
-else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot),)
+else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot ff_hot_chigh),)
   ifeq ($(TEMP),)
     SIM_CORNER := $(CORNER)
   endif
@@ -66,21 +71,26 @@ rtl:
 	$(MAKE) -C rtl lint tb synth
 
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
-test: $(VVP) pytest
+test: $(VVP) pytest layout
 	$(MAKE) -C rtl lint tb
 	@echo "Open items, signoff/pending (not built or not met yet):"; sed 's/^/  /' signoff/pending
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# the README's results table, from the last sign-off run (make test)
+# the README's results table and doc/design_review.rst, from the last sign-off run (make test)
 results:
-	python3 scripts/results.py
+	$(PYTHON) scripts/results.py
 
+# the drawn core: gdstk over the kit's Magic generators, then its plot (KLayout's Python)
 layout:
-	@echo "make layout: the drawn core is not built yet (signoff/pending: core_layout)" >&2; exit 1
-extract:
-	@echo "make extract: no drawn core to extract yet (signoff/pending: core_extracted)" >&2; exit 1
+	$(PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# Magic extraction (capacitance only) and LVS of the core: build/extracted/core.spice
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
 fpn:
 	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
 datasheet:
