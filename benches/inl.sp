@@ -1,7 +1,9 @@
 * inl.sp: INL at x12 over a 1.2 V output swing (row inl_x12; judged at ss_cold and vdd 3.0 V)
 *
 * One auto-zero, then 12 equal charge packets from the bench pixel, 1 us apart, step out from the
-* dark level (0.9 V) up by about 1.2 V: 13 levels. Each level is read 50 ns before the next packet,
+* dark level (0.9 V) up by about 1.2 V: 13 levels. The first packet comes 1.1 us after az falls,
+* so that the dark level is read settled, not 50 ns after the AZ switch opens (on the extracted
+* core that early read alone gave 0.72 %). Each level is read 50 ns before the next packet,
 * at the channel's input (col) and at out. The amplifier's INL is the largest distance of
 * out from the least-squares line of out against col, as a share of the swing; the pixel's
 * own nonlinearity is left out by reading col itself.
@@ -35,7 +37,7 @@ vrst rst 0 pwl(0 {vdd+vboost} {trst} {vdd+vboost} {trst+tedge} 0)
 * charge source alone moves the packets into fd
 vtx tx 0 0
 * packets at 1, 2, ... 12 us
-vph ph 0 pulse(0 {vph} 1u 1n 1n {tq-2n} 1u 12)
+vph ph 0 pulse(0 {vph} 2u 1n 1n {tq-2n} 1u 12)
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
 vb1 bon 0 {vdd}
@@ -46,7 +48,7 @@ xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
 cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
-.tran 2n 13u 0 5n
+.tran 2n 14u 0 5n
 
 .control
 set num_threads=1
@@ -60,7 +62,7 @@ let sxx = 0
 let sxy = 0
 let k = 0
 while k < n
-  let tk = 0.95e-6 + k*1e-6
+  let tk = 1.95e-6 + k*1e-6
   meas tran xk find v(col) at=$&tk
   meas tran yk find v(out) at=$&tk
   let sx = sx + xk
@@ -79,7 +81,7 @@ let swing = abs(yl - y0)
 let emax = 0
 let k = 0
 while k < n
-  let tk = 0.95e-6 + k*1e-6
+  let tk = 1.95e-6 + k*1e-6
   meas tran xk find v(col) at=$&tk
   meas tran yk find v(out) at=$&tk
   let e = abs(yk - a - b*xk)

@@ -156,3 +156,7 @@ Each failure met while building the first cut: what was seen, its cause, and the
     on any bad point.
 48. **R_on read from gds was 5 % low.** It leaves out the drain and source diffusion resistance.
     Fix: R_on, C_Sigma and Cin from one AC test on nets (R14).
+49. **INL 0.72 % on the extracted core (0.016 % on the schematic).** The bench read its first
+    level 50 ns after az fell, before out had settled from the AZ switch's opening on the slower
+    extracted loop; that one point made the figure. Fix: the packets start 1.1 us after az falls
+    (inl.sp): 0.0043 % extracted, 0.0061 % schematic at ss_cold, 3.0 V.
