@@ -108,17 +108,58 @@ def table(rows, values):
     return "\n".join(out)
 
 
+def printed(log, names):
+    """Figures 'name = number' that a bench printed in its run.log; each one must be there."""
+    got = {}
+    for line in pathlib.Path(log).read_text().splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if m and m.group(1) in names:
+            got[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise KeyError(f"{log}: no figure {', '.join(missing)}")
+    return got
+
+
+PIXEL = [("cg_uv_e", "conversion gain at col", "uV/e-"),
+         ("vn_in_uv", "the noise row", "uV rms"),
+         ("vn_e", "the noise row in electrons", "e- rms"),
+         ("vn_chan_uv", "the channel's own noise, without the pixel's follower and row select",
+          "uV rms")]
+
+
+def pixel_table(run_dir, corners):
+    names = [n for n, _, _ in PIXEL]
+    logs = {c: printed(pathlib.Path(run_dir) / "spec" / "noise" / c / "run.log", names)
+            for c in corners}
+    out = ["| figure | unit | " + " | ".join(corners) + " |",
+           "|---|---|" + "---|" * len(corners)]
+    for n, text, unit in PIXEL:
+        out.append(f"| {text} | {unit} | " + " | ".join(fmt(logs[c][n]) for c in corners) + " |")
+    return "\n".join(out)
+
+
 def render(config, run_dir):
     run_dir = pathlib.Path(run_dir)
     rows = load_rows(config)
     values = load_values(run_dir / "spec" / "values.csv")
     report = json.loads((run_dir / "report.json").read_text())
     verdict = report["verdict"]
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    drawn = [c["name"] for c in data.get("cell", []) if c.get("layout")]
     head = (f"From the sign-off run `signoff run {config}` whose report is {run_dir}/report.json "
             f"(verdict {verdict}); written by `make results`. Margin is the distance from the "
-            f"limit as a share of it; netlist says whether the core was simulated as its schematic "
-            f"or extracted from its layout.")
-    return head + "\n\n" + table(rows, values)
+            f"limit as a share of it.")
+    if drawn:
+        head += (f" Every bench that holds the {', '.join(drawn)} simulates it extracted from its "
+                 f"drawn layout; the cells with no layout (the sink, the comparator, the level "
+                 f"shifters) are schematics, so the sign-off's netlist column says 'schematic' "
+                 f"for any bench that holds one of them.")
+    corners = sorted({w for v in values.get("noise_x12", []) for w in [v[0]]},
+                     key=["tt", "ss_hot", "ss_cold", "ff_hot", "ff_hot_chigh"].index)
+    pix = ("\n\nThe bench pixel (benches/include/readout.spice), from noise.sp in the same run:\n\n"
+           + pixel_table(run_dir, corners))
+    return head + "\n\n" + table(rows, values) + pix
 
 
 TOKEN = re.compile(r"\{\{([A-Za-z0-9_]+):([A-Za-z0-9_]+)\}\}")

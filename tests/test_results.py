@@ -86,3 +86,12 @@ def test_zero_bound_row_is_judged(tmp_path):
     ok = results.table(rows, {"fails": [("tt", 0.0, "configured")]})
     bad = results.table(rows, {"fails": [("tt", 3.0, "configured")]})
     assert "| met |" in ok and "| missed |" in bad
+
+
+def test_printed_reads_and_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise tt: x\ncg_uv_e = 6.708\nvn_e = 16.35\nother = 1\n")
+    got = results.printed(log, ["cg_uv_e", "vn_e"])
+    assert got == {"cg_uv_e": 6.708, "vn_e": 16.35}
+    with pytest.raises(KeyError):
+        results.printed(log, ["vn_chan_uv"])
