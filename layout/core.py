@@ -84,6 +84,7 @@ TRIM = [["444", "444", "441"],
         ["333", "32-", "02-"],
         ["333", "-23", ["h2", "2", "h1"]],
         ["444", "444", "144"]]
+TAB_W, TAB_L = 3.4, 1.2   # x's metal 4 over each Cin unit's stub: Cf's extra wiring at the AZ switch
 SPACE = 1.6       # capm to capm: another net's metal 3 (0.2 um beyond its capm) 1.34 um off
 
 # Transistor rows, top to bottom, from each instance's multiplier m: a row is blocks; a block is
@@ -476,6 +477,10 @@ def main():
             if kind == "cu":
                 d.place(cu_cell, xc, yc)
                 stubs.append((r, dev[v][1][1], xc, yc - cu_h, -1))
+                if dev[v][1][1] != "out":   # a Cin unit: its plate's share of Cf's wiring to x
+                    e = yc - cu_h - TAB_L
+                    d.rect(M3, xc - TAB_W / 2 + 0.2, yc - cu_h, xc + TAB_W / 2 - 0.2, e)
+                    d.rect(M4, xc - TAB_W / 2, yc - cu_h + 0.3, xc + TAB_W / 2, e - 0.2)
                 continue
             pos = lambda i, j: (xc + CT_PITCH * (j - 1), yc + CT_PITCH * (1 - i))
             for i in range(3):
@@ -565,6 +570,8 @@ def main():
         """Tracks of a channel, top down: the row above's nets, one net of both rows, the row
         below's; so that no stub from above crosses one from below."""
         up, low = order(above), order(below)
+        # x's track nearest the row below: the AZ switch's x stub stays short beside its out stub
+        low = [n for n in low if n != "x"] + [n for n in low if n == "x"]
         both = [n for n in up if n in low][:1]
         return shielded([(n, "u") for n in up if n not in both] + [(n, "b") for n in both]
                         + [(n, "l") for n in low if n not in both])
