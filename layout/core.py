@@ -473,14 +473,14 @@ def main():
         d.rect(M4, col_x[0] - cu_h + 0.3, yc - 1.0, x_spine + 0.4, yc + 1.0)
         for c in range(ncol):
             kind, v = site[r, c]
+            if kind == "cu" and dev[v][1][1] != "out":   # a Cin unit: its share of Cf's wiring to x
+                xm, e = col_x[c], yc - cu_h - TAB_L
+                d.rect(M3, xm - TAB_W / 2 + 0.2, yc - cu_h, xm + TAB_W / 2 - 0.2, e)
+                d.rect(M4, xm - TAB_W / 2, yc - cu_h + 0.3, xm + TAB_W / 2, e - 0.2)
             xc = col_x[c]
             if kind == "cu":
                 d.place(cu_cell, xc, yc)
                 stubs.append((r, dev[v][1][1], xc, yc - cu_h, -1))
-                if dev[v][1][1] != "out":   # a Cin unit: its plate's share of Cf's wiring to x
-                    e = yc - cu_h - TAB_L
-                    d.rect(M3, xc - TAB_W / 2 + 0.2, yc - cu_h, xc + TAB_W / 2 - 0.2, e)
-                    d.rect(M4, xc - TAB_W / 2, yc - cu_h + 0.3, xc + TAB_W / 2, e - 0.2)
                 continue
             pos = lambda i, j: (xc + CT_PITCH * (j - 1), yc + CT_PITCH * (1 - i))
             for i in range(3):
