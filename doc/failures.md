@@ -160,3 +160,24 @@ Each failure met while building the first cut: what was seen, its cause, and the
     level 50 ns after az fell, before out had settled from the AZ switch's opening on the slower
     extracted loop; that one point made the figure. Fix: the packets start 1.1 us after az falls
     (inl.sp): 0.0043 % extracted, 0.0061 % schematic at ss_cold, 3.0 V.
+50. **Magic's MIM spacing (layout).** Magic wants another net's metal 3 at least 1.34 um from a
+    MIM (KLayout's deck asks 0.5 um): trim units at 3.5 um pitch with wires between them gave
+    563 violations. Fix: 1.6 um between MIMs, and each trim group leaves its slot through the
+    slot's top or bottom row, with no wire between units.
+51. **The core's current read from an operating point failed at ff_hot_chigh.** The loop's
+    operating point converged only through ngspice's transient fallback and read 33.6-36.3 uA.
+    Fix: core_op.sp reads it from a 21 us transient.
+52. **A duplicated track shorted out to the OTA's vpc (layout).** A net used by both rows of a
+    channel got a second track that crossed other stubs; lvs caught it. Fix: tracks are keyed by
+    net and side, and the script stops if two nets' stubs meet.
+53. **Gaps between shared guard rings (layout).** The generator's ring metal 1 stops 0.025 um short
+    of the cell's edge, leaving 0.05 um gaps between abutted units (m1.2). Fix: a metal-1 bar
+    joins them.
+54. **Gain 0.5-0.74 % low on the extracted core.** The AZ switch's x and out stubs ran side by
+    side for 13 um, about 2.1 fF onto Cf (1 fF a unit against Cin's units). Fix: x's track
+    nearest the switch row (6 um stubs) and an equal metal-4 tab of x over each Cin unit's stub:
+    worst -0.13 % at ff_hot (readrow.sp). Cost: 13.6 fF more on x, settle_x12 7-9 ns slower.
+55. **The half step reads 0.39 mV on the extracted core, not 0.8 mV.** Its series node bhm carries
+    about 33 fF of wiring (to vss, vtriml and bit 0's plate), which divides the series pair's
+    charge. Open (signoff/pending, offset_x12): bhm drawn short, or a half reference driving one
+    whole unit.
