@@ -1,0 +1,428 @@
+.. Written by `make results` (scripts/results.py) from doc/design_review.rst.in and the sign-off run in build/signoff/coltrimamp; edit the template, not this file.
+
+coltrimamp design review
+========================
+
+The project's review table: every finding of the design review of the plan (R1 to R14), every
+case of the second review of the plan, and every item of the review of the first cut, each with
+its failing case, severity, fix (or the reason for none) and the test or run that covers it. The
+plan's revisions after the first cut close the document.
+
+Figures in double braces in the template are filled by ``make results`` from the last sign-off
+run, ``signoff run signoff/coltrimamp.toml`` (``make test``): "worst" is the worst of the five
+locked corners (tt, ss_hot, ss_cold, ff_hot, ff_hot_chigh) that the row is judged at. Figures
+typed as text name their own run. Severity: *high* breaks a binding row or the product's
+function, *medium* eats a binding row's margin or hides a failure from the benches, *low* is a
+gap in a bench or a document.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R1
+     - TX inside the 1.5 us CDS window leaves 0.4 us to settle
+     - high
+     - sequential readout timing: az falls, TX 1 us, then the 1.5 us window; T_cds 2.6 us
+     - settle.sp (settle_x12): 1.311 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
+   * - R2
+     - AZ switch pole near the AZ crossover; its injection outside the trim range
+     - high
+     - CMOS switch with half-size dummies, Cf 300 fF, reference code centred on the corners
+     - pm_az.sp (pm_az): 77.89 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.908 (tt, sigma of 50 samples) mV
+       over 50 samples at tt
+   * - R3
+     - kickback travels with the signal; NMOS input fails at ss_cold
+     - high
+     - PMOS-input StrongARM, vdark through R_b, C_b; inputs held on their own MIM in the strobe
+     - comp.sp (comp_kick): 0.003906 (ss_hot) mV; startup_mc.sp (offset_x12_mc) at tt and
+       ss_hot, worst 3.386 (ss_hot sample 1) mV
+   * - R4
+     - rounding of the mean undefined; 1.5-step error
+     - high
+     - held code (c1 + c2 + c3 + c4 + 2) >> 2, all four searches after the same crossing
+     - rtl/tb_coltrim_ctrl.sv (ctrl_held_code): 0 held codes differ from
+       the model's rounded mean; worst residual 0.6875 step (ctrl_residual)
+   * - R5
+     - gain or az changed while x floats rails out or corrupts a search
+     - high
+     - bank follows gain only while az_i is high; the ctrl owns az_i in calibration
+     - modes.sp: code change 0 (tt), out change 0.001 (ff_hot_chigh) mV, bank
+       moves 0 (tt)
+   * - R6
+     - column headroom at ss_cold
+     - high
+     - hard reset of the bench pixel; sink compliance bounded
+     - power.sp (col_dark) 1.527 V at ss_cold; ota_ol.sp (sink_compliance)
+       0.3661 V
+   * - R7
+     - no bench gives the comparator an offset
+     - medium
+     - mismatch on the whole channel in startup_mc.sp
+     - offset_x12_mc: worst 3.386 (ss_hot sample 1) mV over 5 seeds at tt and 5 at ss_hot
+   * - R8
+     - the noise estimate leaves out the OTA noise frozen on x
+     - high
+     - the AZ term from the charge that the AZ switch moves onto x (revised after the first cut)
+     - noise.sp (noise_x12): 124.1 (ff_hot) uV rms, limit 150; at tt 109.5
+   * - R9
+     - one AZ sample frozen into the code
+     - medium
+     - four searches, each after its own AZ
+     - ready 22.5 (tt) us; the 150-column model that shows the spread is not built
+       (signoff/pending: fpn_model)
+   * - R10
+     - settling had no margin in its capacitance budget
+     - high
+     - C_Sigma budgeted with the input pair's Cgg; comparator off out in readout (first-cut item 7)
+     - settle.sp: 1.311 (ff_hot_chigh) us against the target 1.35 us
+   * - R11
+     - the logic's power share
+     - medium
+     - clock gated after ready
+     - power.sp (power_vddd) 2.309 uW; ctrl_gated 0 edges
+   * - R12
+     - an AC source on vcm gives no phase margin at x2
+     - medium
+     - the core's pin inp reaches only the OTA's + input; H = v(x)/v(inp), T = H/(1 - H)
+     - pm_x2.sp 89.25 (ff_hot_chigh) deg, pm_az.sp 77.89 (ff_hot) deg. Against Tian's break at the OTA's
+       output on the schematic (pm_az_tian.sp, pm_x2_tian.sp, signoff sim, 2026-12-22): auto-zero
+       86.2 against 84.2 deg at tt, 87.4 against 85.4 at ss_hot; x2 90.8 against 89.2 at tt, 91.2
+       against 89.9 at ss_hot. The closed-loop figure reads 1.4 to 2.0 deg high, not within 1 deg:
+       the input pair's gate capacitance carries inp to x ahead of the loop. Open, see the plan's
+       revisions below.
+   * - R13
+     - a half-step shift on every search rounds only with a zero comparator offset
+     - medium
+     - the shift on searches 3 and 4 only (one of each polarity), Ct/2 in the trim DAC
+     - ctrl testbench over the swept offsets: mean residual 0.60 mV before, 0.19 mV after; worst
+       residual 0.94 step before, 0.69 after (make -C rtl tb, 2026-12-22); 231 of 4207 cases (all
+       at comparator offsets of 2 and 5 mV) hold a code one from the nearest, which no rounding
+       of four codes removes where the offset is not a whole number of half steps
+   * - R14
+     - the noise deck reads devices by schematic name
+     - medium
+     - R_on, C_Sigma and Cin from one AC test on nets; fully-on devices found from the netlist
+       by their operating point
+     - noise.sp on the schematic agrees with the name-read figure within 0.1 % (tt 107.07 against
+       106.97 uV, first form of the deck, 2026-12-22)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - 1
+     - the column cannot settle to x12 accuracy in 0.5 us
+     - high
+     - I_col 12 uA; RST 0.4 us with RS on; az rises at the previous row's sample
+     - ghost.sp (ghost_x12): 0.7393 (ff_hot_chigh) mV, limit 1
+   * - 2
+     - a register between az and az_i leaves AZ on when TX opens
+     - high
+     - az passes to az_i through one gate
+     - modes.sp (az_before_tx): 95.86 (ss_hot) ns
+   * - 3
+     - dropping en during calibration has two meanings
+     - medium
+     - en low aborts at the next clock and restores the code
+     - ctrl testbench (logic_bench): 0 failing cases
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - 1
+     - the residual at ss_hot crept at the sample: TX's feedthrough and the column's tail after
+       RST, which calibration (pixel in reset) never sees
+     - high
+     - I_col kept at 12 uA (10 uA left 3.45 mV at ff_hot_chigh, doc/failures.md 43); the
+       comparator off out in readout (faster settling)
+     - readrow.sp, row dark_drift (out's move in the 1 us after the sample, dark row, TX pulsed):
+       0.084 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
+       col_tail_uv; offset_x12 3.633 (ff_hot_chigh) mV: on the extracted core it misses the
+       3 mV limit, open in signoff/pending with its three attempts (the half step and the
+       search-to-search shift below)
+   * - 2
+     - each search ends on the largest code above vdark: a half-step bias
+     - medium
+     - half step (Ct/2) on searches 3 and 4
+     - see R13; offset_x12 at tt 0.5284 mV. On the extracted core the half step reads
+       0.39 mV at tt, not 0.8 (searches.sp, half_step_mv): the series node carries about 33 fF of
+       wiring. Open (doc/failures.md 55)
+   * - 3
+     - search 1 ended one code below searches 2 to 4 at ss_hot and ss_cold
+     - medium
+     - the StrongARM's tail clamped to vss in reset (it floated and drew 2 nA from the inputs, which
+       the short AZs of searches 2 to 4 stored); at base the shift was 0.21 mV at ss_hot
+     - searches.sp (search_match): 1.8 uV on the schematic (sign-off run before the core was
+       drawn); 1162 (ff_hot_chigh) uV on the extracted core, where search 1 (after the 2 us
+       AZ) sees out 0.47 mV above searches 2 to 4 at tt. Open (signoff/pending)
+   * - 4
+     - ghost 2.69 mV at ff, 3.63 V, 85 C, res and cap high
+     - high
+     - az rises at the previous row's sample (0.6 us of AZ recovery before RST opens)
+     - ghost_x12 at ff_hot_chigh 0.7393 mV; settle_x12 there
+       1.311 us
+   * - 5
+     - the sink's input diode is 20 % of the noise row; the AZ term counted x's voltage
+     - medium
+     - 1 pF MIM on the mirror gate (the diode's 1/gm as R); AZ term from the charge through R_on
+     - noise_x12 124.1 (ff_hot) uV rms against the 135 uV target
+   * - 6
+     - nan at ss, 3.63 V, -20 C
+     - medium
+     - every fully-on device gets charge-based noise; one bad point fails the deck
+     - crossing ss_hi_cold below
+   * - 7
+     - the comparator loads out with 0.37 pF in readout
+     - medium
+     - input cal: both swap paths open outside calibration
+     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.311 (ff_hot_chigh) us
+   * - 8
+     - no schematic carries wire loads
+     - medium
+     - estimated wire loads per net with their basis in ota, capnet, trimdac and comp; dropped on
+       the drawn core
+     - every row of this run carries them (schematic)
+   * - 9
+     - ghost.sp refused small true values
+     - low
+     - as_printed for ghost_mv (and drift_mv, vos_res_mv, s2_s1_uv)
+     - ghost_x12 at tt 0.1452 mV is judged
+   * - 10
+     - the bench pixel's conversion gain and noise in electrons are not stated
+     - low
+     - noise.sp prints them
+     - README, bench pixel
+   * - 11
+     - no bench reads a lit pixel through the channel at x2, x4, x8
+     - medium
+     - readrow.sp: lit rows at x2, x4, x8 and x12
+     - gain_error 0.1324 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
+       ff_hot: the AZ switch's stubs put 2.1 fF more onto Cf; doc/failures.md 54)
+
+Margin
+------
+
+Targets of 10 % at every locked corner. On the schematic with the estimated wire loads (sign-off
+run of 2026-12-22 before the core was drawn, SIGNOFF OPEN with only the not-built rows open):
+noise_x12 125.7 uV (ff_hot), settle_x12 1.246 us (ff_hot_chigh), power 167.0 uW at tt (then 161.6
+uW after the OTA's tail reference was halved, signoff sim power), offset_x12 2.469 mV
+(ff_hot_chigh), pm_az 85.8 and pm_x2 90.7 deg. On the extracted core, from this run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - target
+     - worst
+   * - noise_x12
+     - at most 135 uV rms
+     - 124.1 (ff_hot)
+   * - settle_x12
+     - at most 1.35 us
+     - 1.311 (ff_hot_chigh)
+   * - power
+     - at most 162 uW
+     - 161.5
+   * - offset_x12
+     - at most 2.7 mV
+     - 3.633 (ff_hot_chigh)
+   * - pm_az, pm_x2
+     - at least 66 deg
+     - 77.89 (ff_hot), 89.25 (ff_hot_chigh)
+
+Crossings run once outside CI
+-----------------------------
+
+Each block's shortest bench once at each crossing that the specification's ranges allow, outside
+CI: ``signoff sim signoff/crossings.toml BENCH --corner C``, where signoff/crossings.toml
+includes signoff/coltrimamp.toml and adds the six crossings as corners (the runs used the same
+file under build/); the core
+extracted after the gain fix, 2026-12-22. The comparator's rows come from an earlier pass of the
+same runs (the comparator has no layout, so the core's drawing does not bear on them). A figure
+marked *missed* misses its row's limit; every such row is open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ff 2.97 V 85 C
+     - ff 2.97 V -20 C
+     - ss 3.63 V -20 C
+     - ss 2.97 V 85 C, res and cap low
+     - tt 3.3 V -20 C
+     - tt 3.3 V 85 C
+   * - noise_x12
+     - 120.2
+     - 103
+     - 100.3
+     - 120.4
+     - 101.5
+     - 118.1
+   * - settle_x12
+     - 1.135
+     - 0.8638
+     - 1.062
+     - 1.156
+     - 0.9339
+     - 1.231
+   * - pm_az
+     - 79.47
+     - 82.37
+     - 79.98
+     - 75.22
+     - 82.05
+     - 78.92
+   * - pm_x2
+     - 89.73
+     - 89.84
+     - 88.87
+     - 89.45
+     - 89.46
+     - 89.29
+   * - offset_x12
+     - 0.9353
+     - 0.6378
+     - 0.2089
+     - 0.8189
+     - 0.3857
+     - 1.037
+   * - ready
+     - 22.5
+     - 22.5
+     - 22.5
+     - 22.5
+     - 22.5
+     - 22.5
+   * - ghost_x12
+     - 0.0944
+     - 0.0031
+     - 0.2729
+     - 0.2354
+     - 0.0273
+     - 0.4374
+   * - dark_drift
+     - 0.0443
+     - 0.0145
+     - 0.0132
+     - 0.0448
+     - 0.0143
+     - 0.0587
+   * - gain_error
+     - 0.1378
+     - 0.1323
+     - 0.08927
+     - 0.1303
+     - 0.112
+     - 0.1119
+   * - search_match
+     - 533.3 *missed*
+     - 125.5 *missed*
+     - 403.4 *missed*
+     - 586.5 *missed*
+     - 244 *missed*
+     - 843.1 *missed*
+   * - ota_a0_lo
+     - 83.59
+     - 87.05
+     - 91.39
+     - 84.74
+     - 89.08
+     - 84.82
+   * - ota_a0_hi
+     - 88.62
+     - 88.74
+     - 99.06
+     - 91.3
+     - 94.5
+     - 94.4
+   * - sink_compliance
+     - 0.4464
+     - 0.3552
+     - 0.3688
+     - 0.4609
+     - 0.3613
+     - 0.4543
+   * - comp_kick
+     - 0.003906
+     - 0.003906
+     - 0.003906
+     - 0.003906
+     - 0
+     - 0
+   * - comp_noise
+     - 229.9
+     - 191.9
+     - 179.5
+     - 228.2
+     - 184.7
+     - 222.4
+   * - comp_tdec
+     - 18.16
+     - 15.84
+     - 12.25
+     - 21.71
+     - 13.62
+     - 16.26
+
+The plan's revisions after the first cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - revision
+     - what was built
+     - run
+   * - fifth corner ff_hot_chigh
+     - in the lock; every row runs there
+     - this run
+   * - rounding: half step on searches 3 and 4
+     - trim DAC half step, ctrl dh
+     - R13 above
+   * - readout dark sample settles at the sample
+     - row dark_drift
+     - item 1 above
+   * - comparator off out outside calibration
+     - comp input cal
+     - item 7 above
+   * - noise: AZ term from charge; sink mirror filtered
+     - noise.sp, csink XCF
+     - item 5 above
+   * - wire loads on the schematic
+     - estimated per net
+     - item 8 above
+   * - margin before drawing
+     - the table above
+     - this run
+   * - the core as one leaf; phase margin closed loop through inp
+     - core pin inp, pm_loop.spice
+     - R12 above
+   * - benches probe nets
+     - noise.sp's AC test (R14)
+     - R14 above
