@@ -16,23 +16,29 @@
 * MSB's 147 fF charges through a few kOhm in about 1 ns, and their channel charge lands on the
 * reference side (the bottom plate), not on x.
 *
-* Half step (architecture: revisions, rounding; R13): two Ct in series, x to bhm to bh, give
-* Ct/2 on x, since the kit's MIM is at least 2 um a side. dh high puts bh on vtrimh, half a step
-* down at out. The top level drives dh with the complement of the ctrl's half-step bit, so bh
-* rests on vtrimh and drops to vtriml only while searches 3 and 4 compare: they see out half a
-* step higher, and the mean of four resolves half steps. bhm is reset to vtriml while az is high.
+* Half step (architecture: revisions, rounding; R13): one Ct whose plate bh is switched between
+* vtriml and vmid, the midpoint of a poly divider from vtrimh to vtriml: Ct*(vtrimh - vtriml)/2
+* on x. Every plate is driven, so wiring on bh adds no error; the first cut's two Ct in series
+* left a floating node whose wiring (about 30 fF to vss, vtriml and b0) and, when hot, whose
+* junction leakage took half the step or more on the extracted core. dh high puts bh on vmid,
+* half a step down at out. The top level drives dh with the complement of the ctrl's half-step
+* bit, so bh rests on vmid and drops to vtriml only while searches 3 and 4 compare: they see out
+* half a step higher, and the mean of four resolves half steps. az is no longer used here.
 *
 * Ports: x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
 *        (d_k, d_kb, dh, dhb, az: 3.3 V from ls_up)
 
 .subckt trimdac x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
-* ---- half step: Ct in series with Ct
-XCH_1 x bhm sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCH_2 bhm bh sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* half-step switches and bhm's reset: minimum size, as every bit
-XHH bh dh  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- half step: one Ct on bh, bh on vmid or vtriml
+XCH x bh sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* half-step switches: minimum size, as every bit
+XHH bh dh  vmid   vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XLH bh dhb vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRH bhm az vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* vmid divider: two equal high-po units, same size and orientation, so vmid is the midpoint to their
+* matching; L = 4 um (about 4 kOhm each): 6 uA from vtrimh to vtriml, the longest the core's area
+* budget holds; vmid's 2 kOhm settles the unit's 0.25 fC kick in nanoseconds
+XRM1 vtrimh vmid vss sky130_fd_pr__res_high_po_0p35 L=4
+XRM2 vmid vtriml vss sky130_fd_pr__res_high_po_0p35 L=4
 * ---- bit 0: 1 Ct on node b0
 XC0_1 x b0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * bit 0 switches: minimum size (header)

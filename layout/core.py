@@ -78,11 +78,11 @@ CAPS = ["DCBBCD",
         "CDAADC",
         "DCBBCD"]
 BANK = {"A": "XCA", "B": "XCB", "C": "XCC", "D": "XCD", "F": "XCF"}
-# trim slots, left to right in the T columns: bit k -> XCk_*, h1/h2 the half step, - empty.
+# trim slots, left to right in the T columns: bit k -> XCk_*, h the half step, - empty.
 # Every group of a net touches the top row (wired up) or the bottom row (wired down).
 TRIM = [["444", "444", "441"],
         ["333", "32-", "02-"],
-        ["333", "-23", ["h2", "2", "h1"]],
+        ["333", "-23", ["-", "2", "h"]],
         ["444", "444", "144"]]
 TAB_W, TAB_L = 3.4, 1.2   # x's metal 4 over each Cin unit's stub: Cf's extra wiring at the AZ switch
 SPACE = 1.6       # capm to capm: another net's metal 3 (0.2 um beyond its capm) 1.34 um off
@@ -121,8 +121,9 @@ def plan(m, pair_nf):
         [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"],
          ["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
          ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]],
-        [nunits_a] + [[d] for d in ["XHH", "XLH", "XRH", "XH0", "XL0", "XH1"]],
-        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]],
+        [nunits_a] + [[d] for d in ["XHH", "XLH", "XH0", "XL0", "XH1"]],
+        # the half step's vmid divider: its two units side by side, at the row's end
+        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4", "XRM1", "XRM2"]],
     ]
     return rows, [pair, punits, nunits_a, nunits_b], {id(pair), id(punits)}
 
@@ -219,6 +220,22 @@ class Mos:
         self.pitch = prb[2] - prb[0]
 
 
+class Res:
+    """Pins of a generated poly resistor, upright: r0 at the top head (up), r1 at the bottom head
+    and the body on the guard ring's lower side (down), in the same places as a Mos's."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        polys = cell.polygons
+        m1 = sorted((box(p) for p in polys if (p.layer, p.datatype) == M1), key=lambda b: b[1])
+        self.ring = m1[0]
+        heads = sorted(m1[1:], key=lambda b: b[1])
+        self.heads = (heads[-1], heads[0])                  # r0 (top), r1 (bottom)
+        self.bbox = [v for pt in cell.bounding_box() for v in pt]
+        prb = [box(p) for p in polys if (p.layer, p.datatype) == (235, 4)][0]
+        self.pitch = prb[2] - prb[0]
+
+
 def mim_unit(lib, gen, name):
     """A MIM unit from the generator, with its bottom-plate contact on metal 4 left out: the
     bottom plate is reached on metal 3, so that metal 4 carries the top plate (x) alone.
@@ -253,6 +270,11 @@ def main():
     for name, (model, nets, w, l, m) in dev.items():
         if "cap_mim" in model:
             continue
+        if "res_" in model:   # upright, one unit a size
+            key = f"res_l{l:g}".replace(".", "p")
+            keyof[name] = key
+            gen[key] = (key, model, 0.35, l, 1)
+            continue
         nf = unit_nf.get(name, 1) if name in arrays else m * fingers.get(name, 1)
         w = w / fingers.get(name, 1)
         key, kind = mos_key(model, w, l, nf)
@@ -275,7 +297,8 @@ def main():
     ct_cell, ct_h = mim_unit(lib, cells["ct_gen"], "cap_ct")
     CT_PITCH = 2 * ct_h + SPACE
     CU_PITCH = max(2 * cu_h + SPACE, 2 * CT_PITCH + 2 * ct_h + SPACE)   # a Cu, or a 3 x 3 slot of Ct
-    mos = {k: Mos(c) for k, c in cells.items() if not k.endswith("_gen")}
+    mos = {k: (Res if k.startswith("res_") else Mos)(c) for k, c in cells.items()
+           if not k.endswith("_gen")}
 
     def nets_of(unit):
         """(drain, gate, source, body) of an instance or a dummy."""
@@ -330,6 +353,12 @@ def main():
         up, down = [], []
         for unit, k, x, shared in placed:
             c = mos[k]
+            if isinstance(c, Res):
+                r0, r1, bn = dev[unit][1]
+                for n, h, side in ((r0, c.heads[0], up), (r1, c.heads[1], down)):
+                    side.append((n, x + (h[0] + h[2]) / 2, (h[1] + h[3]) / 2))
+                down.append((bn, x + c.ring[0] + 0.185, (c.ring[1] + c.ring[3]) / 2))
+                continue
             dn, gn, sn, bn = nets_of(unit)
             for i, s in enumerate(c.sd):
                 up.append((sn if i % 2 == 0 else dn, x + (s[0] + s[2]) / 2, (s[1] + s[3]) / 2))
@@ -363,7 +392,7 @@ def main():
                 grid = next(slots)
                 insts = []
                 for tr in grid:
-                    insts.append([{"-": None, "h1": "XCH_1", "h2": "XCH_2"}[t] if t in ("-", "h1", "h2")
+                    insts.append([{"-": None, "h": "XCH"}[t] if t in ("-", "h")
                                   else take(f"XC{t}_") for t in tr])
                 site[r, c] = ("slot", insts)
             else:
@@ -489,7 +518,7 @@ def main():
                         d.place(ct_cell, *pos(i, j))
             # top plates on x: each column joined through the middle row (under the strap)
             for j in range(3):
-                on_x = [i for i in range(3) if v[i][j] and v[i][j] != "XCH_2"] + [1]
+                on_x = [i for i in range(3) if v[i][j]] + [1]
                 x = pos(0, j)[0]
                 d.rect(M4, x - 0.5, pos(max(on_x), j)[1], x + 0.5, pos(min(on_x), j)[1])
             # bottom plates: bridges between neighbours on the same net
@@ -508,16 +537,6 @@ def main():
                     stubs.append((r, n, x, yy - ct_h, -1))
                 else:
                     stubs.append((r - 1, n, x, yy + ct_h, 1))
-            # half step: XCH_2's top plate (bhm) to XCH_1's bottom plate, under the slot
-            if any("XCH_2" in tr for tr in v):
-                i2, j2 = next((i, j) for i in range(3) for j in range(3) if v[i][j] == "XCH_2")
-                i1, j1 = next((i, j) for i in range(3) for j in range(3) if v[i][j] == "XCH_1")
-                x2, y2 = pos(i2, j2)
-                x1, y1 = pos(i1, j1)
-                yl = y1 - ct_h - 0.2 - 0.6
-                d.square(V3, x1, yl, 0.1)
-                d.rect(M4, x2 - 0.3, y2, x2 + 0.3, yl - 0.3)
-                d.rect(M4, x2 - 0.3, yl - 0.3, x1 + 0.3, yl + 0.3)
 
     # stubs to the lines of their channels; the lines on metal 2
     for ch, n, x, yfrom, way in stubs:
@@ -598,6 +617,8 @@ def main():
         for n, (unit, k, x, shared) in enumerate(placed):
             c = mos[k]
             d.place(c.cell, x, yr)
+            if isinstance(c, Res):
+                continue
             if shared:   # abutted units: their rings' metal 1 joined
                 px = placed[n - 1][2]
                 d.rect(M1, px + c.ring[0], yr + c.ring[1], x + c.ring[2], yr + c.ring[3])

@@ -16,6 +16,9 @@ foreach line [split [read $f] "\n"] {
         dict set p nf $nf
         # metal 1 on the guard ring's lower side: the body is wired from below
         dict set p viagb 100
+    } elseif {[string match *res_* $dev]} {
+        # the resistor's guard ring: metal 1 on its lower side, as the MOS rings
+        dict set p viagb 100
     }
     magic::gencell sky130::$dev d {*}$p
     gds write $dir/$name.gds
