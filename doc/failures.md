@@ -177,7 +177,11 @@ Each failure met while building the first cut: what was seen, its cause, and the
     side for 13 um, about 2.1 fF onto Cf (1 fF a unit against Cin's units). Fix: x's track
     nearest the switch row (6 um stubs) and an equal metal-4 tab of x over each Cin unit's stub:
     worst -0.13 % at ff_hot (readrow.sp). Cost: 13.6 fF more on x, settle_x12 7-9 ns slower.
-55. **The half step reads 0.39 mV on the extracted core, not 0.8 mV.** Its series node bhm carries
-    about 33 fF of wiring (to vss, vtriml and bit 0's plate), which divides the series pair's
-    charge. Open (signoff/pending, offset_x12): bhm drawn short, or a half reference driving one
-    whole unit.
+55. **The half step read 0.39 mV on the extracted core at tt, not 0.8 mV (0.08 at ff_hot_chigh).**
+    Its two Ct in series met at a floating node, bhm, whose wiring (about 33 fF to vss, vtriml
+    and bit 0's plate) divided the charge, and whose junction leakage drifted it when hot; the
+    same drift made search 1 see out up to 1.16 mV away from searches 2 to 4 (search_match) and
+    left 3.63 mV after calibration at ff_hot_chigh. Fix: one whole Ct switched between vtriml and
+    the midpoint of two kit poly resistors across the trim references, every plate driven:
+    0.77-0.87 mV at the five corners, search_match 1-14 uV, 1.57 mV at ff_hot_chigh (searches.sp,
+    startup.sp). Cost: about 6 uA a column through the divider from vtrimh into vtriml.
