@@ -36,14 +36,14 @@ Design review of the plan
      - AZ switch pole near the AZ crossover; its injection outside the trim range
      - high
      - CMOS switch with half-size dummies, Cf 300 fF, reference code centred on the corners
-     - pm_az.sp (pm_az): 77.89 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.908 (tt, sigma of 50 samples) mV
+     - pm_az.sp (pm_az): 77.8 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.938 (tt, sigma of 50 samples) mV
        over 50 samples at tt
    * - R3
      - kickback travels with the signal; NMOS input fails at ss_cold
      - high
      - PMOS-input StrongARM, vdark through R_b, C_b; inputs held on their own MIM in the strobe
      - comp.sp (comp_kick): 0.003906 (ss_hot) mV; startup_mc.sp (offset_x12_mc) at tt and
-       ss_hot, worst 3.386 (ss_hot sample 1) mV
+       ss_hot, worst 2.649 (ss_hot sample 1) mV
    * - R4
      - rounding of the mean undefined; 1.5-step error
      - high
@@ -54,19 +54,19 @@ Design review of the plan
      - gain or az changed while x floats rails out or corrupts a search
      - high
      - bank follows gain only while az_i is high; the ctrl owns az_i in calibration
-     - modes.sp: code change 0 (tt), out change 0.001 (ff_hot_chigh) mV, bank
+     - modes.sp: code change 0 (tt), out change 0 (tt) mV, bank
        moves 0 (tt)
    * - R6
      - column headroom at ss_cold
      - high
      - hard reset of the bench pixel; sink compliance bounded
-     - power.sp (col_dark) 1.527 V at ss_cold; ota_ol.sp (sink_compliance)
+     - power.sp (col_dark) 1.525 V at ss_cold; ota_ol.sp (sink_compliance)
        0.3661 V
    * - R7
      - no bench gives the comparator an offset
      - medium
      - mismatch on the whole channel in startup_mc.sp
-     - offset_x12_mc: worst 3.386 (ss_hot sample 1) mV over 5 seeds at tt and 5 at ss_hot
+     - offset_x12_mc: worst 2.649 (ss_hot sample 1) mV over 5 seeds at tt and 5 at ss_hot
    * - R8
      - the noise estimate leaves out the OTA noise frozen on x
      - high
@@ -92,7 +92,7 @@ Design review of the plan
      - an AC source on vcm gives no phase margin at x2
      - medium
      - the core's pin inp reaches only the OTA's + input; H = v(x)/v(inp), T = H/(1 - H)
-     - pm_x2.sp 89.25 (ff_hot_chigh) deg, pm_az.sp 77.89 (ff_hot) deg. Against Tian's break at the OTA's
+     - pm_x2.sp 89.23 (ff_hot_chigh) deg, pm_az.sp 77.8 (ff_hot) deg. Against Tian's break at the OTA's
        output on the schematic (pm_az_tian.sp, pm_x2_tian.sp, signoff sim, 2026-12-22): auto-zero
        86.2 against 84.2 deg at tt, 87.4 against 85.4 at ss_hot; x2 90.8 against 89.2 at tt, 91.2
        against 89.9 at ss_hot. The closed-loop figure reads 1.4 to 2.0 deg high, not within 1 deg:
@@ -130,12 +130,12 @@ Second review of the plan
      - the column cannot settle to x12 accuracy in 0.5 us
      - high
      - I_col 12 uA; RST 0.4 us with RS on; az rises at the previous row's sample
-     - ghost.sp (ghost_x12): 0.7393 (ff_hot_chigh) mV, limit 1
+     - ghost.sp (ghost_x12): 0.7623 (ff_hot_chigh) mV, limit 1
    * - 2
      - a register between az and az_i leaves AZ on when TX opens
      - high
      - az passes to az_i through one gate
-     - modes.sp (az_before_tx): 95.86 (ss_hot) ns
+     - modes.sp (az_before_tx): 95.94 (ss_hot) ns
    * - 3
      - dropping en during calibration has two meanings
      - medium
@@ -161,30 +161,35 @@ Review of the first cut
      - I_col kept at 12 uA (10 uA left 3.45 mV at ff_hot_chigh, doc/failures.md 43); the
        comparator off out in readout (faster settling)
      - readrow.sp, row dark_drift (out's move in the 1 us after the sample, dark row, TX pulsed):
-       0.084 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
-       col_tail_uv; offset_x12 3.633 (ff_hot_chigh) mV: on the extracted core it misses the
-       3 mV limit, open in signoff/pending with its three attempts (the half step and the
-       search-to-search shift below)
+       0.0838 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
+       col_tail_uv; offset_x12 1.567 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
+       ff_hot_chigh, items 2 and 3 below)
    * - 2
      - each search ends on the largest code above vdark: a half-step bias
      - medium
      - half step (Ct/2) on searches 3 and 4
-     - see R13; offset_x12 at tt 0.5284 mV. On the extracted core the half step reads
-       0.39 mV at tt, not 0.8 (searches.sp, half_step_mv): the series node carries about 33 fF of
-       wiring. Open (doc/failures.md 55)
+     - see R13; offset_x12 at tt 0.226 mV. On the drawn core the first half step (two
+       Ct in series) read 0.39 mV at tt; now one Ct on a divided reference, 0.77-0.87 mV at the five
+       corners (searches.sp, half_step_mv, doc/failures.md 55). The divider draws about 6 uA a
+       column from vtrimh into vtriml: open for the system's reference buffer, longer resistors
+       are the remedy
    * - 3
      - search 1 ended one code below searches 2 to 4 at ss_hot and ss_cold
      - medium
      - the StrongARM's tail clamped to vss in reset (it floated and drew 2 nA from the inputs, which
        the short AZs of searches 2 to 4 stored); at base the shift was 0.21 mV at ss_hot
-     - searches.sp (search_match): 1.8 uV on the schematic (sign-off run before the core was
-       drawn); 1162 (ff_hot_chigh) uV on the extracted core, where search 1 (after the 2 us
-       AZ) sees out 0.47 mV above searches 2 to 4 at tt. Open (signoff/pending)
+     - searches.sp (search_match): 13.9 (ss_hot) uV. On the first drawing search 1 saw
+       out 0.47 mV above searches 2 to 4 at tt (up to 1.16 mV): the half step's floating node
+       drifted (doc/failures.md 55). A scratch run on that drawing also found az coupling about
+       2 fF each onto nbias and the OTA's cascode bias (a 3.8 mV kick on nbias at each az rise,
+       recovering in about 1 us); with the floating node gone the four searches agree within
+       14 uV, so the 0.5 us AZs stay; a shield between az and the bias lines is noted for the
+       next layout pass
    * - 4
      - ghost 2.69 mV at ff, 3.63 V, 85 C, res and cap high
      - high
      - az rises at the previous row's sample (0.6 us of AZ recovery before RST opens)
-     - ghost_x12 at ff_hot_chigh 0.7393 mV; settle_x12 there
+     - ghost_x12 at ff_hot_chigh 0.7623 mV; settle_x12 there
        1.311 us
    * - 5
      - the sink's input diode is 20 % of the noise row; the AZ term counted x's voltage
@@ -211,7 +216,7 @@ Review of the first cut
      - ghost.sp refused small true values
      - low
      - as_printed for ghost_mv (and drift_mv, vos_res_mv, s2_s1_uv)
-     - ghost_x12 at tt 0.1452 mV is judged
+     - ghost_x12 at tt 0.1523 mV is judged
    * - 10
      - the bench pixel's conversion gain and noise in electrons are not stated
      - low
@@ -221,7 +226,7 @@ Review of the first cut
      - no bench reads a lit pixel through the channel at x2, x4, x8
      - medium
      - readrow.sp: lit rows at x2, x4, x8 and x12
-     - gain_error 0.1324 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
+     - gain_error 0.1397 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
        ff_hot: the AZ switch's stubs put 2.1 fF more onto Cf; doc/failures.md 54)
 
 Margin
@@ -250,10 +255,10 @@ uW after the OTA's tail reference was halved, signoff sim power), offset_x12 2.4
      - 161.5
    * - offset_x12
      - at most 2.7 mV
-     - 3.633 (ff_hot_chigh)
+     - 1.567 (ff_hot_chigh)
    * - pm_az, pm_x2
      - at least 66 deg
-     - 77.89 (ff_hot), 89.25 (ff_hot_chigh)
+     - 77.8 (ff_hot), 89.23 (ff_hot_chigh)
 
 Crossings run once outside CI
 -----------------------------

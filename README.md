@@ -41,17 +41,17 @@ it simulates its extraction.
 ## Results
 
 <!-- results:begin -->
-From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (verdict FAIL); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
+From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (verdict OPEN); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
 
 | row | limit | unit | at tt | worst (where) | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
 | noise_x12 | ≤ 150 | uV rms | 109.5 | 124.1 (ff_hot) | 17 % | schematic | met |
 | settle_x12 | ≤ 1.5 | us | 1.055 | 1.311 (ff_hot_chigh) | 13 % | schematic | met |
-| pm_az | ≥ 60 | deg | 80.35 | 77.89 (ff_hot) | 30 % | schematic | met |
-| pm_x2 | ≥ 60 | deg | 89.38 | 89.25 (ff_hot_chigh) | 49 % | schematic | met |
-| offset_x12 | ≤ 3 | mV | 0.5284 | 3.633 (ff_hot_chigh) | -21 % | schematic | missed |
+| pm_az | ≥ 60 | deg | 80.27 | 77.8 (ff_hot) | 30 % | schematic | met |
+| pm_x2 | ≥ 60 | deg | 89.36 | 89.23 (ff_hot_chigh) | 49 % | schematic | met |
+| offset_x12 | ≤ 3 | mV | 0.226 | 1.567 (ff_hot_chigh) | 48 % | schematic | met |
 | ready | ≤ 30 | us | 22.5 | 22.5 (tt) | 25 % | schematic | met |
-| inl_x12 | ≤ 0.1 | % | — | 0.004164 (ss_cold vdd=3.0) | 96 % | schematic | met |
+| inl_x12 | ≤ 0.1 | % | — | 0.007681 (ss_cold vdd=3.0) | 92 % | schematic | met |
 | power | ≤ 180 | uW | 161.5 | 161.5 (tt) | 10 % | schematic | met |
 | model_agreement | ≤ 2 | mV | — | — | — | — | no figure in this run |
 | logic_bench | ≤ 0 | cases | 0 | 0 (tt) | — | configured | met |
@@ -60,19 +60,19 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 | flow_hold_slack | ≥ 0 | ns | — | — | — | — | no figure in this run |
 | flow_violations | ≤ 0 | violations | — | — | — | — | no figure in this run |
 | noise_x12_typ | ≤ 80 | uV rms | 109.5 | 109.5 (tt) | -37 % | schematic | missed (stretch) |
-| offset_x12_stretch | ≤ 1 | mV | 0.5284 | 3.633 (ff_hot_chigh) | -263 % | schematic | missed (stretch) |
-| offset_untrimmed | — | mV | — | 1.908 (tt, sigma of 50 samples) | — | schematic | reported |
-| ghost_x12 | ≤ 1 | mV | 0.1452 | 0.7393 (ff_hot_chigh) | 26 % | schematic | met |
-| dark_drift | ≤ 0.3 | mV | 0.008 | 0.084 (ff_hot_chigh) | 72 % | schematic | met |
-| gain_error | ≤ 0.5 | % | 0.1153 | 0.1324 (ff_hot) | 74 % | schematic | met |
-| search_match | ≤ 100 | uV | 469.8 | 1162 (ff_hot_chigh) | -1062 % | schematic | missed |
-| col_dark | ≥ 1.3 | V | — | 1.527 (ss_cold) | 17 % | schematic | met |
+| offset_x12_stretch | ≤ 1 | mV | 0.226 | 1.567 (ff_hot_chigh) | -57 % | schematic | missed (stretch) |
+| offset_untrimmed | — | mV | — | 1.938 (tt, sigma of 50 samples) | — | schematic | reported |
+| ghost_x12 | ≤ 1 | mV | 0.1523 | 0.7623 (ff_hot_chigh) | 24 % | schematic | met |
+| dark_drift | ≤ 0.3 | mV | 0.0081 | 0.0838 (ff_hot_chigh) | 72 % | schematic | met |
+| gain_error | ≤ 0.5 | % | 0.1216 | 0.1397 (ff_hot) | 72 % | schematic | met |
+| search_match | ≤ 100 | uV | 2 | 13.9 (ss_hot) | 86 % | schematic | met |
+| col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | schematic | met |
 | power_vddd | ≤ 5 | uW | 2.309 | 2.309 (tt) | 54 % | schematic | met |
 | modes_code | ≤ 0 | codes | 0 | 0 (tt) | — | schematic | met |
-| modes_gain | ≤ 1 | mV | 0 | 0.001 (ff_hot_chigh) | 100 % | schematic | met |
+| modes_gain | ≤ 1 | mV | 0 | 0 (tt) | 100 % | schematic | met |
 | modes_bank | ≤ 0 | lines | 0 | 0 (tt) | — | schematic | met |
-| az_before_tx | ≥ 0 | ns | 96.24 | 95.86 (ss_hot) | — | schematic | met |
-| offset_x12_mc | ≤ 3 | mV | — | 3.386 (ss_hot sample 1) | -13 % | schematic | missed |
+| az_before_tx | ≥ 0 | ns | 96.3 | 95.94 (ss_hot) | — | schematic | met |
+| offset_x12_mc | ≤ 3 | mV | — | 2.649 (ss_hot sample 1) | 12 % | schematic | met |
 | comp_offset | ≤ 8 | mV | — | 6.043 (tt, 3sigma of 20 samples) | 24 % | schematic | met |
 | comp_kick | ≤ 0.3 | mV | 0 | 0.003906 (ss_hot) | 99 % | schematic | met |
 | comp_noise | ≤ 300 | uV rms | 202.2 | 240.5 (ff_hot) | 20 % | schematic | met |
@@ -90,9 +90,9 @@ The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 | figure | unit | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
 |---|---|---|---|---|---|---|
 | conversion gain at col | uV/e- | 6.708 | 6.511 | 6.548 | 6.799 | 6.799 |
-| the noise row | uV rms | 109.5 | 112.4 | 96.7 | 124.1 | 116.2 |
-| the noise row in electrons | e- rms | 16.32 | 17.27 | 14.77 | 18.25 | 17.09 |
-| the channel's own noise, without the pixel's follower and row select | uV rms | 86.95 | 90.39 | 75.67 | 100.5 | 92.15 |
+| the noise row | uV rms | 109.5 | 112.4 | 96.71 | 124.1 | 116.2 |
+| the noise row in electrons | e- rms | 16.33 | 17.27 | 14.77 | 18.25 | 17.09 |
+| the channel's own noise, without the pixel's follower and row select | uV rms | 86.96 | 90.4 | 75.68 | 100.5 | 92.16 |
 <!-- results:end -->
 
 Not built yet, and listed in signoff/pending: the 150-column model (`make fpn`) with its model
