@@ -267,9 +267,11 @@ Each block's shortest bench once at each crossing that the specification's range
 CI: ``signoff sim signoff/crossings.toml BENCH --corner C``, where signoff/crossings.toml
 includes signoff/coltrimamp.toml and adds the six crossings as corners (the runs used the same
 file under build/); the core
-extracted after the gain fix, 2026-12-22. The comparator's rows come from an earlier pass of the
-same runs (the comparator has no layout, so the core's drawing does not bear on them). A figure
-marked *missed* misses its row's limit; every such row is open in signoff/pending.
+extracted after the gain fix and before the half step's divider, 2026-12-22. The comparator's rows
+come from an earlier pass of the same runs (the comparator has no layout, so the core's drawing does
+not bear on them). A figure marked *missed* misses its row's limit: the search_match misses came
+from the half step's floating node, which the divider replaced (first-cut item 3); the crossings
+were not run again after that change.
 
 .. list-table::
    :header-rows: 1

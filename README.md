@@ -41,7 +41,7 @@ it simulates its extraction.
 ## Results
 
 <!-- results:begin -->
-From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (verdict OPEN); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
+From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (the clean-clone CI run of 2026-12-22) (verdict OPEN); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
 
 | row | limit | unit | at tt | worst (where) | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -144,7 +144,9 @@ line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 
 d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130_fd_sc_hd, Magic,
 netgen, KLayout's Python ($PYTHON_EXE), Python 3.11 with gdstk and pytest, and the sky130A kit.
 
-CI_TIME
+CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-22) took 380 s,
+most of it the channel's sign-off run (the core's takes about 10 s); the limit set for it is 40
+minutes.
 
 ## Files
 
