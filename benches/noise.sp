@@ -78,7 +78,7 @@ vazb azb 0 0
 vb1 bon 0 {vdd}
 vb0 boff 0 0
 xsink col ibias nbias vdda 0 csink
-xcore col out vcm vcm nbias az azb bon boff bon boff bon boff
+xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open

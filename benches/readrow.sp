@@ -55,7 +55,7 @@ vb2b bk2b 0 {(1-e2)*vdd}
 vhi bon 0 {vdd}
 vlo boff 0 0
 xsink col ibias nbias vdda 0 csink
-xcore col out vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
+xcore col out out vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open

@@ -1,10 +1,10 @@
-* pm_loop.spice: the OTA loop's gain, closed loop, for pm_az.sp and pm_x2.sp
+* pm_loop.spice: the OTA loop's gain by Tian's break, for pm_az.sp and pm_x2.sp
 *
-* The core is one block (drawn and extracted), so the loop is not broken: an AC source drives the
-* core's pin inp, which reaches only the OTA's + input (design review R12), with vcm held. With
-* H = v(x)/v(inp), the OTA's difference input is v(inp) - v(x) and x returns T times it:
-* H = T/(1 + T), T = H/(1 - H). On the schematic this agrees with Tian's break at the OTA's
-* output within 1 deg in both configurations (doc/design_review.rst, R12).
+* The core is one block (drawn and extracted) with the OTA's output on a pin of its own, oo, apart
+* from out (Cf, the AZ switch); the top level joins them (design review R12). The bench breaks the
+* loop there: a 0 V source and a current injection between oo and out, two .ac runs for the voltage
+* and current return ratios Tv = -v(oo)/v(out) and Ti = i_p/i_q, and T = (Tv Ti - 1)/(Tv + Ti + 2),
+* which holds whatever the impedances on either side of the break.
 * The including deck sets .param azon (1: AZ switch on) and the bank levels e0 e1 e2.
 * Prints: pm_deg, fu_mhz (loop-gain crossover), t1k_db (loop gain at 1 kHz)
 .include benches/include/readout.spice
@@ -18,7 +18,6 @@
 vdda vdda 0 {vdd}
 ibias vdda ibias 2u
 vcm vcm 0 0.9
-vinp inp 0 dc 0.9 ac 1
 vdark vdark 0 0.9
 vtrh vtrimh 0 0.352
 vtrl vtriml 0 0.3
@@ -36,7 +35,10 @@ vb2b bk2b 0 {(1-e2)*vdd}
 vhi bon 0 {vdd}
 vlo boff 0 0
 xsink col ibias nbias vdda 0 csink
-xcore col out vcm inp nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
+* Tian probe: v(out) - v(oo) = vinj; iinj flows into out
+vinj out oo dc 0 ac 0
+iinj 0 out dc 0 ac 0
+xcore col out oo vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
 cadc out 0 1p
 * the comparator: on out in auto-zero (calibration's AZ, the heavier load), off in amplify (readout)
@@ -47,9 +49,15 @@ rdc xcore.x out 1T noisy=0
 
 .control
 set num_threads=1
+alter vinj acmag=1
 ac dec 40 10 1g
-let h = v(xcore.x)/v(inp)
-let t = h/(1 - h)
+let tv = -v(oo)/v(out)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 10 1g
+let ip = i(vinj)
+let ti = ip/(1 - ip)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fu when tmag=1 fall=1
