@@ -1,9 +1,9 @@
 * core_op: the drawn core settled in its auto-zero phase
 *
-* The AZ switch closes the OTA in unity gain (x to out), every bank and trim bit is low, and the
-* column sink's diode gives nbias from the bench's 2 uA, as at the top level. The supplies ramp
-* in 1 us and the figures are read 20 us later, from a transient (ngspice's operating point of
-* this loop needs its transient fallback). Prints:
+* oo and out joined, as at the top level. The AZ switch closes the OTA in unity gain (x to out),
+* every bank and trim bit is low, and the column sink's diode gives nbias from the bench's 2 uA,
+* as at the top level. The supplies ramp in 1 us and the figures are read 20 us later, from a
+* transient (ngspice's operating point of this loop needs its transient fallback). Prints:
 *   i_core_ua   current from the core's vdda (the OTA and its bias branches)
 *   vaz_mv      magnitude of out - inp: the offset that auto-zero stores on x
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -27,7 +27,7 @@ vtl vtriml 0 0.30
 vaz az 0 pwl(0 0 1u {vdd})
 vazb azb 0 0
 vhi hi 0 pwl(0 0 1u {vdd})
-xcore col out vcm inp nbias az azb 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi
+xcore col out out vcm inp nbias az azb 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi
 + vtrimh vtriml vdda 0 core
 cl out 0 1p
 

@@ -6,13 +6,15 @@
 * The OTA's non-inverting input is its own pin, inp, which the top level joins to vcm (0.9 V,
 * tied to vdark by the application); vcm itself holds the disabled banks' bottom plates. The
 * phase-margin benches put their AC source on inp alone (design review R12).
+* The OTA's output is its own pin, oo; out holds Cf's bottom plates and the AZ switch. The top
+* level joins them, so that a bench can break the loop between them by Tian's method (R12).
 *
-* Ports: col out vcm inp nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b
+* Ports: col out oo vcm inp nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b
 *        d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb vtrimh vtriml vdda vss
 
-.subckt core col out vcm inp nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b
+.subckt core col out oo vcm inp nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b
 + d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb vtrimh vtriml vdda vss
-xota  inp x out nbias vdda vss ota
+xota  inp x oo nbias vdda vss ota
 xcap  x out col vcm az azb bank0 bank0b bank1 bank1b bank2 bank2b vdda vss capnet
 xtrim x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss trimdac
 .ends core

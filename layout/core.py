@@ -660,6 +660,8 @@ def main():
             if n == "x":
                 top_y = row_y[0]
             d.rect(M4, tx - 0.2, min(ys) - 0.2, tx + 0.2, top_y + 0.2)
+    # a label a port, on its last track; oo (the OTA's drains) and out (Cf, the AZ switch) are
+    # two nets whose labels sit side by side at the left end of one channel
     for n in ports:
         layer, ty, x0, x1 = tracks[n][-1]
         d.label(layer, n, x0 if n not in trunk_x else min(x0, trunk_x[n]), ty)
