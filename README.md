@@ -34,7 +34,7 @@ it simulates its extraction.
 | trimdac | cells/trimdac.spice | 31 Ct of 9.2 fF, NMOS bottom-plate switches to vtrimh / vtriml: 1.6 mV a step; a half step, one Ct switched between vtriml and a poly-divider midpoint, for searches 3 and 4 |
 | comp | cells/comp.spice | input swap (both paths open outside calibration), PMOS-input StrongARM with its tail clamped in reset, SR latch; vdark through R_b, C_b |
 | ls_up, ls_dn | cells/ls_up.spice, cells/ls_dn.spice | level shifters 1.8 to 3.3 V (with complement) and 3.3 to 1.8 V, no static current |
-| core | cells/core.spice, layout/core.py | ota + capnet + trimdac, drawn; the OTA's + input on its own pin inp |
+| core | cells/core.spice, layout/core.py | ota + capnet + trimdac, drawn; the OTA's + input (inp) and output (oo) on pins of their own |
 | coltrimamp | cells/coltrimamp.spice | the top with the ports of the architecture; ctrl through d_cosim |
 | ctrl | rtl/coltrim_ctrl.sv | four 5-bit searches (3 and 4 half a step shifted), swap, rounded mean, phase control, clock gate; 196 cells |
 

@@ -185,3 +185,8 @@ Each failure met while building the first cut: what was seen, its cause, and the
     the midpoint of two kit poly resistors across the trim references, every plate driven:
     0.77-0.87 mV at the five corners, search_match 1-14 uV, 1.57 mV at ff_hot_chigh (searches.sp,
     startup.sp). Cost: about 6 uA a column through the divider from vtrimh into vtriml.
+56. **The closed-loop phase margin through the core's inp pin read 1.4 to 2.0 deg above Tian's
+    break (schematic, tt and ss_hot).** The input pair's gate capacitance carries inp to x ahead
+    of the loop, so H = v(x)/v(inp) is not T/(1 + T). Fix: the OTA's output on its own core pin,
+    oo, joined to out at the top level; the benches break the loop there (same figures as the
+    break inside the leaves to 0.001 deg).
