@@ -31,19 +31,19 @@ Design review of the plan
      - TX inside the 1.5 us CDS window leaves 0.4 us to settle
      - high
      - sequential readout timing: az falls, TX 1 us, then the 1.5 us window; T_cds 2.6 us
-     - settle.sp (settle_x12): 1.311 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
+     - settle.sp (settle_x12): 1.32 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
    * - R2
      - AZ switch pole near the AZ crossover; its injection outside the trim range
      - high
      - CMOS switch with half-size dummies, Cf 300 fF, reference code centred on the corners
-     - pm_az.sp (pm_az): 77.8 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.938 (tt, sigma of 50 samples) mV
+     - pm_az.sp (pm_az): 76.45 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.796 (tt, sigma of 50 samples) mV
        over 50 samples at tt
    * - R3
      - kickback travels with the signal; NMOS input fails at ss_cold
      - high
      - PMOS-input StrongARM, vdark through R_b, C_b; inputs held on their own MIM in the strobe
      - comp.sp (comp_kick): 0.003906 (ss_hot) mV; startup_mc.sp (offset_x12_mc) at tt and
-       ss_hot, worst 2.649 (ss_hot sample 1) mV
+       ss_hot, worst 2.632 (ss_hot sample 1) mV
    * - R4
      - rounding of the mean undefined; 1.5-step error
      - high
@@ -54,7 +54,7 @@ Design review of the plan
      - gain or az changed while x floats rails out or corrupts a search
      - high
      - bank follows gain only while az_i is high; the ctrl owns az_i in calibration
-     - modes.sp: code change 0 (tt), out change 0 (tt) mV, bank
+     - modes.sp: code change 0 (tt), out change 0.001 (ss_hot) mV, bank
        moves 0 (tt)
    * - R6
      - column headroom at ss_cold
@@ -66,12 +66,12 @@ Design review of the plan
      - no bench gives the comparator an offset
      - medium
      - mismatch on the whole channel in startup_mc.sp
-     - offset_x12_mc: worst 2.649 (ss_hot sample 1) mV over 5 seeds at tt and 5 at ss_hot
+     - offset_x12_mc: worst 2.632 (ss_hot sample 1) mV over 5 seeds at tt and 5 at ss_hot
    * - R8
      - the noise estimate leaves out the OTA noise frozen on x
      - high
      - the AZ term from the charge that the AZ switch moves onto x (revised after the first cut)
-     - noise.sp (noise_x12): 124.1 (ff_hot) uV rms, limit 150; at tt 109.5
+     - noise.sp (noise_x12): 123.9 (ff_hot) uV rms, limit 150; at tt 109.3
    * - R9
      - one AZ sample frozen into the code
      - medium
@@ -82,7 +82,7 @@ Design review of the plan
      - settling had no margin in its capacitance budget
      - high
      - C_Sigma budgeted with the input pair's Cgg; comparator off out in readout (first-cut item 7)
-     - settle.sp: 1.311 (ff_hot_chigh) us against the target 1.35 us
+     - settle.sp: 1.32 (ff_hot_chigh) us against the target 1.35 us
    * - R11
      - the logic's power share
      - medium
@@ -91,13 +91,15 @@ Design review of the plan
    * - R12
      - an AC source on vcm gives no phase margin at x2
      - medium
-     - the core's pin inp reaches only the OTA's + input; H = v(x)/v(inp), T = H/(1 - H)
-     - pm_x2.sp 89.23 (ff_hot_chigh) deg, pm_az.sp 77.8 (ff_hot) deg. Against Tian's break at the OTA's
-       output on the schematic (pm_az_tian.sp, pm_x2_tian.sp, signoff sim, 2026-12-22): auto-zero
-       86.2 against 84.2 deg at tt, 87.4 against 85.4 at ss_hot; x2 90.8 against 89.2 at tt, 91.2
-       against 89.9 at ss_hot. The closed-loop figure reads 1.4 to 2.0 deg high, not within 1 deg:
-       the input pair's gate capacitance carries inp to x ahead of the loop. Open, see the plan's
-       revisions below.
+     - the core's OTA output is a pin of its own, oo, joined to out at the top level, so Tian's
+       break survives the drawn core (benches/include/pm_loop.spice); the pin inp (the OTA's +
+       input alone) stays
+     - pm_x2.sp 87.34 (ff_hot) deg, pm_az.sp 76.45 (ff_hot) deg on the extracted core. On the
+       schematic the break at the core's pins gives the same figures as the first cut's break
+       inside the leaves to 0.001 deg (86.255 and 89.078 deg at tt, 85.603 and 89.474 at ss_hot,
+       signoff sim --schematic, 2026-12-22), after which the leaf decks were removed. The
+       closed-loop method through inp, tried first, read 1.4 to 2.0 deg high: the input pair's
+       gate capacitance carries inp to x ahead of the loop
    * - R13
      - a half-step shift on every search rounds only with a zero comparator offset
      - medium
@@ -130,7 +132,7 @@ Second review of the plan
      - the column cannot settle to x12 accuracy in 0.5 us
      - high
      - I_col 12 uA; RST 0.4 us with RS on; az rises at the previous row's sample
-     - ghost.sp (ghost_x12): 0.7623 (ff_hot_chigh) mV, limit 1
+     - ghost.sp (ghost_x12): 0.7765 (ff_hot_chigh) mV, limit 1
    * - 2
      - a register between az and az_i leaves AZ on when TX opens
      - high
@@ -161,14 +163,14 @@ Review of the first cut
      - I_col kept at 12 uA (10 uA left 3.45 mV at ff_hot_chigh, doc/failures.md 43); the
        comparator off out in readout (faster settling)
      - readrow.sp, row dark_drift (out's move in the 1 us after the sample, dark row, TX pulsed):
-       0.0838 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
-       col_tail_uv; offset_x12 1.567 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
+       0.088 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
+       col_tail_uv; offset_x12 1.57 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
        ff_hot_chigh, items 2 and 3 below)
    * - 2
      - each search ends on the largest code above vdark: a half-step bias
      - medium
      - half step (Ct/2) on searches 3 and 4
-     - see R13; offset_x12 at tt 0.226 mV. On the drawn core the first half step (two
+     - see R13; offset_x12 at tt 0.2257 mV. On the drawn core the first half step (two
        Ct in series) read 0.39 mV at tt; now one Ct on a divided reference, 0.77-0.87 mV at the five
        corners (searches.sp, half_step_mv, doc/failures.md 55). The divider draws about 6 uA a
        column from vtrimh into vtriml: open for the system's reference buffer, longer resistors
@@ -178,7 +180,7 @@ Review of the first cut
      - medium
      - the StrongARM's tail clamped to vss in reset (it floated and drew 2 nA from the inputs, which
        the short AZs of searches 2 to 4 stored); at base the shift was 0.21 mV at ss_hot
-     - searches.sp (search_match): 13.9 (ss_hot) uV. On the first drawing search 1 saw
+     - searches.sp (search_match): 14 (ss_hot) uV. On the first drawing search 1 saw
        out 0.47 mV above searches 2 to 4 at tt (up to 1.16 mV): the half step's floating node
        drifted (doc/failures.md 55). A scratch run on that drawing also found az coupling about
        2 fF each onto nbias and the OTA's cascode bias (a 3.8 mV kick on nbias at each az rise,
@@ -189,13 +191,13 @@ Review of the first cut
      - ghost 2.69 mV at ff, 3.63 V, 85 C, res and cap high
      - high
      - az rises at the previous row's sample (0.6 us of AZ recovery before RST opens)
-     - ghost_x12 at ff_hot_chigh 0.7623 mV; settle_x12 there
-       1.311 us
+     - ghost_x12 at ff_hot_chigh 0.7765 mV; settle_x12 there
+       1.32 us
    * - 5
      - the sink's input diode is 20 % of the noise row; the AZ term counted x's voltage
      - medium
      - 1 pF MIM on the mirror gate (the diode's 1/gm as R); AZ term from the charge through R_on
-     - noise_x12 124.1 (ff_hot) uV rms against the 135 uV target
+     - noise_x12 123.9 (ff_hot) uV rms against the 135 uV target
    * - 6
      - nan at ss, 3.63 V, -20 C
      - medium
@@ -205,7 +207,7 @@ Review of the first cut
      - the comparator loads out with 0.37 pF in readout
      - medium
      - input cal: both swap paths open outside calibration
-     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.311 (ff_hot_chigh) us
+     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.32 (ff_hot_chigh) us
    * - 8
      - no schematic carries wire loads
      - medium
@@ -216,7 +218,7 @@ Review of the first cut
      - ghost.sp refused small true values
      - low
      - as_printed for ghost_mv (and drift_mv, vos_res_mv, s2_s1_uv)
-     - ghost_x12 at tt 0.1523 mV is judged
+     - ghost_x12 at tt 0.1554 mV is judged
    * - 10
      - the bench pixel's conversion gain and noise in electrons are not stated
      - low
@@ -226,7 +228,7 @@ Review of the first cut
      - no bench reads a lit pixel through the channel at x2, x4, x8
      - medium
      - readrow.sp: lit rows at x2, x4, x8 and x12
-     - gain_error 0.1397 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
+     - gain_error 0.1396 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
        ff_hot: the AZ switch's stubs put 2.1 fF more onto Cf; doc/failures.md 54)
 
 Margin
@@ -246,19 +248,19 @@ uW after the OTA's tail reference was halved, signoff sim power), offset_x12 2.4
      - worst
    * - noise_x12
      - at most 135 uV rms
-     - 124.1 (ff_hot)
+     - 123.9 (ff_hot)
    * - settle_x12
      - at most 1.35 us
-     - 1.311 (ff_hot_chigh)
+     - 1.32 (ff_hot_chigh)
    * - power
      - at most 162 uW
      - 161.5
    * - offset_x12
      - at most 2.7 mV
-     - 1.567 (ff_hot_chigh)
+     - 1.57 (ff_hot_chigh)
    * - pm_az, pm_x2
      - at least 66 deg
-     - 77.8 (ff_hot), 89.23 (ff_hot_chigh)
+     - 76.45 (ff_hot), 87.34 (ff_hot)
 
 Crossings run once outside CI
 -----------------------------
@@ -269,9 +271,10 @@ includes signoff/coltrimamp.toml and adds the six crossings as corners (the runs
 file under build/); the core
 extracted after the gain fix and before the half step's divider, 2026-12-22. The comparator's rows
 come from an earlier pass of the same runs (the comparator has no layout, so the core's drawing does
-not bear on them). A figure marked *missed* misses its row's limit: the search_match misses came
-from the half step's floating node, which the divider replaced (first-cut item 3); the crossings
-were not run again after that change.
+not bear on them). offset_x12 and search_match were run again on the final drawing (half step on
+its divider, the oo pin), 2026-12-22: those two rows show the new figures; on the earlier drawing
+search_match missed at five crossings (125-587 uV), from the half step's floating node (first-cut
+item 3). The other rows were not run again after those changes.
 
 .. list-table::
    :header-rows: 1
@@ -312,12 +315,12 @@ were not run again after that change.
      - 89.46
      - 89.29
    * - offset_x12
-     - 0.9353
-     - 0.6378
-     - 0.2089
-     - 0.8189
-     - 0.3857
-     - 1.037
+     - 0.6855
+     - 0.3323
+     - 0.1401
+     - 0.599
+     - 0.0498
+     - 0.8363
    * - ready
      - 22.5
      - 22.5
@@ -347,12 +350,12 @@ were not run again after that change.
      - 0.112
      - 0.1119
    * - search_match
-     - 533.3 *missed*
-     - 125.5 *missed*
-     - 403.4 *missed*
-     - 586.5 *missed*
-     - 244 *missed*
-     - 843.1 *missed*
+     - 10.3
+     - 3.8
+     - 1.1
+     - 9.6
+     - 2.1
+     - 11.9
    * - ota_a0_lo
      - 83.59
      - 87.05
@@ -427,8 +430,8 @@ The plan's revisions after the first cut
    * - margin before drawing
      - the table above
      - this run
-   * - the core as one leaf; phase margin closed loop through inp
-     - core pin inp, pm_loop.spice
+   * - the core as one leaf; phase margin from its pins
+     - core pins inp and oo, pm_loop.spice (Tian's break between oo and out)
      - R12 above
    * - benches probe nets
      - noise.sp's AC test (R14)

@@ -45,13 +45,13 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 
 | row | limit | unit | at tt | worst (where) | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| noise_x12 | ≤ 150 | uV rms | 109.5 | 124.1 (ff_hot) | 17 % | schematic | met |
-| settle_x12 | ≤ 1.5 | us | 1.055 | 1.311 (ff_hot_chigh) | 13 % | schematic | met |
-| pm_az | ≥ 60 | deg | 80.27 | 77.8 (ff_hot) | 30 % | schematic | met |
-| pm_x2 | ≥ 60 | deg | 89.36 | 89.23 (ff_hot_chigh) | 49 % | schematic | met |
-| offset_x12 | ≤ 3 | mV | 0.226 | 1.567 (ff_hot_chigh) | 48 % | schematic | met |
+| noise_x12 | ≤ 150 | uV rms | 109.3 | 123.9 (ff_hot) | 17 % | schematic | met |
+| settle_x12 | ≤ 1.5 | us | 1.063 | 1.32 (ff_hot_chigh) | 12 % | schematic | met |
+| pm_az | ≥ 60 | deg | 78.95 | 76.45 (ff_hot) | 27 % | schematic | met |
+| pm_x2 | ≥ 60 | deg | 87.79 | 87.34 (ff_hot) | 46 % | schematic | met |
+| offset_x12 | ≤ 3 | mV | 0.2257 | 1.57 (ff_hot_chigh) | 48 % | schematic | met |
 | ready | ≤ 30 | us | 22.5 | 22.5 (tt) | 25 % | schematic | met |
-| inl_x12 | ≤ 0.1 | % | — | 0.007681 (ss_cold vdd=3.0) | 92 % | schematic | met |
+| inl_x12 | ≤ 0.1 | % | — | 0.00811 (ss_cold vdd=3.0) | 92 % | schematic | met |
 | power | ≤ 180 | uW | 161.5 | 161.5 (tt) | 10 % | schematic | met |
 | model_agreement | ≤ 2 | mV | — | — | — | — | no figure in this run |
 | logic_bench | ≤ 0 | cases | 0 | 0 (tt) | — | configured | met |
@@ -59,20 +59,20 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 | flow_setup_slack | ≥ 0 | ns | — | — | — | — | no figure in this run |
 | flow_hold_slack | ≥ 0 | ns | — | — | — | — | no figure in this run |
 | flow_violations | ≤ 0 | violations | — | — | — | — | no figure in this run |
-| noise_x12_typ | ≤ 80 | uV rms | 109.5 | 109.5 (tt) | -37 % | schematic | missed (stretch) |
-| offset_x12_stretch | ≤ 1 | mV | 0.226 | 1.567 (ff_hot_chigh) | -57 % | schematic | missed (stretch) |
-| offset_untrimmed | — | mV | — | 1.938 (tt, sigma of 50 samples) | — | schematic | reported |
-| ghost_x12 | ≤ 1 | mV | 0.1523 | 0.7623 (ff_hot_chigh) | 24 % | schematic | met |
-| dark_drift | ≤ 0.3 | mV | 0.0081 | 0.0838 (ff_hot_chigh) | 72 % | schematic | met |
-| gain_error | ≤ 0.5 | % | 0.1216 | 0.1397 (ff_hot) | 72 % | schematic | met |
-| search_match | ≤ 100 | uV | 2 | 13.9 (ss_hot) | 86 % | schematic | met |
+| noise_x12_typ | ≤ 80 | uV rms | 109.3 | 109.3 (tt) | -37 % | schematic | missed (stretch) |
+| offset_x12_stretch | ≤ 1 | mV | 0.2257 | 1.57 (ff_hot_chigh) | -57 % | schematic | missed (stretch) |
+| offset_untrimmed | — | mV | — | 1.796 (tt, sigma of 50 samples) | — | schematic | reported |
+| ghost_x12 | ≤ 1 | mV | 0.1554 | 0.7765 (ff_hot_chigh) | 22 % | schematic | met |
+| dark_drift | ≤ 0.3 | mV | 0.0073 | 0.088 (ff_hot_chigh) | 71 % | schematic | met |
+| gain_error | ≤ 0.5 | % | 0.1217 | 0.1396 (ff_hot) | 72 % | schematic | met |
+| search_match | ≤ 100 | uV | 2 | 14 (ss_hot) | 86 % | schematic | met |
 | col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | schematic | met |
 | power_vddd | ≤ 5 | uW | 2.309 | 2.309 (tt) | 54 % | schematic | met |
 | modes_code | ≤ 0 | codes | 0 | 0 (tt) | — | schematic | met |
-| modes_gain | ≤ 1 | mV | 0 | 0 (tt) | 100 % | schematic | met |
+| modes_gain | ≤ 1 | mV | 0 | 0.001 (ss_hot) | 100 % | schematic | met |
 | modes_bank | ≤ 0 | lines | 0 | 0 (tt) | — | schematic | met |
 | az_before_tx | ≥ 0 | ns | 96.3 | 95.94 (ss_hot) | — | schematic | met |
-| offset_x12_mc | ≤ 3 | mV | — | 2.649 (ss_hot sample 1) | 12 % | schematic | met |
+| offset_x12_mc | ≤ 3 | mV | — | 2.632 (ss_hot sample 1) | 12 % | schematic | met |
 | comp_offset | ≤ 8 | mV | — | 6.043 (tt, 3sigma of 20 samples) | 24 % | schematic | met |
 | comp_kick | ≤ 0.3 | mV | 0 | 0.003906 (ss_hot) | 99 % | schematic | met |
 | comp_noise | ≤ 300 | uV rms | 202.2 | 240.5 (ff_hot) | 20 % | schematic | met |
@@ -90,9 +90,9 @@ The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 | figure | unit | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
 |---|---|---|---|---|---|---|
 | conversion gain at col | uV/e- | 6.708 | 6.511 | 6.548 | 6.799 | 6.799 |
-| the noise row | uV rms | 109.5 | 112.4 | 96.71 | 124.1 | 116.2 |
-| the noise row in electrons | e- rms | 16.33 | 17.27 | 14.77 | 18.25 | 17.09 |
-| the channel's own noise, without the pixel's follower and row select | uV rms | 86.96 | 90.4 | 75.68 | 100.5 | 92.16 |
+| the noise row | uV rms | 109.3 | 112.3 | 96.56 | 123.9 | 116 |
+| the noise row in electrons | e- rms | 16.3 | 17.24 | 14.75 | 18.22 | 17.06 |
+| the channel's own noise, without the pixel's follower and row select | uV rms | 86.81 | 90.25 | 75.56 | 100.3 | 92.01 |
 <!-- results:end -->
 
 Not built yet, and listed in signoff/pending: the 150-column model (`make fpn`) with its model
@@ -144,7 +144,7 @@ line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 
 d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130_fd_sc_hd, Magic,
 netgen, KLayout's Python ($PYTHON_EXE), Python 3.11 with gdstk and pytest, and the sky130A kit.
 
-CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-22) took 380 s,
+CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-22) took 427 s,
 most of it the channel's sign-off run (the core's takes about 10 s); the limit set for it is 40
 minutes.
 
