@@ -1,6 +1,6 @@
 # coltrimamp: one column channel of a low-light CMOS image sensor readout on SKY130.
 #   make tables                      gm/ID tables of the g5v0d10v5 devices and the shifters' delays
-#   make sim CORNER=ss TEMP=85       every schematic bench at one corner of the locked limits file
+#   make sim CORNER=ss TEMP=85       every bench at one corner of the locked limits file (core extracted)
 #   make sim CORNER=ss_hot           the same, by the corner's name
 #   make startup                     whole channel with its ctrl through d_cosim, at tt
 #   make test                        pytest, ctrl lint and testbench, the core's layout, then the
@@ -60,11 +60,11 @@ check-corner:
 	  echo "  use CORNER=tt, CORNER=ss TEMP=85 (ss_hot), CORNER=ss TEMP=-20 (ss_cold)," >&2; \
 	  echo "  CORNER=ff TEMP=85 (ff_hot), or a corner's name" >&2; exit 2; fi
 
-sim: check-corner $(VVP)
+sim: check-corner $(VVP) layout
 	@for b in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(SIM_CORNER) || exit 1; done
 
-startup: $(VVP)
+startup: $(VVP) layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
 rtl:

@@ -18,12 +18,7 @@
 * row n's charge (full scale, about 1.2 V at out at x12), moved in the first 100 ns of TX
 .param qn = 2.45
 .param tq = 100n
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 * pixel A: row n from 0 to trow; pixel B: row n+1 from trow to 2 trow
 xpa colfar rsa rsta txa pha vdda 0 benchpix
 xpb colfar rsb rstb txb 0 vdda 0 benchpix
@@ -38,12 +33,8 @@ vpha pha 0 pwl(0 0 {ttxon+tedge} 0 {ttxon+tedge+1n} {qn*1e-15/(1e-6*tq)} {ttxon+
 * az rises for row n+1 at row n's sample edge, 1 ns after it (readout timing)
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0 {tsmp+1n} 0 {tsmp+1n+tedge} {vdd} {trow+t0row} {vdd} {trow+t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd} {tsmp+1n} {vdd} {tsmp+1n+tedge} 0 {trow+t0row} 0 {trow+t0row+tedge} {vdd})
-vb1 bon 0 {vdd}
-vb0 boff 0 0
-xsink col ibias nbias vdda 0 csink
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 vp_t2 p_t2 0 {trow+tsmp}

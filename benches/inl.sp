@@ -23,12 +23,7 @@
 .param tq = 50n
 .param vph = {qstep*1e-15/(1e-6*tq)}
 
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 xpix colfar rs rst tx ph vdda 0 benchpix
 xline colfar col colrc
 vrs rs 0 {vdd+vboost}
@@ -40,12 +35,8 @@ vtx tx 0 0
 vph ph 0 pulse(0 {vph} 2u 1n 1n {tq-2n} 1u 12)
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
-vb1 bon 0 {vdd}
-vb0 boff 0 0
-xsink col ibias nbias vdda 0 csink
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 .tran 2n 14u 0 5n

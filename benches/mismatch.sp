@@ -15,12 +15,7 @@
 .include cells/comp.spice
 .include cells/core.spice
 
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 * dark pixel: reset, then TX pulses with no charge (its feedthrough counts)
 xpix colfar rs rst tx 0 vdda 0 benchpix
 xline colfar col colrc
@@ -29,12 +24,8 @@ vrst rst 0 pwl(0 {vdd+vboost} {trst} {vdd+vboost} {trst+tedge} 0)
 vtx tx 0 pwl(0 0 {ttxon} 0 {ttxon+tedge} {vdd} {ttxoff} {vdd} {ttxoff+tedge} 0)
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
-vb1 bon 0 {vdd}
-vb0 boff 0 0
-xsink col ibias nbias vdda 0 csink
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-cadc out 0 1p
 * the comparator as in calibration: cal high, out on its input
 xcomp out vdark boff bon boff boff dec vdda 0 comp
 .tran 1n {tsmp} 0 5n

@@ -58,12 +58,7 @@
 .include cells/comp.spice
 .include cells/core.spice
 
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 * pixel after reset (RST off, TX off), row select on; ph carries the AC charge for the
 * conversion gain
 xpix colfar rs 0 0 ph vdda 0 benchpix
@@ -75,12 +70,8 @@ vcolac col coll dc 0 ac 0
 * az: set per analysis from .control (starts on: the AZ phase)
 vaz  az  0 {vdd}
 vazb azb 0 0
-vb1 bon 0 {vdd}
-vb0 boff 0 0
-xsink col ibias nbias vdda 0 csink
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 * bench elements on x: the DC path and the AZ switch's noiseless stand-in (open until set)

@@ -32,12 +32,7 @@
 .param e2 = 1
 .param tfin = {tsmp + 1.1u}
 
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 xpix colfar rs rst tx ph vdda 0 benchpix
 xline colfar col colrc
 vrs rs 0 {vdd+vboost}
@@ -52,12 +47,8 @@ vb1  bk1  0 {e1*vdd}
 vb1b bk1b 0 {(1-e1)*vdd}
 vb2  bk2  0 {e2*vdd}
 vb2b bk2b 0 {(1-e2)*vdd}
-vhi bon 0 {vdd}
-vlo boff 0 0
-xsink col ibias nbias vdda 0 csink
 xcore col out out vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 vp_t2 p_t2 0 {tsmp + 1u}

@@ -25,12 +25,7 @@
 .param vph = {qsig*1e-15/(1e-6*tq)}
 .param tfin = {ttxoff + 5u}
 
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 * pixel at the far end of the 200-row column, channel at the near end
 xpix colfar rs rst tx ph vdda 0 benchpix
 xline colfar col colrc
@@ -42,13 +37,8 @@ vph ph 0 pwl(0 0 {ttxoff-tq} 0 {ttxoff-tq+1n} {vph} {ttxoff-1n} {vph} {ttxoff} 0
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
 * x12: all banks on; trim at the reference code 16 in both phases (no trim step in this row)
-vb1 bon 0 {vdd}
-vb0 boff 0 0
-xsink col ibias nbias vdda 0 csink
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-* the ADC's 1 pF and the comparator's input (idle, strobe low) on out
-cadc out 0 1p
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 

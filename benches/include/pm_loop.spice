@@ -15,12 +15,7 @@
 .include cells/comp.spice
 .include cells/core.spice
 
-vdda vdda 0 {vdd}
-ibias vdda ibias 2u
-vcm vcm 0 0.9
-vdark vdark 0 0.9
-vtrh vtrimh 0 0.352
-vtrl vtriml 0 0.3
+.include benches/include/core_bench.spice
 xpix colfar rs 0 0 0 vdda 0 benchpix
 xline colfar col colrc
 vrs rs 0 {vdd+vboost}
@@ -32,15 +27,11 @@ vb1  bk1  0 {e1*vdd}
 vb1b bk1b 0 {(1-e1)*vdd}
 vb2  bk2  0 {e2*vdd}
 vb2b bk2b 0 {(1-e2)*vdd}
-vhi bon 0 {vdd}
-vlo boff 0 0
-xsink col ibias nbias vdda 0 csink
 * Tian probe: v(out) - v(oo) = vinj; iinj flows into out
 vinj out oo dc 0 ac 0
 iinj 0 out dc 0 ac 0
 xcore col out oo vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-cadc out 0 1p
 * the comparator: on out in auto-zero (calibration's AZ, the heavier load), off in amplify (readout)
 vcalb calb 0 {(1-azon)*vdd}
 xcomp out vdark boff bon boff calb dec vdda 0 comp

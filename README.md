@@ -152,7 +152,7 @@ minutes.
 
 cells/ (one block a file), layout/ (the core's layout script, Magic's generator call, the plot),
 rtl/ (ctrl, its d_cosim wrapper, testbench, Makefile, synthesis script), benches/ (one deck a row or
-review run; benches/include/ holds the bench pixel, column line, readout timing, the loop-gain deck
+review run; benches/include/ holds the bench pixel, column line, readout timing, the core's bench supplies and loads, the loop-gain deck
 and the whole-channel stimulus), scripts/ (the results writer) with its tests in tests/, tables/
 (table generators), signoff/ (configurations, locked limits, pending list), tests/faults/ (planted
 faults), doc/ (review table, failures, layout plot).
