@@ -36,7 +36,7 @@ Design review of the plan
      - AZ switch pole near the AZ crossover; its injection outside the trim range
      - high
      - CMOS switch with half-size dummies, Cf 300 fF, reference code centred on the corners
-     - pm_az.sp (pm_az): 76.45 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.796 (tt, sigma of 50 samples) mV
+     - pm_az.sp (pm_az): 76.45 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.8 (tt, sigma of 50 samples) mV
        over 50 samples at tt
    * - R3
      - kickback travels with the signal; NMOS input fails at ss_cold

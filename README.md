@@ -61,10 +61,10 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 | flow_violations | ≤ 0 | violations | — | — | — | — | no figure in this run |
 | noise_x12_typ | ≤ 80 | uV rms | 109.3 | 109.3 (tt) | -37 % | schematic | missed (stretch) |
 | offset_x12_stretch | ≤ 1 | mV | 0.2257 | 1.57 (ff_hot_chigh) | -57 % | schematic | missed (stretch) |
-| offset_untrimmed | — | mV | — | 1.796 (tt, sigma of 50 samples) | — | schematic | reported |
+| offset_untrimmed | — | mV | — | 1.8 (tt, sigma of 50 samples) | — | schematic | reported |
 | ghost_x12 | ≤ 1 | mV | 0.1554 | 0.7765 (ff_hot_chigh) | 22 % | schematic | met |
 | dark_drift | ≤ 0.3 | mV | 0.0073 | 0.088 (ff_hot_chigh) | 71 % | schematic | met |
-| gain_error | ≤ 0.5 | % | 0.1217 | 0.1396 (ff_hot) | 72 % | schematic | met |
+| gain_error | ≤ 0.5 | % | 0.1216 | 0.1396 (ff_hot) | 72 % | schematic | met |
 | search_match | ≤ 100 | uV | 2 | 14 (ss_hot) | 86 % | schematic | met |
 | col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | schematic | met |
 | power_vddd | ≤ 5 | uW | 2.309 | 2.309 (tt) | 54 % | schematic | met |
@@ -144,7 +144,7 @@ line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 
 d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130_fd_sc_hd, Magic,
 netgen, KLayout's Python ($PYTHON_EXE), Python 3.11 with gdstk and pytest, and the sky130A kit.
 
-CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-22) took 427 s,
+CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-22) took 420 s,
 most of it the channel's sign-off run (the core's takes about 10 s); the limit set for it is 40
 minutes.
 
