@@ -70,11 +70,17 @@ let b = (n*sxy - sx*sy)/(n*sxx - sx*sx)
 let a = (sy - b*sx)/n
 let swing = abs(yl - y0)
 let emax = 0
+let col_v = vector(13)
+let out_v = vector(13)
+let err_v = vector(13)
 let k = 0
 while k < n
   let tk = 1.95e-6 + k*1e-6
   meas tran xk find v(col) at=$&tk
   meas tran yk find v(out) at=$&tk
+  let col_v[k] = xk
+  let out_v[k] = yk
+  let err_v[k] = yk - a - b*xk
   let e = abs(yk - a - b*xk)
   if e > emax
     let emax = e
@@ -84,6 +90,9 @@ end
 let inl_pct = 100*emax/swing
 let swing_v = swing
 let gain = abs(b)
+* the datasheet's INL plot: the levels and their error from the line
+set width=200
+print col_v out_v err_v > inl_points.txt
 echo "inl_pct = $&inl_pct"
 echo "swing_v = $&swing_v"
 echo "gain = $&gain"

@@ -195,6 +195,9 @@ let n = length(f)
 let s2 = onoise_spectrum
 let nbad = n - mean(s2 ge 0)*n
 set s_nbad_amp = "$&nbad"
+* the datasheet's density plot: out in amplify, V/rtHz
+let dens_out = sqrt(abs(s2))
+wrdata noise_out_density.txt dens_out
 let w = 4*sin(pi*f*2.6e-6)^2*(f le 1e6) + 2*(f gt 1e6)
 let y = s2*w
 let acc = mean((y[1,n-1] + y[0,n-2])*(f[1,n-1] - f[0,n-2])/2)*(n-1)

@@ -65,6 +65,8 @@ meas tran tsl when err=$&e10pct cross=last
 let t_settle_us = (t1 - ttxoff)*1e6
 let t_slew_us = (tsl - tq0)*1e6
 let tau_ns = (t1 - t10)/ln(10)*1e9
+* the datasheet's settling plot
+wrdata settle_out.txt v(out)
 echo "t_settle_us = $&t_settle_us"
 echo "step_v = $&step_v"
 echo "t_slew_us = $&t_slew_us"

@@ -58,6 +58,8 @@ meas ac tm1k find tmag at=1e3
 let pm_deg = 180 + phu
 let fu_mhz = fu/1e6
 let t1k_db = db(tm1k)
+* the datasheet's loop-gain plot
+wrdata loop_gain.txt tmag tph
 echo "pm_deg = $&pm_deg"
 echo "fu_mhz = $&fu_mhz"
 echo "t1k_db = $&t1k_db"
