@@ -8,7 +8,8 @@
 #   make results                     the README's results and the review table from the last run
 #   make layout                      draws the core: build/layout/core.gds, its area, a plot
 #   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
-#   make fpn | datasheet             not built yet: each stops and names its pending row
+#   make setup                       the Python packages that the scripts and tests import
+#   make datasheet                   doc/datasheet.md and its curves from the last sign-off run
 # Everything generated goes to build/.
 
 SIGNOFF ?= signoff
@@ -17,6 +18,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/coltrimamp.toml
 VVP     := build/rtl/coltrim_cosim.vvp
+RUN     := build/signoff/coltrimamp
 
 # schematic benches that `make sim` runs (startup has its own target)
 BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol
@@ -39,9 +41,13 @@ else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot ff_hot_chigh),)
   endif
 endif
 
-.PHONY: all tables sim startup test pytest results rtl vvp layout extract fpn datasheet clean check-corner
+.PHONY: all setup tables sim startup test pytest results rtl vvp layout extract fpn datasheet clean check-corner
 
 all: test
+
+# the Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest gdstk numpy scipy matplotlib
 
 tables:
 	mkdir -p build/tables
@@ -93,8 +99,12 @@ extract: layout
 	$(SIGNOFF) extract signoff/core.toml core
 fpn:
 	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
+# doc/datasheet.md and its curves from the last sign-off run (make test first where there is none)
+# and the 150-column record (make fpn where there is none)
 datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet (signoff/pending: datasheet)" >&2; exit 1
+	@[ -f $(RUN)/report.json ] || $(MAKE) test
+	@[ -f build/fpn/columns.csv ] || $(MAKE) fpn
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
 clean:
 	rm -rf build bsim4v5.out
