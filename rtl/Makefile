@@ -30,7 +30,7 @@ $(OUT):
 # that line (a crash, a hang cut short) fails here.
 tb: | $(OUT)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_coltrim_ctrl -o $(OUT)/tb_coltrim_ctrl.vvp \
-		$(RTL)/coltrim_ctrl.sv $(RTL)/tb_coltrim_ctrl.sv
+		$(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv $(RTL)/tb_coltrim_ctrl.sv
 	cd $(OUT) && { $(VVP) -n tb_coltrim_ctrl.vvp > tb_coltrim_ctrl.log 2>&1; rc=$$?; \
 		cat tb_coltrim_ctrl.log; exit $$rc; }
 	@tail -n 1 $(OUT)/tb_coltrim_ctrl.log | grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' \
@@ -47,16 +47,17 @@ tb_gl: synth
 		|| { echo "tb_gl: no closing count line" >&2; exit 1; }
 
 lint:
-	$(VERILATOR) --lint-only -Wall $(RTL)/coltrim_ctrl.sv
-	$(VERILATOR) --lint-only -Wall -Wno-DECLFILENAME $(RTL)/coltrim_cosim.sv $(RTL)/coltrim_ctrl.sv
+	$(VERILATOR) --lint-only -Wall $(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv
+	$(VERILATOR) --lint-only -Wall -Wno-DECLFILENAME $(RTL)/coltrim_cosim.sv $(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv
 
 vvp: $(OUT)/coltrim_cosim.vvp
-$(OUT)/coltrim_cosim.vvp: $(RTL)/coltrim_cosim.sv $(RTL)/coltrim_ctrl.sv | $(OUT)
+$(OUT)/coltrim_cosim.vvp: $(RTL)/coltrim_cosim.sv $(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv | $(OUT)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s coltrim_cosim -P coltrim_cosim.REF_CODE=$(REF_CODE) \
-		-o $@ $(RTL)/coltrim_cosim.sv $(RTL)/coltrim_ctrl.sv
+		-o $@ $(RTL)/coltrim_cosim.sv $(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv
 
 synth: | $(OUT)
-	sed 's#LIBERTY#$(LIBERTY)#g; s#coltrim_ctrl\.sv#$(RTL)/coltrim_ctrl.sv#' $(RTL)/synth.ys > $(OUT)/synth.ys
+	sed 's#LIBERTY#$(LIBERTY)#g; s# \(ctrl_icg\.sv\|ctrl_icg_map\.v\|coltrim_ctrl\.sv\)# $(RTL)/\1#g' \
+		$(RTL)/synth.ys > $(OUT)/synth.ys
 	cd $(OUT) && $(YOSYS) -q -l synth.log -s synth.ys > /dev/null
 	@awk '/Printing statistics/ { s = 1 } s && $$NF == "cells" { n = $$1 } END { if (n == "") exit 1; print "ctrl_cells = " n }' $(OUT)/synth.log
 

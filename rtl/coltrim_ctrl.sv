@@ -104,11 +104,9 @@ module coltrim_ctrl #(
     // ---------------- clock gates: latch transparent while clk is low, then an AND ----------------
 
     // bank: one clock edge at the first rising edge of each readout AZ
-    logic bank_load, bank_q, bclk;
+    logic bank_load, bclk;
     assign bank_load = az_i & ~az_d & ~own;
-    always_latch
-        if (!clk) bank_q = bank_load;
-    assign bclk = clk & bank_q;
+    ctrl_icg bank_icg (.clk, .en(bank_load), .gclk(bclk));
     always_ff @(posedge bclk or negedge srst_n)
         if (!srst_n) bank <= 3'b111;         // x12 until the first readout AZ loads the pins
         else         bank <= {gain[1] & gain[0], gain[1], gain[1] | gain[0]};
@@ -116,11 +114,9 @@ module coltrim_ctrl #(
     // everything else: open while reset is being released, a calibration starts or runs, and for
     // the clock that clears ready when en falls
     logic busy;          // a calibration is running
-    logic gate_en, gate_q, gclk;
+    logic gate_en, gclk;
     assign gate_en = ~srst_n | busy | en_rise | (ready & ~en_hi);
-    always_latch
-        if (!clk) gate_q = gate_en;
-    assign gclk = clk & gate_q;
+    ctrl_icg main_icg (.clk, .en(gate_en), .gclk);
 
     // reset synchroniser: asynchronous assert, release two clocks after rst_n rises
     always_ff @(posedge gclk or negedge rst_n)
