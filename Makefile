@@ -8,6 +8,8 @@
 #   make results                     the README's results and the review table from the last run
 #   make layout                      draws the core: build/layout/core.gds, its area, a plot
 #   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
+#   make flow                        the ctrl's place and route (OpenROAD-flow-scripts), its timing and
+#                                    readout power; renews benches/include/ctrl_power.spice, doc/ctrl_layout.png
 #   make fpn | datasheet             not built yet: each stops and names its pending row
 # Everything generated goes to build/.
 
@@ -39,7 +41,7 @@ else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot ff_hot_chigh),)
   endif
 endif
 
-.PHONY: all tables sim startup test pytest results rtl vvp layout extract fpn datasheet clean check-corner
+.PHONY: all tables sim startup test pytest results rtl vvp layout extract flow fpn datasheet clean check-corner
 
 all: test
 
@@ -91,6 +93,10 @@ layout:
 # Magic extraction (capacitance only) and LVS of the core: build/extracted/core.spice
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml core
+# the ctrl routed on sky130hd: slack, violations and readout power, then its include and plot
+flow:
+	flow/run.sh --write
+
 fpn:
 	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
 datasheet:

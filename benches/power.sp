@@ -7,15 +7,15 @@
 *   vdda: OTA, sink, bias (the bench's ibias is drawn from vdda), comparator (idle: no strobe
 *         in readout; counted, though the row leaves it out), the shifters' 3.3 V side;
 *   vddd: the shifters' 1.8 V side, simulated, plus the ctrl's own power, which d_cosim cannot
-*         give: p_ctrl_est, an estimate from OpenSTA's per-cell power of the synthesised ctrl
-*         (tt, 1.8 V, 10 MHz, only the flops that see the clock in readout), made when the ctrl
-*         was written (2026-12-22) and not rerun by this deck.
+*         give: p_ctrl from benches/include/ctrl_power.spice, which make flow writes from
+*         OpenSTA on the routed ctrl (tt, 1.8 V, extracted parasitics, activity of a gate-level
+*         readout at 10 MHz after ready); the ctrl_power_include row fails when it is stale.
 * The column's dark level (R6) is read at the first row's sample.
-* Prints: p_active_uw (the row), p_vdda_uw, p_vddd_uw (shifters and the ctrl estimate, R11),
+* Prints: p_active_uw (the row), p_vdda_uw, p_vddd_uw (shifters and the routed ctrl, R11),
 *         col_dark_v
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = 0
-.param p_ctrl_est = 2.3u
+.include benches/include/ctrl_power.spice
 .include benches/include/readout.spice
 .include cells/csink.spice
 .include cells/ota.spice
@@ -42,7 +42,7 @@ vtx tx 0 pwl(0 0 {trd+ttxon} 0 {trd+ttxon+tedge} {vdd} {trd+ttxoff} {vdd} {trd+t
 + {trd+trow+ttxon} 0 {trd+trow+ttxon+tedge} {vdd} {trd+trow+ttxoff} {vdd} {trd+trow+ttxoff+tedge} 0)
 vph ph 0 0
 vp_trd p_trd 0 {trd}
-vp_pc p_pc 0 {p_ctrl_est}
+vp_pc p_pc 0 {p_ctrl}
 .tran 2n {trd+2*trow} 0 10n
 
 .control
