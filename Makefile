@@ -8,6 +8,8 @@
 #   make results                     the README's results and the review table from the last run
 #   make layout                      draws the core: build/layout/core.gds, its area, a plot
 #   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
+#   make flow                        the ctrl's place and route (OpenROAD-flow-scripts), its timing and
+#                                    readout power; renews benches/include/ctrl_power.spice, doc/ctrl_layout.png
 #   make setup                       the Python packages that the scripts and tests import
 #   make datasheet                   doc/datasheet.md and its curves from the last sign-off run
 # Everything generated goes to build/.
@@ -41,7 +43,7 @@ else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot ff_hot_chigh),)
   endif
 endif
 
-.PHONY: all setup tables sim startup test pytest results rtl vvp layout extract fpn datasheet clean check-corner
+.PHONY: all setup tables sim startup test pytest results rtl vvp layout extract flow fpn datasheet clean check-corner
 
 all: test
 
@@ -55,7 +57,7 @@ tables:
 	$(NGSPICE) -b tables/ls_delay.sp > build/tables/ls_delay.log 2>&1 || { tail -20 build/tables/ls_delay.log; exit 1; }
 	@ls build/tables/*.csv
 
-$(VVP): rtl/coltrim_ctrl.sv rtl/coltrim_cosim.sv
+$(VVP): rtl/coltrim_ctrl.sv rtl/coltrim_cosim.sv rtl/ctrl_icg.sv
 	$(MAKE) -C rtl vvp
 
 vvp: $(VVP)
@@ -97,6 +99,10 @@ layout:
 # Magic extraction (capacitance only) and LVS of the core: build/extracted/core.spice
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml core
+# the ctrl routed on sky130hd: slack, violations and readout power, then its include and plot
+flow:
+	flow/run.sh --write
+
 fpn:
 	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
 # doc/datasheet.md and its curves from the last sign-off run (make test first where there is none)
