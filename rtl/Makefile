@@ -14,6 +14,7 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 REF_CODE ?= 16
 CELLS_V  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MODEL    ?= $(RTL)/coltrim_model.sv
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -30,7 +31,7 @@ $(OUT):
 # that line (a crash, a hang cut short) fails here.
 tb: | $(OUT)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_coltrim_ctrl -o $(OUT)/tb_coltrim_ctrl.vvp \
-		$(RTL)/coltrim_ctrl.sv $(RTL)/tb_coltrim_ctrl.sv
+		$(RTL)/coltrim_ctrl.sv $(MODEL) $(RTL)/tb_coltrim_ctrl.sv
 	cd $(OUT) && { $(VVP) -n tb_coltrim_ctrl.vvp > tb_coltrim_ctrl.log 2>&1; rc=$$?; \
 		cat tb_coltrim_ctrl.log; exit $$rc; }
 	@tail -n 1 $(OUT)/tb_coltrim_ctrl.log | grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' \
@@ -40,7 +41,7 @@ tb_gl: synth
 	$(IVERILOG) -g2012 -Wno-timescale -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 \
 		-P tb_coltrim_ctrl.TCHK=5.0 -s tb_coltrim_ctrl -o $(OUT)/tb_coltrim_ctrl_gl.vvp \
 		$(CELLS_V)/primitives.v $(CELLS_V)/sky130_fd_sc_hd.v $(OUT)/coltrim_ctrl_syn.v \
-		$(RTL)/tb_coltrim_ctrl.sv
+		$(MODEL) $(RTL)/tb_coltrim_ctrl.sv
 	cd $(OUT) && { $(VVP) -n tb_coltrim_ctrl_gl.vvp > tb_coltrim_ctrl_gl.log 2>&1; rc=$$?; \
 		cat tb_coltrim_ctrl_gl.log; exit $$rc; }
 	@tail -n 1 $(OUT)/tb_coltrim_ctrl_gl.log | grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' \

@@ -1,42 +1,23 @@
-// tb_coltrim_ctrl: testbench of the calibration and phase controller (Icarus, -g2012).
-//
-// Models, in integer units of 0.1 mV so that every comparison is exact:
-//   channel:    out(code) - vdark = vos_ch - (code - REF_CODE) * STEP + dh * HALF, STEP = 16
-//               (1.6 mV), HALF = 8: a higher code moves out down by one step, and dh high moves
-//               it up by half a step (the trim DAC's half-step plate as the top level wires it).
-//               With half = 0 the channel ignores dh: the first cut, without the half step.
-//   comparator: cmp = (in+ - in- + vos_cmp > 0), in+ = out and in- = vdark with swap = 0,
-//               exchanged with swap = 1; it decides 30 ns after strobe rises and holds.
-// Reference: the four searches and the rounded mean computed in this file from the same models
-// (task model below); the RTL must hold the same code and sat for every case.
-// Ideal code: the nearest code, the one whose |out - vdark| is least, clamped to 0..31. Its
-// residual is at most half a step inside the range.
-// A miss is a held code whose residual |out(held) - vdark| is larger than the ideal code's: the
-// quantisation of the four-search mean, which no rounding of the sum removes where the
-// comparator's offset is not a whole number of half steps. Misses are counted and listed, not
-// failed; a case fails when the RTL's held code or sat differs from the model's rounded mean (R4).
-// Misses with sat high are the channel reporting that the range does not cover vos_ch plus
-// vos_cmp; they are counted apart.
-// Sweep: vos_ch from -30 to +30 mV in 0.1 mV steps against vos_cmp = 0, +-2, +-5, +-8 mV; each
-// sweep point is one case. The sweep runs twice: before (half = 0, a reference that is judged
-// only against the model) and after (half = 1, the cases). Directed checks follow the design
-// review (R4, R5, R11, R13) and the second review's cases 2 and 3; each is one case.
-// Prints `name = number` figures and, last, `N passed, N failed`. It exits 0 whatever it finds.
+// Ctrl testbench around the channel model
 `timescale 1ns / 1ps
 
 module tb_coltrim_ctrl;
 
-    localparam int REF  = 16;     // AZ reference code
-    localparam int STEP = 16;     // trim step, 0.1 mV units (1.6 mV)
-    localparam int HALF = 8;      // half step, 0.1 mV units
-    localparam real TCLK = 100.0; // ns, 10 MHz
+    localparam int REF  = 16;      // AZ reference code
+    localparam int STEP = 16;      // trim step, 0.1 mV units (1.6 mV)
+    localparam int HALF = 8;       // half step, 0.1 mV units
+    localparam real VSTEP = 1.6e-3; // trim step, V
+    localparam real VDARK = 0.9;   // V, as the benches' channel
+    localparam real TIE   = 20e-6; // V: a decision this near zero may go either way (the 8 tau
+                                   // settling tail is 4.3 uV; off-tie inputs are 100 uV apart)
+    localparam real TCLK = 100.0;  // ns, 10 MHz
     // outputs are checked this long after the input change or clock edge that moves them:
     // 1 ps for the RTL (no delays); a run on a netlist with cell delays sets it larger (-P)
-    parameter real TCHK = 0.001;  // ns
+    parameter real TCHK = 0.001;   // ns
 
-    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, az = 1'b0, cmp = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, az = 1'b0;
     logic [1:0] gain = 2'b11;
-    logic       az_i, swap, strobe, ready, sat, dh, cal;
+    logic       az_i, swap, strobe, ready, sat, dh, cal, cmp;
     logic [4:0] d, code;
     logic [2:0] bank;
 
@@ -49,64 +30,113 @@ module tb_coltrim_ctrl;
         .az_i, .d, .bank, .swap, .strobe, .ready, .code, .sat, .dh, .cal
     );
 
+    // ---------------- channel model ----------------
+
+    bit  half = 1'b1;              // the half-step plate is wired (0: the first cut)
+    real vin  = 0.0;               // dark
+    real vcm  = VDARK;
+    real vdark = VDARK;
+    real out;
+    logic dh_c;
+    assign dh_c = dh & half;
+
+    coltrim_chan #(.REF_CODE(REF)) chan (
+        .az_i, .d, .dh(dh_c), .bank, .swap, .strobe, .cal, .vin, .vcm, .vdark, .out, .cmp
+    );
+
     always #(TCLK / 2) clk = ~clk;
 
-    // ---------------- analog models ----------------
+    int vos_ch  = 0;               // out - vdark at the reference code, 0.1 mV
+    int vos_cmp = 0;               // comparator offset, 0.1 mV
 
-    int vos_ch  = 0;              // channel offset at the reference code, 0.1 mV
-    int vos_cmp = 0;              // comparator offset, 0.1 mV
-    bit half    = 1'b1;           // the channel has the half step
-
-    function automatic int out_rel(input int c);   // out - vdark with dh low
-        return vos_ch - (c - REF) * STEP;
-    endfunction
-
-    always @(posedge strobe) begin
-        int o, diff;
-        #30;
-        o    = out_rel(int'(d)) + ((half && dh) ? HALF : 0);
-        diff = swap ? (-o + vos_cmp) : (o + vos_cmp);
-        cmp  = (diff > 0);
-    end
-
-    // the four searches and the rounded mean (R4, R13), from the same models: searches 3 and 4
-    // (k = 2, 3) compare with out half a step up when the channel has the half step
-    task automatic model(input int vch, input int vcm, input bit hf, output int held,
-                         output bit st);
-        int sum, t, tr, o;
-        bit sw, c;
-        sum = 2;
-        st  = 1'b0;
-        for (int k = 0; k < 4; k++) begin
-            sw = k[0];
-            t  = 0;
-            for (int b = 4; b >= 0; b--) begin
-                tr = t | (1 << b);
-                o  = vch - (tr - REF) * STEP + ((hf && k >= 2) ? HALF : 0);
-                c  = sw ? ((-o + vcm) > 0) : ((o + vcm) > 0);
-                if (c ^ sw) t = tr;
-            end
-            sum += t;
-            if (t == 0 || t == 31) st = 1'b1;
-        end
-        held = sum >> 2;
+    task automatic column(input int vch, input int vcp);
+        vos_ch  = vch;
+        vos_cmp = vcp;
+        chan.set_column(vch * 1.0e-4, vcp * 1.0e-4, 0.0);
     endtask
 
-    function automatic real resid_steps(input int vch, input int c);
-        int o;
-        o = vch - (c - REF) * STEP;
-        return (o < 0 ? -o : o) / real'(STEP);
+    // out - vdark, settled, dark
+    function automatic real rel(input int c, input bit h);
+        return chan.out_static(c, h, 0.0) - vdark;
+    endfunction
+
+    // end codes of search k: se[k][0 .. sn[k]-1]; a decision within TIE of zero branches
+    int se[4][8];
+    int sn[4];
+    task automatic search_ends(input int k, input real vc, input bit hf);
+        int  part[8], nxt[16], np, nn, tr;
+        real o, df;
+        bit  sw, dup;
+        sw      = k[0];
+        part[0] = 0;
+        np      = 1;
+        for (int b = 4; b >= 0; b--) begin
+            nn = 0;
+            for (int i = 0; i < np; i++) begin
+                tr = part[i] | (1 << b);
+                o  = rel(tr, hf && k >= 2);
+                df = sw ? (-o + vc) : (o + vc);
+                if (df > -TIE) begin nxt[nn] = sw ? part[i] : tr; nn++; end   // cmp 1
+                if (df < TIE)  begin nxt[nn] = sw ? tr : part[i]; nn++; end   // cmp 0
+            end
+            np = 0;
+            for (int i = 0; i < nn; i++) begin
+                dup = 1'b0;
+                for (int j = 0; j < np; j++) if (part[j] == nxt[i]) dup = 1'b1;
+                if (!dup && np < 8) begin part[np] = nxt[i]; np++; end
+            end
+        end
+        for (int i = 0; i < np; i++) se[k][i] = part[i];
+        sn[k] = np;
+    endtask
+
+    function automatic bit rail(input int c);
+        return c == 0 || c == 31;
+    endfunction
+
+    // the four searches and the rounded mean (R4, R13) from the model's out_static: every
+    // (held, sat) the tie branches allow, m_held[0 .. m_n-1]
+    int m_held[4096];
+    bit m_sat[4096];
+    int m_n;
+    task automatic model(input int vcp, input bit hf);
+        for (int k = 0; k < 4; k++) search_ends(k, vcp * 1.0e-4, hf);
+        m_n = 0;
+        for (int a = 0; a < sn[0]; a++) for (int b = 0; b < sn[1]; b++)
+        for (int c = 0; c < sn[2]; c++) for (int e = 0; e < sn[3]; e++) begin
+            m_held[m_n] = (se[0][a] + se[1][b] + se[2][c] + se[3][e] + 2) >> 2;
+            m_sat[m_n]  = rail(se[0][a]) | rail(se[1][b]) | rail(se[2][c]) | rail(se[3][e]);
+            m_n++;
+        end
+    endtask
+
+    // the ctrl's code and sat among the model's
+    function automatic bit agrees(input int c, input bit s);
+        for (int i = 0; i < m_n; i++) if (m_held[i] == c && m_sat[i] == s) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic bit tied();
+        for (int i = 1; i < m_n; i++) if (m_held[i] != m_held[0] || m_sat[i] != m_sat[0]) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic real resid_steps(input int c);
+        real o;
+        o = rel(c, 1'b0);
+        return (o < 0.0 ? -o : o) / VSTEP;
     endfunction
 
     // the nearest code: least |out - vdark| over 0..31 (the lower code where two tie)
-    function automatic int nearest(input int vch);
-        int best, o, ob;
+    function automatic int nearest();
+        int  best;
+        real o, ob;
         best = 0;
-        ob   = 1 << 30;
+        ob   = 1.0e9;
         for (int c = 0; c < 32; c++) begin
-            o = vch - (c - REF) * STEP;
-            if (o < 0) o = -o;
-            if (o < ob) begin
+            o = rel(c, 1'b0);
+            if (o < 0.0) o = -o;
+            if (o < ob - TIE) begin
                 ob   = o;
                 best = c;
             end
@@ -199,6 +229,14 @@ module tb_coltrim_ctrl;
              or dut.strobe or dut.code or dut.ready or dut.sat or dut.sat_a or dut.own)
         flop_toggles++;
 
+    // decisions as the ctrl takes them, at the end of each strobe
+    logic dec_log[20];
+    int   n_dec = 0;
+    always @(negedge strobe) begin
+        if (n_dec < 20) dec_log[n_dec] = cmp;
+        n_dec++;
+    end
+
     // ---------------- stimulus helpers ----------------
 
     // inputs from the timing generator change 5 ns after a rising clk edge
@@ -228,10 +266,12 @@ module tb_coltrim_ctrl;
 
     // ---------------- the run ----------------
 
-    int  cyc, held_m, held_i, n_cases, n_miss, n_miss_sat, n_mismatch, n_sat, n_listed;
+    int  fd, cyc, held_n, held_i, n_cases, n_ties, n_miss, n_miss_sat, n_mismatch, n_sat;
+    int  n_listed, held_q, n_flip;
+    logic dec_q[20];
     int  code_a, code_b, cyc_full, cal_edges, toggles0, edges0;
     int  vcmps[7] = '{0, 20, -20, 50, -50, 80, -80};
-    bit  done, sat_m, sat_i, ok, miss;
+    bit  done, ok, miss;
     real worst, r_h, r_i, t_ready_us, res_mv, sum_res, sum_res_c;
     int  n_res, n_res_c, n_miss_c;
     logic [2:0] bank0;
@@ -248,17 +288,17 @@ module tb_coltrim_ctrl;
                         code, ready, sat, dut.busy, bank));
 
         // first calibration: t_ready and the protocol
-        vos_ch = 53; vos_cmp = 37;
+        column(53, 37);
         mon_clear();
         edges0 = gclk_edges;
         calibrate(cyc, done);
         cal_edges = gclk_edges - edges0;
         t_ready_us = (t_rdy - t_en) / 1000.0;
-        model(vos_ch, vos_cmp, half, held_m, sat_m);
+        model(vos_cmp, half);
         check("t_ready", done && t_ready_us <= 30.0,
               $sformatf("done %0b, %0.2f us", done, t_ready_us));
-        check("first_code", done && int'(code) == held_m && sat == sat_m,
-              $sformatf("code %0d model %0d", code, held_m));
+        check("first_code", done && agrees(int'(code), sat),
+              $sformatf("code %0d model %0d", code, m_held[0]));
         ok = mon_strobes == 20 && mon_wide == 0 && mon_short_settle == 0 && mon_swap_bad == 0
              && mon_dref_bad == 0 && mon_d_early == 0 && n_az == 4 && az_len[0] == 20
              && az_len[1] == 5 && az_len[2] == 5 && az_len[3] == 5;
@@ -337,8 +377,8 @@ module tb_coltrim_ctrl;
               $sformatf("ready %0b code %0d", ready, code));
 
         // R5: az pulses and gain changes mid-calibration are ignored
-        vos_ch = -71; vos_cmp = -23;
-        model(vos_ch, vos_cmp, half, held_m, sat_m);
+        column(-71, -23);
+        model(vos_cmp, half);
         mon_clear();
         bank0 = bank;
         fork
@@ -352,19 +392,19 @@ module tb_coltrim_ctrl;
             end
         join
         az = 1'b0; gain = 2'b11;
-        ok = done && int'(code) == held_m && mon_strobes == 20 && n_az == 4 && az_len[0] == 20
+        ok = done && agrees(int'(code), sat) && mon_strobes == 20 && n_az == 4 && az_len[0] == 20
              && az_len[1] == 5 && az_len[2] == 5 && az_len[3] == 5 && mon_short_settle == 0
              && bank == bank0;
         check("az_ignored_in_calibration", ok,
               $sformatf("code %0d model %0d strobes %0d az runs %0d: %0d %0d %0d %0d bank %03b",
-                        code, held_m, mon_strobes, n_az, az_len[0], az_len[1], az_len[2],
+                        code, m_held[0], mon_strobes, n_az, az_len[0], az_len[1], az_len[2],
                         az_len[3], bank));
 
         // case 3: en dropped mid-search aborts, restores the code, returns az_i to the pin;
         // the next en rise runs a full calibration
         code_a = int'(code);
-        vos_ch = 120; vos_cmp = 0;
-        model(vos_ch, vos_cmp, half, held_m, sat_m);
+        column(120, 0);
+        model(vos_cmp, half);
         en = 1'b0; clocks(3);
         en = 1'b1; clocks(100);                    // in search 2
         ok = dut.busy && dut.own;
@@ -376,9 +416,9 @@ module tb_coltrim_ctrl;
         clocks(3);
         check("abort_restores", ok, $sformatf("code %0d (was %0d) ready %0b", code, code_a, ready));
         calibrate(cyc, done);
-        check("abort_then_full", done && int'(code) == held_m && (cyc - cyc_full) <= 1
+        check("abort_then_full", done && agrees(int'(code), sat) && (cyc - cyc_full) <= 1
               && (cyc_full - cyc) <= 1,
-              $sformatf("code %0d model %0d, %0d clocks against %0d", code, held_m, cyc, cyc_full));
+              $sformatf("code %0d model %0d, %0d clocks against %0d", code, m_held[0], cyc, cyc_full));
 
         // en dropped in search 4, while dh is high: dh and cal fall, the code stays
         code_a = int'(code);
@@ -420,31 +460,62 @@ module tb_coltrim_ctrl;
         check("reset_mid_search", ok, $sformatf("code %0d ready %0b busy %0b strobes %0d",
                                                 code, ready, dut.busy, mon_strobes));
 
+        // noise on, fixed seed: the held code within one code of the noiseless one, and some
+        // decision moved by the noise; sigmas are the README's tt comp_noise and noise_x12
+        column(52, 3);
+        model(vos_cmp, half);
+        n_dec = 0;
+        calibrate(cyc, done);
+        ok = done && agrees(int'(code), sat);
+        held_q = int'(code);
+        for (int i = 0; i < 20; i++) dec_q[i] = dec_log[i];
+        fd = $fopen("tb_coltrim_noise.par", "w");
+        $fdisplay(fd, "sig_c 202e-6");
+        $fdisplay(fd, "sig_amp 109e-6");
+        $fdisplay(fd, "sig_az 109e-6");
+        $fclose(fd);
+        chan.load("tb_coltrim_noise.par");
+        chan.set_noise(1'b1, 20261222);
+        n_dec = 0;
+        calibrate(cyc, done);
+        chan.set_noise(1'b0, 20261222);
+        held_n = int'(code);
+        n_flip = 0;
+        for (int i = 0; i < 20; i++) if (dec_log[i] !== dec_q[i]) n_flip++;
+        ok = ok && done && n_dec == 20 && n_flip > 0 && held_n - held_q <= 1 && held_q - held_n <= 1;
+        check("noise_held_code", ok,
+              $sformatf("code %0d, noiseless %0d, decisions moved by noise %0d of %0d",
+                        held_n, held_q, n_flip, n_dec));
+        $display("noise_code_delta = %0d", held_n - held_q);
+        $display("noise_decisions_moved = %0d", n_flip);
+
         // ---------------- sweep: channel and comparator offsets (R4, R13) ----------------
         // pass 0: before (the channel without the half step), judged against the model only;
         // pass 1: after, the cases: held code as the model's and no miss with sat low
         for (int pass = 0; pass < 2; pass++) begin
             half = (pass == 1);
             n_cases = 0; n_miss = 0; n_miss_sat = 0; n_mismatch = 0; n_sat = 0; n_listed = 0;
+            n_ties = 0;
             worst = 0.0; sum_res = 0.0; n_res = 0;
             foreach (vcmps[j]) begin
                 sum_res_c = 0.0; n_res_c = 0; n_miss_c = 0;
                 for (int v = -300; v <= 300; v++) begin
-                    vos_ch = v; vos_cmp = vcmps[j];
+                    column(v, vcmps[j]);
                     calibrate(cyc, done);
-                    model(v, vcmps[j], half, held_m, sat_m);
-                    held_i = nearest(v);
-                    r_h = resid_steps(v, int'(code));
-                    r_i = resid_steps(v, held_i);
-                    miss = done && (r_h > r_i);
+                    model(vcmps[j], half);
+                    held_i = nearest();
+                    r_h = resid_steps(int'(code));
+                    r_i = resid_steps(held_i);
+                    miss = done && (r_h > r_i + TIE / VSTEP);
                     n_cases++;
+                    if (tied()) n_ties++;
                     if (sat) n_sat++;
-                    if (!done || int'(code) != held_m || sat != sat_m) n_mismatch++;
+                    if (!done || !agrees(int'(code), sat)) n_mismatch++;
                     if (miss && sat) n_miss_sat++;
                     if (miss && !sat) begin n_miss++; n_miss_c++; end
                     if (!sat) begin
                         if (r_h > worst) worst = r_h;
-                        res_mv = (v - (int'(code) - REF) * STEP) / 10.0;   // out - vdark
+                        res_mv = rel(int'(code), 1'b0) * 1.0e3;            // out - vdark
                         sum_res += res_mv; n_res++;
                         sum_res_c += res_mv; n_res_c++;
                     end
@@ -456,13 +527,13 @@ module tb_coltrim_ctrl;
                     // a case checks the logic: the held code and sat are the rounded mean of
                     // the four searches as the model makes them (R4); a held code that is not
                     // the nearest one is the scheme's quantisation, counted as a miss (R13)
-                    ok = done && int'(code) == held_m && sat == sat_m;
+                    ok = done && agrees(int'(code), sat);
                     if (!ok) begin
                         n_fail++;
                         if (n_fail <= 20)
                             $display("FAILED sweep %s vos_ch %0d vos_cmp %0d: code %0d model %0d sat %0b/%0b, nearest %0d (residual %0.3f against %0.3f steps)",
-                                     pass ? "after" : "before", v, vcmps[j], code, held_m, sat,
-                                     sat_m, held_i, r_h, r_i);
+                                     pass ? "after" : "before", v, vcmps[j], code, m_held[0], sat,
+                                     m_sat[0], held_i, r_h, r_i);
                     end else n_pass++;
                 end
                 $display("%s, vos_cmp %+5.1f mV: mean residual %+0.3f mV, misses %0d (sat low)",
@@ -487,6 +558,7 @@ module tb_coltrim_ctrl;
         $display("t_ready_us = %0.3f", t_ready_us);
         $display("t_ready_cycles = %0d", cyc_full);
         $display("sweep_cases = %0d", n_cases);
+        $display("sweep_ties = %0d", n_ties);
         $display("held_code_misses = %0d", n_miss);
         $display("held_code_misses_sat = %0d", n_miss_sat);
         $display("model_mismatches = %0d", n_mismatch);
