@@ -27,9 +27,14 @@ all: lint tb vvp synth
 $(OUT):
 	mkdir -p $@
 
-# The testbench exits 0 whatever it finds and prints `N passed, N failed` last; a run without
-# that line (a crash, a hang cut short) fails here.
+# Each bench exits 0 whatever it finds; a run without its last figure line fails here.
 tb: | $(OUT)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_ctrl_reset -o $(OUT)/tb_ctrl_reset.vvp \
+		$(RTL)/coltrim_ctrl.sv $(MODEL) $(RTL)/tb_ctrl_reset.sv
+	cd $(OUT) && { $(VVP) -n tb_ctrl_reset.vvp > tb_ctrl_reset.log 2>&1; rc=$$?; \
+		cat tb_ctrl_reset.log; exit $$rc; }
+	@grep -Eq '^unknown_outputs = [0-9]+$$' $(OUT)/tb_ctrl_reset.log \
+		|| { echo "tb: no unknown_outputs line" >&2; exit 1; }
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_coltrim_ctrl -o $(OUT)/tb_coltrim_ctrl.vvp \
 		$(RTL)/coltrim_ctrl.sv $(MODEL) $(RTL)/tb_coltrim_ctrl.sv
 	cd $(OUT) && { $(VVP) -n tb_coltrim_ctrl.vvp > tb_coltrim_ctrl.log 2>&1; rc=$$?; \
