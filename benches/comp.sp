@@ -1,13 +1,4 @@
-* comp bench: trip points with swap 0 and 1 (offset and kickback error), decision
-* time at 0.5 mV overdrive, idle current, energy a strobe, noise estimate, all
-* with cal high (calb=0); the capacitance that out sees in calibration and in
-* readout (cal low, calb=1: both swap paths open).
-* The out side is driven as the OTA drives it in amplify (design review R3):
-* R_o = 1/(beta*gm) = 15 / 150 uS = 100 kOhm, the OTA's closed-loop output
-* resistance at low frequency; C_o = the 1 pF ADC load (ideal, as the
-* specification states it) plus Cf in series with C_sigma, 0.3 pF with 4.5 pF
-* = 0.28 pF, a kit MIM so that it follows the capacitor corner as Cf does.
-* R_o C_o = 128 ns, the loop's settling time constant. vdark: stiff 0.9 V.
+* Comparator bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/comp.spice
 .param vin=0 sw=0 t1=0 t2=0
@@ -15,7 +6,9 @@ vdd vdda 0 {vdd}
 vdk vdark 0 0.9
 * src: 0.9 V + vin; in the timing run it steps vin by t1, t2 (PWL below)
 vo src 0 pwl(0 {0.9+vin} 200n {0.9+vin} 200.1n {0.9+vin+t1} 1100n {0.9+vin+t1} 1100.1n {0.9+vin+t2})
+* R_o: the OTA in amplify, 1/(beta gm) = 15 / 150 uS
 ro src out 100k
+* C_o: the ADC (ideal) and Cf over C_Sigma, 0.28 pF of MIM; R_o C_o = 128 ns
 co out 0 1p
 xcf out 0 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 vsw swap 0 {sw*vdd}

@@ -1,11 +1,4 @@
-* core_op: the drawn core settled in its auto-zero phase
-*
-* oo and out joined, as at the top level. The AZ switch closes the OTA in unity gain (x to out),
-* every bank and trim bit is low, and the column sink's diode gives nbias from the bench's 2 uA,
-* as at the top level. The supplies ramp in 1 us and the figures are read 20 us later, from a
-* transient (ngspice's operating point of this loop needs its transient fallback). Prints:
-*   i_core_ua   current from the core's vdda (the OTA and its bias branches)
-*   vaz_mv      magnitude of out - inp: the offset that auto-zero stores on x
+* Core operating point in auto-zero
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/csink.spice
 .include cells/ota.spice

@@ -1,11 +1,4 @@
-* ghost.sp: a dark row read right after a full-scale row at x12 (second review, case 1)
-*
-* Two rows of the same column in the timing of R1: row n (pixel A) reads about 1.2 V above dark,
-* then row n+1 (pixel B) is dark. The column must climb back from row n's signal level within the
-* 0.5 us of source-follower settling before az falls, or a ghost of row n stays in row n+1. The
-* deck runs the pair twice, with row n bright and with row n dark, and prints the difference of
-* out at row n+1's sample (t0 + 2.6 us of row n+1). The project's row bounds it at 1 mV.
-* Prints: ghost_mv (|difference| at row n+1's sample), vsig_v (row n's output step)
+* Ghost of a full-scale row at x12
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice

@@ -1,13 +1,4 @@
-* inl.sp: INL at x12 over a 1.2 V output swing (row inl_x12; judged at ss_cold and vdd 3.0 V)
-*
-* One auto-zero, then 12 equal charge packets from the bench pixel, 1 us apart, step out from the
-* dark level (0.9 V) up by about 1.2 V: 13 levels. The first packet comes 1.1 us after az falls,
-* so that the dark level is read settled, not 50 ns after the AZ switch opens (on the extracted
-* core that early read alone gave 0.72 %). Each level is read 50 ns before the next packet,
-* at the channel's input (col) and at out. The amplifier's INL is the largest distance of
-* out from the least-squares line of out against col, as a share of the swing; the pixel's
-* own nonlinearity is left out by reading col itself.
-* Prints: inl_pct (the row), swing_v, gain (slope of the line, out per col)
+* INL at x12
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice

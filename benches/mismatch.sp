@@ -1,11 +1,4 @@
-* mismatch.sp: untrimmed output offset at x12 (row offset_untrimmed; design review R2)
-*
-* One dark readout row in the timing of R1 with the trim held at the reference code: the output
-* offset out - vcm at the ADC's sample time (t0 + 2.6 us) is what calibration must trim. Without
-* mismatch it is the corner's systematic offset (charge injection of the AZ switch left over by
-* its dummies, the OTA's finite gain, TX's feedthrough); with mismatch (the sign-off's samples at
-* tt) its spread, and the worst sample that startup.sp inserts.
-* Prints: vos_out_mv (signed: the row takes its sigma over the samples)
+* Untrimmed output offset at x12
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice

@@ -1,17 +1,4 @@
-* modes.sp: mode changes on the whole channel (design review R5; second review, case 2)
-*
-* The whole channel with its ctrl through d_cosim, in one transient with two calibrations (the
-* ctrl's Icarus image runs once a deck, so there is no second run). Calibration A (en at 1 us):
-* the timing generator pulses az three times in the middle of searches 1, 2 and 4 (R5: ctrl must
-* ignore them); in the lit readout row A after it (from 25 us) the gain pins drop to 00 (x2) and
-* back while x floats (R5: bank must not move before the next AZ). en falls at 29 us and rises at
-* 30 us: calibration B without pulses, then the same lit row B (from 54 us) without the gain
-* toggle. Both rows carry about 0.5 V of signal, so an AZ switch still closed when TX rises
-* (case 2) would also show as a short signal; the deck times the AZ switch's 3.3 V gate (falling
-* through vdd/2) against TX (rising through vdd/2) in row A.
-* Prints: code_delta (|held code after A - after B|), dout_mv (|out in row A - row B| at the
-*         sample), out_min_v, out_max_v (row A), az_tx_margin_ns (row A), bank_moves (bank
-*         lines that move while az_i is low in row A), code_a, code_b
+* Mode changes on the whole channel
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = 0
 .param qsig = 1.0

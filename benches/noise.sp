@@ -1,54 +1,4 @@
-* noise.sp: input-referred temporal noise at x12 (rows noise_x12, noise_x12_typ; design review R8, R14)
-*
-* The noise row, as the plan's Budgets section writes it, with its AZ term as the revisions after
-* the first cut define it:
-*   vn_in^2 = int S_out(f) 4 sin^2(pi f T_cds) df / G^2        amplify phase, both CDS samples
-*           + int S_d,az(f) / (2 pi f R_on Cin)^2 df            charge the AZ switch freezes on x
-*           + k T C_Sigma / Cin^2                                the AZ switch's kT/C
-* S_out: .noise of out in the amplify phase at x12 (pixel SF and row select, column line, sink,
-* OTA, switches, 1 pF); T_cds = 2.6 us; f from 1 Hz to 1 GHz; G the simulated x12 gain out/col at
-* 10 kHz; T the corner's temperature. Above 1 MHz the CDS weight 4 sin^2 is taken at its mean, 2:
-* the .noise grid (100 points a decade) cannot follow its 385 kHz period there.
-*
-* The AZ term. When the AZ switch opens, x keeps the charge that has flowed through it, and that
-* charge, over Cin, is the input-referred error it leaves. Its current is (v(x) - v(out))/R_on, so
-* the frozen charge has the spectrum S_d/(2 pi f R_on)^2, S_d the .noise density of v(x) - v(out)
-* in the AZ configuration with the switch as a noiseless R_on (its own noise is the kT/C term).
-* v(x) itself is not the frozen quantity: above the AZ loop's bandwidth x follows the bank and trim
-* switches' wideband noise through their capacitors, with no charge through the switch, and the
-* amplify term counts that noise in both CDS samples. For the same reason col is held at AC ground
-* in the AZ analysis: the column's noise (pixel, line, the sink's output) reaches x only through
-* col, and the amplify term counts it in both samples.
-*
-* Nothing is read by a device's schematic name (R14; an extraction renames devices):
-* - R_on, C_Sigma and Cin come from one 10 kHz AC test in the AZ phase with x and out held at
-*   their operating point by bench sources: Re(Y_x) = 1/R_on, Im(Y_x) = 2 pi f C_Sigma (all
-*   capacitance on x: MIM units, the OTA's input, the switches), and the current into x from an
-*   AC source on col is 2 pi f Cin v(col).
-* - Explicit switch noise: the kit gives a fully-on g5v0d10v5 device a thermal noise that .noise
-*   reads as negative or nan (holistic model, tnoimod = 1, near V_DS = 0). Every g5v0d10v5 device
-*   in ngspice's expanded listing that is fully on in the analysed phase (overdrive vgs - vth above
-*   0.1 V, |vds| below a tenth of it, from an .op) gets the BSIM4 charge-based thermal noise
-*   (tnoimod = 0), which at V_DS = 0 is 4kT g_ds, through altermod on its own model copy. Devices
-*   in saturation keep the kit's model.
-* - One negative or nan point in a spectrum voids the figure: the deck then prints an error and
-*   no figure (without the explicit noise: 84 such points at ss, 3.63 V, -20 C).
-* On the schematic this form gives the figure of the same formula read by device names (gds of the
-* AZ switch, MIM and cgg values, a fixed list of switches) within 0.1 % at tt, ss_hot and ff_hot;
-* its R_on is 5 % higher, since the AC test sees the switch's drain and source diffusion
-* resistance, which gds leaves out (signoff sim noise, 2026-12-22).
-* The comparator hangs on out through its swap gates (swap = 0, strobe = 0), as in the first cut;
-* should the swap gates open outside calibration, its noise leaves out and the deck needs
-* no change: its devices are found by their operating point.
-*
-* The bench pixel (benches/include/readout.spice) is the one part read by name, as a bench part:
-* the channel's own noise leaves out its follower and row select.
-* Summing node x has no DC path in the amplify phase: a noiseless 1 TOhm from x to out sets its
-* operating point (pole near 0.04 Hz, below the band).
-* Prints: vn_in_uv (the row), vn_amp_uv, vn_az_uv, vn_ktc_uv, vn_chan_uv (the row without the
-*   pixel's follower and row select), cg_uv_e (the pixel's conversion gain at col), vn_e (the row
-*   in electrons at the pixel), g_x12, c_sigma_pf, c_in_pf, ron_az_kohm, n_explicit (devices
-*   given explicit noise in the amplify phase)
+* Input-referred noise at x12
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice

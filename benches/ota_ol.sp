@@ -1,28 +1,4 @@
-* ota_ol: open-loop bench of the coltrimamp OTA, with the column sink that biases it
-*
-* The OTA's inverting input is DC-servoed so that out sits at vt (0.9 V, then 2.1 V): a unity
-* copy of (out - vt) reaches node sx through 1 GH, sx is held by 1 F to ground, and the AC test
-* source sits in series between sx and inn, so the loop is closed at DC only (its corner is near
-* 5 uHz). T = -v(out)/v(inn, sx) is then the loop gain of the OTA in unity feedback.
-* Prints:
-*   a0_db_lo, a0_db_hi   |T| at 1 Hz with out at 0.9 V and at 2.1 V
-*   gbw_mhz, pm_deg      unity-gain frequency and phase margin into 1.15 pF (the lower of the two
-*                        output levels)
-*   pm_az_deg            phase margin into 5.5 pF (1 pF + C_Sigma, auto-zero), out at 0.9 V;
-*                        the AZ switch is left out (the pm_az bench has it)
-*   ugf_az_mhz           unity-gain frequency with 5.5 pF
-*   fnd_over_ugf_az      the OTA's non-dominant poles lumped into one: its frequency over
-*                        ugf_az_mhz, from the excess phase there, 1 / tan(90 - pm_az_deg)
-*   i_ota_ua             the OTA's current from vdda (its bias branches included), out at 0.9 V
-*   vos_sys_uv           magnitude of the systematic input offset v(inn) - v(inp), out at 0.9 V
-*   cin_inn_ff           capacitance into inn at 100 kHz (the input pair's share of C_Sigma)
-*   vn_az_uv             rms noise at out of a second OTA in unity gain into 5.5 pF, 1 Hz to 1 GHz:
-*                        the auto-zero noise that freezes on x (R8), before the C_Sigma/Cin factor
-*   i_col_ua             csink's column current at col = 1.3 V
-*   vcol_min_sat         compliance: the col voltage at which I_col has fallen 1 % below its
-*                        value at 1.3 V
-* Supplies: {vdd} from the sign-off tool; the OTA and csink have separate sources so that the
-* OTA's current is read alone. ibias (2 uA) is the bench's current.
+* OTA open loop
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/csink.spice
 .include cells/ota.spice

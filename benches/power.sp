@@ -1,18 +1,4 @@
-* power.sp: active power over readout cycles at the typical corner (row power; design review
-* R6, R11)
-*
-* The whole channel with its ctrl through d_cosim: reset, one AZ that loads gain 11 (x12), the
-* calibration from en at 1 us, then two dark readout rows in the timing of R1 from 25 us. Power
-* is averaged over the two rows (25 to 32.4 us), after ready, with the clock gated:
-*   vdda: OTA, sink, bias (the bench's ibias is drawn from vdda), comparator (idle: no strobe
-*         in readout; counted, though the row leaves it out), the shifters' 3.3 V side;
-*   vddd: the shifters' 1.8 V side, simulated, plus the ctrl's own power, which d_cosim cannot
-*         give: p_ctrl_est, an estimate from OpenSTA's per-cell power of the synthesised ctrl
-*         (tt, 1.8 V, 10 MHz, only the flops that see the clock in readout), made when the ctrl
-*         was written (2026-12-22) and not rerun by this deck.
-* The column's dark level (R6) is read at the first row's sample.
-* Prints: p_active_uw (the row), p_vdda_uw, p_vddd_uw (shifters and the ctrl estimate, R11),
-*         col_dark_v
+* Active power in readout
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = 0
 .param p_ctrl_est = 2.3u

@@ -1,18 +1,4 @@
-* readrow.sp: dark row and lit rows through the channel
-*
-* One readout row in the timing of R1 (bench include), RS held on 1 us past the ADC's sample.
-* Dark row at x12, TX pulsed with no charge: drift_mv = |out 1 us after the sample - out at the
-* sample|, how far out still moves after the ADC has taken it (first cut: the column kept falling
-* after TX's feedthrough, which calibration, with the pixel in reset, never sees); tx_offset_mv =
-* out at the sample with TX pulsed less without TX, TX's net feedthrough (reported); col_tail_uv =
-* col at the sample less col when az falls, no TX: the column's own tail after RST, which the AZ
-* sample misses and calibration (pixel in reset) never sees; x12 times it lands on out (reported).
-* Lit rows at x2, x4, x8, x12, each with the charge for about 1 V at out, moved in the first 100 ns
-* of TX: gain = (out lit - out dark) / (col lit - col dark) at the sample, both runs TX pulsed;
-* gain_err_pct = 100 (gain / (Cin/Cf) - 1), Cin/Cf = 4, 8, 16, 24 Cu over 2 Cu; gain_err_max_pct
-* the largest magnitude of the four.
-* Prints: drift_mv, tx_offset_mv, col_tail_uv, gain_x2, gain_x4, gain_x8, gain_x12, gain_err_x2_pct,
-*         gain_err_x4_pct, gain_err_x8_pct, gain_err_x12_pct, gain_err_max_pct
+* Dark and lit readout rows
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice

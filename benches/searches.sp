@@ -1,15 +1,4 @@
-* searches.sp: what each of the four searches sees at the same code (brief item: search 1 one
-* code low; design review R13)
-*
-* The whole channel of startup.sp with vins = -4.06 mV (the other extreme of the mismatch
-* bench's samples, seed 49, 4.062 mV below the mean), run to the first strobe of search 4. The
-* first strobe of every search compares the MSB trial, code 16, so out - vdf there (vdf: the
-* comparator's vdark input behind R_b, C_b) differs between searches only by what is still
-* settling, by what an AZ stored, and by the half step of searches 3 and 4.
-* Prints: msb1_mv .. msb4_mv (out - vdf 2 ns before each search's first strobe rises),
-*         vdf1_uv .. vdf4_uv (vdf - vdark there), s2_s1_uv (|msb2 - msb1|: search 1 against
-*         a search after a short AZ, neither with the half step; s2_s1_signed_uv), half_step_mv
-*         ((msb3 + msb4 - msb1 - msb2) / 2: the half step as the comparator sees it)
+* The four searches at the MSB trial
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = -4.06m
 .include benches/include/readout.spice

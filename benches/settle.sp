@@ -1,14 +1,4 @@
-* settle.sp: settling of a 1 V output step at x12 (row settle_x12; design review R1, R10)
-*
-* One readout row in the timing of R1 (bench include): hard reset, AZ, then TX for 1 us. The
-* pixel's charge arrives in the last 50 ns of TX, the worst case for settling (R10), and makes a
-* step of about 1 V at out. The row's figure is the time from the end of TX to the last exit of
-* out from the band of +-0.1 % of the step (1 mV) about its final value, taken 5 us after TX.
-* Also printed: the step (final value less the dark level before TX), the slew part (charge
-* start to within 10 % of the step) and tau from the 10 mV and 1 mV crossings of the error's tail.
-* TX's own feedthrough onto fd pulls out below the dark level while TX is high (the OTA
-* leaves its linear range); the settling counted here includes the recovery from it.
-* Prints: t_settle_us, step_v, t_slew_us, tau_ns
+* Settling of a 1 V step at x12
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice

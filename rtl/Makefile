@@ -1,11 +1,4 @@
-# coltrim_ctrl: testbench, lint, d_cosim image and synthesis.
-# Everything is written under build/rtl/ of the project root.
-#   make -C rtl tb      compile and run tb_coltrim_ctrl under Icarus
-#   make -C rtl lint    verilator --lint-only -Wall on the RTL
-#   make -C rtl vvp     build/rtl/coltrim_cosim.vvp for ngspice's d_cosim (ivlng)
-#   make -C rtl synth   Yosys onto sky130_fd_sc_hd, prints ctrl_cells = N
-#   make -C rtl tb_gl   the testbench on the synthesised netlist, sky130_fd_sc_hd cell models
-#                       with 1 ns a cell, outputs checked 5 ns after the edge that moves them
+# Ctrl: bench, lint, d_cosim image, synthesis
 
 ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 RTL      := $(ROOT)/rtl
@@ -27,7 +20,7 @@ all: lint tb vvp synth
 $(OUT):
 	mkdir -p $@
 
-# Each bench exits 0 whatever it finds; a run without its last figure line fails here.
+# a run without its last figure line fails
 tb: | $(OUT)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_ctrl_reset -o $(OUT)/tb_ctrl_reset.vvp \
 		$(RTL)/coltrim_ctrl.sv $(MODEL) $(RTL)/tb_ctrl_reset.sv

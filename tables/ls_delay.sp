@@ -1,14 +1,4 @@
-* ls_delay -- shifter delay table for make tables (a generator, plain ngspice).
-* For each corner of the sign-off limits (process, analog and logic supply,
-* temperature) it builds a small circuit, drives ls_up and ls_dn, and appends
-* one line a corner to build/tables/ls_delay.csv:
-*   rise and fall delays (50 % to 50 %) of ls_up out and outb into 20 fF each
-*   (a CMOS switch pair or a trim DAC bottom-plate switch gate, with wire),
-*   of ls_dn out into 10 fF (a sky130_fd_sc_hd input with wire), and the
-*   largest idle supply current (vdda or vddd) in either input state.
-* Inputs: ls_up from a 1.8 V edge of 0.2 ns (a sky130_fd_sc_hd driver),
-* ls_dn from a 3.3 V edge of 0.5 ns (the comparator's latch).
-* Run from the project root: ngspice -b tables/ls_delay.sp
+* Level shifter delay table
 .title ls_delay
 .control
 set num_threads=1

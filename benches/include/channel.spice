@@ -1,9 +1,4 @@
-* channel.spice: the whole channel on transistors with its ctrl through d_cosim, as the startup,
-* power and modes benches drive it. Bench parts only. The including deck sets .param vins (an
-* offset inserted as vcm - vdark) and the timing generator's en, az, gain, RS, RST, TX and
-* charge sources.
-*
-* ctrl: rtl/coltrim_ctrl.sv behind rtl/coltrim_cosim.sv, compiled by `make -C rtl vvp`.
+* Whole channel with its ctrl, bench part
 .model coltrim_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coltrim_cosim.vvp"]
 
 vdda vdda 0 {vdd}

@@ -1,12 +1,4 @@
-* pm_loop.spice: the OTA loop's gain by Tian's break, for pm_az.sp and pm_x2.sp
-*
-* The core is one block (drawn and extracted) with the OTA's output on a pin of its own, oo, apart
-* from out (Cf, the AZ switch); the top level joins them (design review R12). The bench breaks the
-* loop there: a 0 V source and a current injection between oo and out, two .ac runs for the voltage
-* and current return ratios Tv = -v(oo)/v(out) and Ti = i_p/i_q, and T = (Tv Ti - 1)/(Tv + Ti + 2),
-* which holds whatever the impedances on either side of the break.
-* The including deck sets .param azon (1: AZ switch on) and the bank levels e0 e1 e2.
-* Prints: pm_deg, fu_mhz (loop-gain crossover), t1k_db (loop gain at 1 kHz)
+* Loop gain by Tian's break, bench part
 .include benches/include/readout.spice
 .include cells/csink.spice
 .include cells/ota.spice

@@ -1,28 +1,5 @@
-* readout.spice: the bench's pixel, column line and readout timing, shared by every bench deck
-* of coltrimamp (architecture: Operation, Readout; design review R1 and R6). Bench parts only:
-* nothing here is part of the IP.
-*
-* ---- readout timing (R1), 10 MHz grid; times of one row from its start (trow)
-*   0        RS on, RST on (hard reset), az high since the previous row's sample: OTA in unity
-*            gain through the AZ switch
-*   0.4 us   RST off: FD holds the reset level (its kT/C is correlated and cancels in CDS). While
-*            RST holds fd, the column swings from the previous row's level with the follower at
-*            its full gm; once fd floats, the follower's gate capacitance makes fd follow col and
-*            the column settles several times slower. With RST off at 0.2 us the column was still
-*            climbing after a full-scale row when az fell (ghost 9.5 mV at ss_hot); at 0.4 us,
-*            0.57 mV (signoff sim ghost, ss_hot, 2026-12-22). This is a requirement on the
-*            sensor's timing generator: RST for at least 0.4 us with RS on.
-*   0.9 us   az falls = t0, after 0.5 us of source-follower settling; the reset level is held on Cin
-*   t0+0.1   trim plates move to the held code (ctrl, one clock after az falls); TX rises
-*   t0+1.1   TX falls (1 us of charge transfer)
-*   t0+2.6   the ADC samples out: the 1.5 us CDS interval after transfer, T_cds = 2.6 us; at the
-*            same clock edge az rises for the next row (the timing generator moves it 1 ns after
-*            the edge, once the ADC holds its sample). The OTA then has 0.6 us, not 0.4, to bring
-*            out back from the previous row's level before RST releases: with az rising at the row
-*            start, x still slewed when fd was released, pulled col through Cin, and fd kept the
-*            error (ghost 3.7 mV at ff_hot_chigh; 0.18 mV with az at the sample; scratch runs of
-*            ghost.sp, 2026-12-22). A requirement on the sensor's timing generator.
-*   t0+2.8   row ends (RS off): a row is 3.7 us
+* Bench pixel, column line and readout timing, bench part
+* row timing (R1): RST off, az falls (t0), TX on, TX off, ADC sample, row end, CDS interval
 .param tclk   = 100n
 .param trst   = 400n
 .param t0row  = 900n

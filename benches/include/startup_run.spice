@@ -1,13 +1,4 @@
-* startup_run.spice: the calibration at power-up and one dark readout at x12 on the whole
-* channel, shared by startup.sp (the core's worst mismatch sample inserted as vins) and
-* startup_mc.sp (mismatch on every device, vins = 0). The including deck sets .param vins.
-* rst_n releases at 0.3 us; the timing generator gives one AZ (0.2 to 0.8 us) in which gain 11
-* (x12) loads the bank; en rises at 1 us with the pixel held at reset (RS and RST on); four
-* searches; ready. Then one dark readout row in the timing of R1 (benches/include/readout.spice)
-* starting at 25 us: RST off at 25.4 us, az falls at t0 = 25.9 us, TX (no charge) from 26.0 to
-* 27.0 us, and the ADC's sample at t0 + 2.6 us = 28.5 us.
-* Prints: vos_res_mv (|out - vdark| at the sample), t_ready_us (en to ready), code (held code),
-*         c1 c2 c3 c4 (each search's code, printed by the ctrl's image), sat, vout_dark
+* Calibration and a dark row on the whole channel, bench part
 .include benches/include/readout.spice
 .include cells/csink.spice
 .include cells/ota.spice

@@ -122,3 +122,39 @@ edge. Two latch-based gates (latch transparent while clk is low, then an AND) dr
 | gclk | everything else, the reset synchroniser included | while reset is released, while a calibration starts or runs, and for the clock that clears ready when en falls |
 
 After ready the held code is static, and those flops see no clock edge in readout.
+
+## d_cosim wrapper
+
+rtl/coltrim_cosim.sv puts the ctrl behind one input vector and one output vector for ngspice's
+d_cosim with Icarus (simulation="ivlng"); `make -C rtl vvp` writes build/rtl/coltrim_cosim.vvp.
+d_cosim lists a vector's nodes MSB first:
+
+| vector | bits, MSB first |
+|---|---|
+| i[6:0] | cmp, gain[1], gain[0], az, en, rst_n, clk |
+| o[19:0] | cal, dh, sat, code[4:0], ready, strobe, swap, bank[2:0], d[4:0], az_i |
+
+A deck's instance (digital nodes, MSB first):
+
+```
+actrl [cmp g1 g0 az en rst_n clk]
++ [cal dh sat c4 c3 c2 c1 c0 ready strobe swap b2 b1 b0 d4 d3 d2 d1 d0 az_i] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["<root>/build/rtl/coltrim_cosim.vvp"]
+```
+
+Outputs change at the Verilog time of the clk edge that makes them, with no added delay: give
+the deck's bridges the delays they need. In simulation the wrapper also prints each search's end
+code as `c1 = N` .. `c4 = N` at the rising edge that ends its LSB strobe, which the startup bench
+reads from the deck's log.
+
+## Make targets
+
+Everything is written under build/rtl/.
+
+| command | what it does |
+|---|---|
+| `make -C rtl tb` | the reset test and the ctrl bench around the channel model, in Icarus |
+| `make -C rtl lint` | Verilator --lint-only -Wall on the RTL |
+| `make -C rtl vvp` | build/rtl/coltrim_cosim.vvp for d_cosim |
+| `make -C rtl synth` | Yosys onto sky130_fd_sc_hd (tt Liberty, no lpflow cells); prints ctrl_cells = N |
+| `make -C rtl tb_gl` | the ctrl bench on the synthesised netlist, sky130_fd_sc_hd cell models with 1 ns a cell, outputs checked 5 ns after the edge that moves them |

@@ -1,0 +1,299 @@
+# The benches
+
+Each bench is a plain ngspice deck in benches/ that `signoff sim signoff/coltrimamp.toml BENCH
+--corner CORNER` runs with the corner's models and the listed cells; the decks in
+benches/include/ are bench parts that several decks share, and nothing in them is part of the IP.
+The ctrl's benches run in Icarus from `make -C rtl tb`. A bench prints `name = number` lines,
+which the sign-off reads as BENCH.name.
+
+## Channel benches
+
+| bench | rows | prints |
+|---|---|---|
+| noise | noise_x12, noise_x12_typ | vn_in_uv, vn_amp_uv, vn_az_uv, vn_ktc_uv, vn_chan_uv, cg_uv_e, vn_e, g_x12, c_sigma_pf, c_in_pf, ron_az_kohm, n_explicit |
+| settle | settle_x12 | t_settle_us, step_v, t_slew_us, tau_ns |
+| pm_az, pm_x2 | pm_az, pm_x2 | pm_deg, fu_mhz, t1k_db |
+| inl | inl_x12 | inl_pct, swing_v, gain |
+| startup | offset_x12, ready | vos_res_mv, t_ready_us, code, c1 .. c4, sat, vout_dark |
+| startup_mc | offset_x12_mc | as startup |
+| mismatch | offset_untrimmed | vos_out_mv |
+| power | power, power_vddd, col_dark | p_active_uw, p_vdda_uw, p_vddd_uw, col_dark_v |
+| ghost | ghost_x12 | ghost_mv, vsig_v |
+| readrow | dark_drift, gain_error | drift_mv, tx_offset_mv, col_tail_uv, gain_x2 .. gain_x12, gain_err_x2_pct .. gain_err_x12_pct, gain_err_max_pct |
+| modes | modes_code, modes_gain, modes_bank, az_before_tx | code_delta, dout_mv, out_min_v, out_max_v, az_tx_margin_ns, bank_moves, code_a, code_b |
+| searches | search_match | msb1_mv .. msb4_mv, vdf1_uv .. vdf4_uv, s2_s1_uv, s2_s1_signed_uv, half_step_mv |
+| comp | comp_offset, comp_kick, comp_noise, comp_tdec | trip points, kickback, decision time, idle current, energy, noise, input capacitance |
+| ota_ol | ota_a0_lo | a0_db_lo, a0_db_hi, gbw_mhz, pm_deg, pm_az_deg, ugf_az_mhz, fnd_over_ugf_az, i_ota_ua, vos_sys_uv, cin_inn_ff, vn_az_uv, i_col_ua, vcol_min_sat |
+| core_op | | i_core_ua, vaz_mv |
+
+**noise** (design review R8, R14) gives the input-referred temporal noise at x12 as the plan's
+Budgets section writes it, with the AZ term as the revisions after the first cut define it:
+
+    vn_in^2 = int S_out(f) 4 sin^2(pi f T_cds) df / G^2     amplify phase, both CDS samples
+            + int S_d,az(f) / (2 pi f R_on Cin)^2 df         charge the AZ switch freezes on x
+            + k T C_Sigma / Cin^2                             the AZ switch's kT/C
+
+S_out is the .noise of out in the amplify phase at x12 (pixel follower and row select, column
+line, sink, OTA, switches, 1 pF), T_cds = 2.6 us, f from 1 Hz to 1 GHz, G the simulated x12 gain
+out/col at 10 kHz, T the corner's temperature. Above 1 MHz the CDS weight is taken at its mean,
+2: the .noise grid of 100 points a decade cannot follow its 385 kHz period there. When the AZ
+switch opens, x keeps the charge that has flowed through it; its current is (v(x) - v(out))/R_on,
+so the frozen charge has the spectrum S_d/(2 pi f R_on)^2, with S_d the density of v(x) - v(out)
+in the AZ configuration and the switch a noiseless R_on (its own noise is the kT/C term). v(x)
+itself is not the frozen quantity: above the AZ loop's bandwidth x follows the bank and trim
+switches' wideband noise with no charge through the switch, and the amplify term counts that noise
+in both samples; for the same reason col is held at AC ground in the AZ analysis. Nothing is read
+by a device's schematic name (R14): R_on, C_Sigma and Cin come from one 10 kHz AC test in the AZ
+phase with x and out held at their operating point (Re(Y_x) = 1/R_on, Im(Y_x) = 2 pi f C_Sigma,
+and the current into x from an AC source on col is 2 pi f Cin v(col)). Every g5v0d10v5 device
+fully on in the analysed phase (overdrive above 0.1 V, |vds| below a tenth of it, from an .op)
+gets BSIM4's charge-based thermal noise (tnoimod 0, 4kT g_ds at V_DS = 0) through altermod on its
+own model copy, since the kit's holistic model reads negative or nan there; devices in saturation
+keep the kit's model. One negative or nan point voids the figure: the deck then prints an error
+and no figure (without the explicit noise: 84 such points at ss, 3.63 V, -20 C). On the schematic
+this form gave the figure of the same formula read by device names within 0.1 % at tt, ss_hot and
+ff_hot; its R_on is 5 % higher, since the AC test sees the switch's diffusion resistance, which
+gds leaves out (signoff sim noise, 2026-12-22). The comparator hangs on out through its swap gates
+as in readout, and its devices are found by their operating point. The bench pixel is the one
+part read by name, as a bench part: vn_chan_uv, the channel's own, leaves out its follower and
+row select. x has no DC path in the amplify phase: a noiseless 1 TOhm from x to out sets its
+operating point (pole near 0.04 Hz, below the band). cg_uv_e is the pixel's conversion gain at
+col and vn_e the row in electrons at the pixel; n_explicit counts the devices given explicit
+noise in the amplify phase.
+
+**settle** (R1, R10) runs one readout row in the timing of R1: hard reset, AZ, then TX for 1 us,
+with the pixel's charge arriving in the last 50 ns of TX, the worst case for settling (R10), for
+a step of about 1 V at out. t_settle_us is the time from the end of TX to the last exit of out
+from the band of +-0.1 % of the step (1 mV) about its final value, taken 5 us after TX. step_v is
+the final value less the dark level before TX, t_slew_us the time from the charge's start to
+within 10 % of the step, and tau_ns comes from the 10 mV and 1 mV crossings of the error's tail.
+TX's own feedthrough onto fd pulls out below the dark level while TX is high (the OTA leaves its
+linear range); the settling counted includes the recovery from it.
+
+**pm_az** (R2) and **pm_x2** measure the loop's phase margin in auto-zero and at x2. In pm_az the
+AZ switch (transistors, on) closes the OTA in unity gain; out carries the ADC's 1 pF, the
+comparator's input and Cf, x carries C_Sigma (Cin at x12 on the column, trim units on their
+references); the pixel is in reset, row select on. In pm_x2 the AZ switch is off, banks B, C, D
+have their bottom plates on vcm and bank A on the column; out carries the ADC's 1 pF and Cf. Both
+take the loop gain from pm_loop (below).
+
+**inl** gives the INL at x12 over a 1.2 V output swing (row inl_x12, judged at ss_cold and vdd
+3.0 V). After one auto-zero, 12 equal charge packets from the bench pixel, 1 us apart, step out
+from the dark level (0.9 V) up by about 1.2 V: 13 levels. The first packet comes 1.1 us after az
+falls, so that the dark level is read settled, not 50 ns after the AZ switch opens (on the
+extracted core that early read alone gave 0.72 %). Each level is read 50 ns before the next
+packet, at col and at out. The INL is the largest distance of out from the least-squares line of
+out against col, as a share of the swing; reading col itself leaves the pixel's own
+nonlinearity out. gain is the slope of that line.
+
+**startup** (offset_x12, ready) runs the whole channel on transistors (sink, OTA, capacitor
+network, trim DAC, comparator, level shifters) with its ctrl through d_cosim, in the run of
+startup_run (below). The core's worst mismatch sample is inserted as vcm - vdark = vins
+(architecture: Benches): vins = worst - mean of the mismatch bench's 50 samples at tt in
+`signoff run signoff/coltrimamp.toml` (make test on a clean clone, 2026-12-22; the same to
+0.001 mV before the RST change): mean -0.394 mV, worst sample seed 14 at +3.729 mV, so vins =
++4.124 mV (the other extreme, seed 49, lies 4.062 mV below the mean).
+
+**startup_mc** (R3, R7) is the same run with nothing inserted (vins = 0): the sign-off's
+fixed-seed samples at tt put mismatch on every device, the comparator's included, so each
+sample's residual shows whether the swapped searches remove the comparator's offset.
+
+**mismatch** (offset_untrimmed, R2) reads one dark readout row in the timing of R1 with the trim
+held at the reference code: the output offset out - vcm at the ADC's sample (t0 + 2.6 us) is what
+calibration must trim. Without mismatch it is the corner's systematic offset (the AZ switch's
+charge injection left over by its dummies, the OTA's finite gain, TX's feedthrough); with the
+sign-off's mismatch samples at tt, its spread, and the worst sample that startup inserts.
+vos_out_mv is signed: the row takes its sigma over the samples.
+
+**power** (R6, R11) runs the whole channel with its ctrl through d_cosim at the typical corner:
+reset, one AZ that loads gain 11 (x12), the calibration from en at 1 us, then two dark readout
+rows in the timing of R1 from 25 us. Power is averaged over the two rows (25 to 32.4 us), after
+ready, with the clock gated. vdda carries the OTA, sink, bias (the bench's ibias is drawn from
+vdda), the comparator (idle: no strobe in readout; counted, though the row leaves it out) and the
+shifters' 3.3 V side. vddd carries the shifters' 1.8 V side, simulated, plus the ctrl's own
+power, which d_cosim cannot give: p_ctrl_est, an estimate from OpenSTA's per-cell power of the
+synthesised ctrl (tt, 1.8 V, 10 MHz, only the flops that see the clock in readout), made when the
+ctrl was written (2026-12-22) and not rerun by the deck. The column's dark level (R6) is read at
+the first row's sample.
+
+**ghost** (second review, case 1) reads two rows of the same column in the timing of R1: row n
+(pixel A) about 1.2 V above dark, then row n+1 (pixel B) dark. The column must climb back from
+row n's level within the 0.5 us of source-follower settling before az falls, or a ghost of row n
+stays in row n+1. The deck runs the pair twice, with row n bright and with row n dark, and
+ghost_mv is the magnitude of the difference of out at row n+1's sample (t0 + 2.6 us); vsig_v is
+row n's output step.
+
+**readrow** runs one readout row in the timing of R1, RS held on 1 us past the ADC's sample. Dark
+row at x12 with TX pulsed and no charge: drift_mv = |out 1 us after the sample - out at the
+sample|, how far out still moves after the ADC has taken it (in the first cut the column kept
+falling after TX's feedthrough, which calibration, with the pixel in reset, never sees);
+tx_offset_mv is out at the sample with TX pulsed less without, TX's net feedthrough; col_tail_uv
+is col at the sample less col when az falls, without TX: the column's own tail after RST, which
+the AZ sample misses and calibration never sees (x12 times it lands on out). Lit rows at x2, x4,
+x8, x12 carry the charge for about 1 V at out, moved in the first 100 ns of TX: gain = (out lit -
+out dark) / (col lit - col dark) at the sample, both runs TX pulsed; gain_err_pct = 100 (gain /
+(Cin/Cf) - 1) with Cin/Cf = 4, 8, 16, 24 Cu over 2 Cu, and gain_err_max_pct is the largest
+magnitude of the four.
+
+**modes** (R5; second review, case 2) runs the whole channel with its ctrl through d_cosim in one
+transient with two calibrations (the ctrl's Icarus image runs once a deck). Calibration A (en at
+1 us): the timing generator pulses az three times in the middle of searches 1, 2 and 4, which the
+ctrl must ignore; in the lit readout row A after it (from 25 us) the gain pins drop to 00 (x2)
+and back while x floats, and bank must not move before the next AZ. en falls at 29 us and rises
+at 30 us: calibration B without pulses, then the same lit row B (from 54 us) without the gain
+toggle. Both rows carry about 0.5 V of signal, so an AZ switch still closed when TX rises would
+also show as a short signal; the deck times the AZ switch's 3.3 V gate (falling through vdd/2)
+against TX (rising through vdd/2) in row A. code_delta is |held code after A - after B|, dout_mv
+|out in row A - row B| at the sample, bank_moves the bank lines that move while az_i is low in
+row A.
+
+**searches** (R13) runs the whole channel of startup with vins = -4.06 mV (the other extreme of
+the mismatch bench's samples, seed 49, 4.062 mV below the mean) to the first strobe of search 4.
+The first strobe of every search compares the MSB trial, code 16, so out - vdf there (vdf: the
+comparator's vdark input behind R_b, C_b) differs between searches only by what is still
+settling, by what an AZ stored, and by the half step of searches 3 and 4. msb1_mv .. msb4_mv are
+out - vdf 2 ns before each search's first strobe rises, vdf1_uv .. vdf4_uv are vdf - vdark there,
+s2_s1_uv is |msb2 - msb1| (search 1 against a search after a short AZ, neither with the half
+step), and half_step_mv is (msb3 + msb4 - msb1 - msb2) / 2, the half step as the comparator sees
+it.
+
+**comp** measures the comparator with cal high (calb = 0): trip points with swap 0 and 1 (offset
+and kickback error), decision time at 0.5 mV overdrive, idle current, energy a strobe and a noise
+estimate, and the capacitance that out sees in calibration and in readout (cal low, calb = 1, both
+swap paths open). The out side is driven as the OTA drives it in amplify (R3): R_o = 1/(beta gm)
+= 15 / 150 uS = 100 kOhm, the OTA's closed-loop output resistance at low frequency, and C_o = the
+1 pF ADC load (ideal, as the specification states it) plus Cf in series with C_Sigma, 0.3 pF with
+4.5 pF = 0.28 pF, a kit MIM so that it follows the capacitor corner as Cf does. R_o C_o = 128 ns,
+the loop's settling time constant. vdark is a stiff 0.9 V. The trip points come by bisection, the
+noise from the standard StrongARM estimate with figures from the waveforms.
+
+**ota_ol** is the open-loop bench of the OTA with the column sink that biases it. The OTA's
+inverting input is DC-servoed so that out sits at vt (0.9 V, then 2.1 V): a unity copy of (out -
+vt) reaches node sx through 1 GH, sx is held by 1 F to ground, and the AC test source sits in
+series between sx and inn, so the loop is closed at DC only (its corner is near 5 uHz). T =
+-v(out)/v(inn, sx) is then the loop gain of the OTA in unity feedback. a0_db_lo and a0_db_hi are
+|T| at 1 Hz with out at 0.9 V and at 2.1 V; gbw_mhz and pm_deg the unity-gain frequency and phase
+margin into 1.15 pF (the lower of the two output levels); pm_az_deg and ugf_az_mhz the same into
+5.5 pF (1 pF + C_Sigma, auto-zero) without the AZ switch (pm_az has it); fnd_over_ugf_az lumps
+the non-dominant poles into one, its frequency over ugf_az_mhz from the excess phase there, 1 /
+tan(90 - pm_az_deg). i_ota_ua is the OTA's current from vdda with its bias branches (out at
+0.9 V), vos_sys_uv the magnitude of the systematic input offset, cin_inn_ff the capacitance into
+inn at 100 kHz (the input pair's share of C_Sigma), vn_az_uv the rms noise at out of a second OTA
+in unity gain into 5.5 pF, 1 Hz to 1 GHz (the auto-zero noise that freezes on x, R8, before the
+C_Sigma/Cin factor), i_col_ua the sink's current at col = 1.3 V and vcol_min_sat its compliance,
+the col voltage at which I_col has fallen 1 % below its value at 1.3 V. The OTA and the sink have
+separate supplies so that the OTA's current is read alone; ibias (2 uA) is the bench's.
+
+**core_op** settles the drawn core in its auto-zero phase, oo and out joined as at the top level:
+the AZ switch closes the OTA in unity gain (x to out), every bank and trim bit is low, and the
+sink's diode gives nbias from the bench's 2 uA. The supplies ramp in 1 us and the figures are
+read 20 us later, from a transient (ngspice's operating point of this loop needs its transient
+fallback): i_core_ua is the current from the core's vdda (the OTA and its bias branches), vaz_mv
+the magnitude of out - inp, the offset that auto-zero stores on x.
+
+## Shared bench parts
+
+**readout** (architecture: Operation, Readout; R1, R6) holds the bench's pixel, column line and
+readout timing. A row of 3.7 us on the 10 MHz grid, from its start:
+
+| time | what happens |
+|---|---|
+| 0 | RS on, RST on (hard reset); az high since the previous row's sample, the OTA in unity gain |
+| 0.4 us | RST off: fd holds the reset level (its kT/C is correlated and cancels in CDS) |
+| 0.9 us = t0 | az falls after 0.5 us of source-follower settling; the reset level is held on Cin |
+| t0 + 0.1 us | trim plates move to the held code (one clock after az falls); TX rises |
+| t0 + 1.1 us | TX falls (1 us of charge transfer) |
+| t0 + 2.6 us | the ADC samples out (T_cds = 2.6 us); az rises 1 ns later for the next row |
+| t0 + 2.8 us | row ends (RS off) |
+
+Two of these times are requirements on the sensor's timing generator. RST is held 0.4 us with RS
+on: while RST holds fd the column swings with the follower at its full gm, but once fd floats
+the follower's gate capacitance makes fd follow col and the column settles several times slower;
+with RST off at 0.2 us the column was still climbing after a full-scale row when az fell (ghost
+9.5 mV at ss_hot), at 0.4 us 0.57 mV (signoff sim ghost, ss_hot, 2026-12-22). az rises at the
+ADC's sample, not at the row start: the OTA then has 0.6 us, not 0.4, to bring out back from the
+previous row's level before RST releases; with az rising at the row start x still slewed when fd
+was released, pulled col through Cin, and fd kept the error (ghost 3.7 mV at ff_hot_chigh, 0.18
+mV with az at the sample; scratch runs of ghost.sp, 2026-12-22).
+
+**channel** is the whole channel on transistors with its ctrl through d_cosim, as the startup,
+power and modes benches drive it; the ctrl is rtl/coltrim_ctrl.sv behind rtl/coltrim_cosim.sv,
+compiled by `make -C rtl vvp`. The including deck sets .param vins (an offset inserted as vcm -
+vdark) and the timing generator's en, az, gain, RS, RST, TX and charge sources.
+
+**startup_run** is the calibration at power-up and one dark readout at x12 on the whole channel,
+shared by startup and startup_mc; the including deck sets .param vins. rst_n releases at 0.3 us;
+the timing generator gives one AZ (0.2 to 0.8 us) in which gain 11 (x12) loads the bank; en rises
+at 1 us with the pixel held at reset (RS and RST on); four searches; ready. Then one dark readout
+row in the timing of R1 from 25 us: RST off at 25.4 us, az falls at t0 = 25.9 us, TX (no charge)
+from 26.0 to 27.0 us, and the ADC's sample at t0 + 2.6 us = 28.5 us. vos_res_mv is |out - vdark|
+at the sample, t_ready_us en to ready, code the held code, and c1 .. c4 each search's code as the
+ctrl's image prints it.
+
+**core_bench** holds the supplies, references and loads around the core for the decks that hold
+the core without the top level: the analog supply, the bench's 2 uA bias, vcm and vdark at
+0.9 V, the trim references, the 3.3 V control levels bon and boff, the column sink, and the ADC's
+1 pF on out.
+
+**pm_loop** gives the OTA loop's gain by Tian's break for pm_az and pm_x2. The core is one block
+(drawn and extracted) with the OTA's output on a pin of its own, oo, apart from out (Cf, the AZ
+switch); the top level joins them (R12). The bench breaks the loop there: a 0 V source and a
+current injection between oo and out, two .ac runs for the voltage and current return ratios Tv
+= -v(oo)/v(out) and Ti = i_p/i_q, and T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever the
+impedances on either side of the break. The including deck sets .param azon (1: AZ switch on) and
+the bank levels e0 e1 e2; it prints pm_deg, fu_mhz (the loop gain's crossover) and t1k_db (the
+loop gain at 1 kHz).
+
+## Tables
+
+**gmid** (`ngspice -b tables/gmid.sp` from the project root) writes build/tables/nfet_g5v0d10v5_tt.csv
+and build/tables/pfet_g5v0d10v5_tt.csv: one row a (L, VGS) point of a W = 5 um, one-finger device
+(diffusion extension 0.29 um) at tt, 27 C, |VDS| = 1 V, VSB = 0, L = 0.5, 1, 2, 4 um, with columns
+l_um, vgs_v (|VGS|), id_w_ua_um (ID/W), gm_id, ft_mhz and gm_gds. ft = gm / (2 pi Cgg,total),
+Cgg,total = cgg + cgso + cgdo (the model's cgg leaves out the overlap capacitances; an AC probe of
+the gate current matched this sum within 1 %). A run with the sign-off tool's start-up file
+(ngbehavior=hsa) gave the same table to the sixth digit.
+
+**ls_delay** (`ngspice -b tables/ls_delay.sp` from the project root, for make tables) builds, for
+each corner of the sign-off limits (process, analog and logic supply, temperature), a small
+circuit that drives ls_up and ls_dn, and appends one line a corner to build/tables/ls_delay.csv:
+the rise and fall delays (50 % to 50 %) of ls_up's out and outb into 20 fF each (a CMOS switch
+pair or a trim DAC bottom-plate switch gate, with wire), of ls_dn's out into 10 fF (a
+sky130_fd_sc_hd input with wire), and the largest idle supply current (vdda or vddd) in either
+input state. ls_up is driven by a 1.8 V edge of 0.2 ns (a sky130_fd_sc_hd driver), ls_dn by a
+3.3 V edge of 0.5 ns (the comparator's latch).
+
+## The ctrl's benches
+
+**ctrl_tb** (`make -s -C rtl tb`, rtl/tb_coltrim_ctrl.sv) runs the ctrl's RTL around the
+channel's real-number model (rtl/coltrim_model.sv, module coltrim_chan) in Icarus: the ctrl's
+az_i, d, dh, bank, swap, strobe and cal drive the model, and the model's cmp closes the
+calibration loop. The bench sets each case's channel offset at the reference code (vos_ch, the
+model's set_column vos_u, with vdark = vcm = 0.9 V) and comparator offset (vos_cmp); the model's
+noise is off except in one case. The reference is the four searches and their rounded mean
+computed in the bench from the model's own settled output, out_static (R4, R13); a decision
+whose comparator input lies within 20 uV of zero, an exact tie of the 0.1 mV sweep grid with the
+1.6 mV step, may go either way (the model decides it on the 8-tau settling tail, 4.3 uV at most),
+and the reference takes both; sweep_ties counts the cases with such a tie. A case fails when the
+ctrl's held code or sat is not one the reference allows. The nearest code is the one whose
+settled |out - vdark| is least (the lower where two tie); a held code whose residual is larger is
+a miss, the quantisation of the four-search mean where the comparator's offset is not a whole
+number of half steps: misses are counted and listed, not failed, and those with sat high (the
+range does not cover vos_ch plus vos_cmp) are counted apart. The sweep runs vos_ch from -30 to
++30 mV in 0.1 mV steps against vos_cmp = 0, +-2, +-5, +-8 mV, twice: before (the half-step plate
+not wired, judged against the reference only) and after (the cases). The directed cases follow
+the design review (R4, R5, R11, R13) and the second review's cases 2 and 3: protocol, zero-latency
+az_i, d one clock after az falls, bank loading, clock gating in readout, en low, az ignored in
+calibration, aborts in searches 2 and 4, the start latency, reset mid-search, and one calibration
+with the model's noise on (seed 20261222, sigmas the README's tt comp_noise and noise_x12, 202 and
+109 uV rms) whose held code must lie within one code of the noiseless one with at least one
+decision moved by the noise. It prints `name = number` figures, `failures = N` and, last,
+`N passed, N failed`; a run without that line fails the make target.
+
+**reset test** (`make -s -C rtl tb`, rtl/tb_ctrl_reset.sv) runs the ctrl around the same model
+from reset through a full calibration, readout rows with gain changes, an abort in search 2, a
+second reset in the middle of a calibration, readout and a calibration after it. From the first
+release of rst_n on, every output is checked for x or z 1 ps after every clock edge, both edges.
+It prints each output found unknown with its count and `unknown_outputs = N`, the number of
+outputs ever unknown; it prints no figure unless both calibrations reached ready, and the make
+target fails without that line.
