@@ -1,28 +1,10 @@
-* capnet: the switched-capacitor gain network of coltrimamp (architecture: Blocks, capnet).
-*
-* Input-side auto-zero with correlated double sampling. The summing node x sits on the MIM top
-* plates (c0, the less parasitic plate). Gain is set by Cin, not Cf: Cf = 2 Cu stays fixed, so
-* there is no switch in the feedback path and C_Sigma on x is the same at every gain.
-*   bank A  4 Cu  always on col (x2)
-*   bank B  4 Cu  on col when bank0 = 1 (x4)
-*   bank C  8 Cu  on col when bank1 = 1 (x8)
-*   bank D  8 Cu  on col when bank2 = 1 (x12)
-* A disabled bank has its bottom plate on vcm in both phases. Gains x2/x4/x8/x12 = 4/8/16/24 Cu
-* over Cf = 2 Cu. The AZ switch (x to out) is a CMOS pair with half-size dummies on x (R2).
-* Control inputs are 3.3 V levels from ls_up (each with its complement); bank bits change only while
-* az is high (ctrl), so a bank switch never moves charge onto a floating x (R5).
-*
-* Ports: x out col vcm az azb bank0 bank0b bank1 bank1b bank2 bank2b vdda vss
-*
-* Unit Cu = 150 fF (R8): cap_mim_m3_1 at 2 fF/um^2 with 0.15 um edge growth, W = L = 8.5 um:
-* (8.65 um)^2 x 2 fF/um^2 = 149.6 fF. Every unit is its own instance (the kit's mult does not
-* multiply a MIM, and separate instances draw mismatch apart).
-* Switch sizes: minimum L = 0.5 um (least channel charge); widths below. Junction areas for a
-* 0.29 um drain/source extension: ad = as = W*0.29, pd = ps = 2*(W+0.29).
+* Switched-capacitor gain network
 
 .subckt capnet x out col vcm az azb bank0 bank0b bank1 bank1b bank2 bank2b vdda vss
 
 * ---- Cf = 2 Cu, x to out (fixed; top plate on x)
+* Cu 150 fF (R8): W = L = 8.5 um, (8.65 um)^2 x 2 fF/um^2; one instance a unit (mult does not
+* multiply a MIM, and units must mismatch apart)
 XCF1 x out sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 XCF2 x out sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
@@ -35,6 +17,8 @@ XCF2 x out sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 * PMOS W = 2 um: barely on at x = 0.9 V; it takes over if x sits high and its injection is of the
 * opposite sign. Dummies: half-size, drain and source on x, driven by the complement, take up
 * the half of each channel charge that would land on x when az falls.
+* every switch at L = 0.5 um: least channel charge
+* junctions: ad = as = W x 0.29, pd = ps = 2 (W + 0.29)
 XMAZN  x az  out vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAZP  x azb out vdda sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDN   x azb x vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,20 +1,4 @@
-* coltrimamp: the top of the column channel (architecture: Ports of the top cell, block diagram).
-* It holds no devices of its own: the sink, the core (ota + capnet + trimdac), the comparator and
-* the level shifters are the leaf cells' (decks include their files ahead of this one), and the
-* calibration and phase controller ctrl (rtl/coltrim_ctrl.sv) runs through ngspice's d_cosim
-* with Icarus. The deck defines the model `coltrim_ctrl_cosim` (d_cosim, simulation "ivlng",
-* sim_args the compiled image build/rtl/coltrim_cosim.vvp of the project), because only the
-* deck knows the project's path.
-*
-* Ports, as the architecture's table: vdda vddd vss col out ibias vcm vdark vtrimh vtriml
-*   clk rst_n en az gain1 gain0 ready code4 code3 code2 code1 code0 sat
-*
-* Bridges (the logic's edges, set on purpose; XSPICE defaults to 1 ns):
-*   into ctrl: adc_bridge at vddd/2 with 0.1 ns, an input buffer's delay at tt;
-*   out of ctrl: dac_bridge edges of 1 ns from 0 to vddd, about a sky130_fd_sc_hd flop's
-*   clock-to-Q plus its output edge into a shifter's few fF (chosen, not compared with the
-*   Liberty); d_cosim itself adds no delay.
-* The shifters and the comparator are transistors: their delays are simulated, not set.
+* Column channel top
 
 .subckt coltrimamp vdda vddd vss col out ibias vcm vdark vtrimh vtriml
 + clk rst_n en az gain1 gain0 ready code4 code3 code2 code1 code0 sat
@@ -49,6 +33,7 @@ xlcal call   calh calhb vddd vdda vss ls_up
 xldn  dec    cmpl vdda vddd vss ls_dn
 
 * ---- ctrl through d_cosim: one input vector, one output vector (rtl/coltrim_cosim.sv)
+* model coltrim_ctrl_cosim: defined by the deck, which knows the project's path
 abin [clk rst_n en az gain1 gain0 cmpl] [dclk drst den daz dg1 dg0 dcmp] bridge_in
 actrl [dcmp dg1 dg0 daz den drst dclk]
 + [dcal ddh dsat dc4 dc3 dc2 dc1 dc0 drdy dst dsw db2 db1 db0 dd4 dd3 dd2 dd1 dd0 dazi]
@@ -56,6 +41,8 @@ actrl [dcmp dg1 dg0 daz den drst dclk]
 about [dazi dd0 dd1 dd2 dd3 dd4 db0 db1 db2 dsw dst drdy dc0 dc1 dc2 dc3 dc4 dsat ddh dcal]
 + [az_il d0l d1l d2l d3l d4l b0l b1l b2l swl stl ready code0 code1 code2 code3 code4 sat dhl call]
 + bridge_out
+* bridge delays set on purpose: 0.1 ns in (an input buffer at tt); 1 ns edges out (a flop's
+* clock-to-Q and edge into a shifter, chosen); d_cosim adds none
 .model bridge_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n
 .model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
 .ends coltrimamp

@@ -1,19 +1,5 @@
-* comp -- calibration comparator of coltrimamp (3.3 V domain, g5v0d10v5 devices).
-* Input swap (CMOS transmission gates that also hold the inputs while strobe=1),
-* PMOS-input StrongARM, NAND SR latch. strobe=1 evaluates, strobe=0 resets;
-* the SR latch holds dec through reset. dec = 1 when in+ > in-; swap=0:
-* in+ = out, in- = vdark; swap=1: exchanged. calb=1 (readout, cal low) opens
-* both swap paths: out sees only the open gates and the wire (architecture,
-* revisions: comparator load). No static path in either strobe state: the
-* operating point leaks pA; the bench's transient average from 0.5 us after
-* a reset was 1.7 nA at tt, 3.8 nA at ff_hot before the tail clamp (xms),
-* 0.59 nA at ss_hot and 0.23 nA at ss_cold with it.
-* Figures below: comp bench, 2026-12-22, corner as named; mismatch:
-* 20 samples at tt.
-* Input capacitance seen from out with calb=0: 391 fF at tt (434 ss_hot,
-* 436 ss_cold) with the wire loads below, mostly C_l; with calb=1 (readout)
-* out sees the open gates and its wire: 22.4 fF at tt, 22.5 ss_hot (cin_ro_ff).
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) on every device.
+* Calibration comparator
+* junctions: ad = as = W x 0.29, pd = ps = 2 (W + 0.29)
 .subckt comp out vdark swap swapb strobe calb dec vdda vss
 
 * --- estimated wire loads (no layout yet; dropped when one is extracted) ----

@@ -1,12 +1,5 @@
-* ls_dn -- level shifter, 3.3 V in -> 1.8 V logic out (= in).
-* in reaches only a thick-oxide gate: a g5v0d10v5 inverter on vddd (its PMOS
-* source and well on vddd, so its output m never exceeds vddd), then a
-* thin-oxide inverter on vddd restores the sense and the edge. No static
-* current: with in at 3.3 V the thick PMOS sees +1.5 V gate to source and is
-* off (leakage at most 0.71 nA for both shifters, ff_hot).
-* Delays into 10 fF (shifter delay table, 2026-12-22): at most 0.46 ns (fall,
-* ss_cold) of the 20 ns budget.
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) (thick); W*0.27, 2*(W+0.27) (thin).
+* Level shifter, 3.3 V to 1.8 V
+* junctions: thick ad = as = W x 0.29, pd = ps = 2 (W + 0.29); thin W x 0.27, 2 (W + 0.27)
 .subckt ls_dn in out vdda vddd vss
 * thick inverter on vddd: its PMOS has only vddd (1.62 V at ss_cold) of gate
 * drive against |Vt| near 1.1 V, so it is wide (W 4); the NMOS has 3.3 V (W 1).

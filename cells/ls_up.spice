@@ -1,13 +1,5 @@
-* ls_up -- level shifter, 1.8 V logic in -> 3.3 V out (= in) and outb (= not in).
-* A thin-oxide inverter on vddd makes the complement of in; two thick-oxide
-* NMOS pull-downs (1.8 V on their gates) flip a cross-coupled thick-oxide PMOS
-* pair on vdda; thick-oxide inverters drive the outputs. When settled, every
-* path from a supply to vss has one device off: no static current (leakage at
-* most 0.71 nA, ff_hot).
-* Delays into 20 fF on each output (shifter delay table, 2026-12-22): at most
-* 1.25 ns (out fall, ss_hot); 1.12 ns out fall, 0.50 ns outb rise at ss_cold,
-* of the 20 ns budget.
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) (thick); W*0.27, 2*(W+0.27) (thin).
+* Level shifter, 1.8 V to 3.3 V
+* junctions: thick ad = as = W x 0.29, pd = ps = 2 (W + 0.29); thin W x 0.27, 2 (W + 0.27)
 .subckt ls_up in out outb vddd vdda vss
 * inb = not in, on vddd; load: one thick NMOS gate (W 4 L 0.5, about 8 fF).
 * PMOS L 0.35: at L 0.15 it leaks 97 nA when off at ff_hot (W 2), 3.5 pA at 0.35.

@@ -1,26 +1,6 @@
-* ota: single-ended folded-cascode OTA of coltrimamp, PMOS input pair, biased from nbias.
-*
-* Ports: inp (vcm, 0.9 V), inn (summing node x), out, nbias (csink's diode gate: the mirror unit,
-* nfet W = 1.5 um, L = 4 um, carries 2 uA), vdda (3.3 V), vss.
-*
-* Current from vdda (tt): tail 23 + PMOS tops 2 x 2.5 + bias branches 3 x about 1 = 31.8 uA
-* (budget 36; the first cut's whole bias branches took 35 uA).
-* Each input device carries about 11.5 uA, each NMOS sink 14.3 uA (7 units), so about 2.5 uA runs
-* in each output branch: small, so that the PMOS tops add little noise; slewing still has the
-* sinks' 14.3 uA at either edge.
-* The tail's reference XMB1 is the mirror unit at twice its length (about 0.85 uA); 14 tail units
-* of twice XMPB give the tail: 13 left A0 (ss_hot, out 0.9 V) at 82.5 dB and GBW 20.3 MHz, 14 give
-* 84.7 dB and 20.8 MHz (ota_ol, 2026-12-22).
-*
-* Sizes come from the gm/ID tables (make tables: g5v0d10v5, tt, 27 C, |VDS| = 1 V), quoted as
-* "table: device L gm/ID: ID/W".
-*
-* Figures (bench ota_ol, 2026-12-22): A0 84.7 dB (ss_hot, out 0.9 V) to 95.6 dB (ff_hot, out
-* 2.1 V); GBW into 1.15 pF 20.8 MHz at ss_hot; 31.7-31.8 uA. First cut (whole
-* bias branches): A0 82.5 dB at ss_hot, 35 uA; input offset with mismatch (12 samples, tt)
-* 0.09-5.3 mV, 2.6 mV rms.
-* Instances with m also give mult = m: the kit scales a device's mismatch by sqrt(l*w*mult), and
-* m alone left the 20-finger input devices at one finger's mismatch (8.4 mV rms offset, 12 samples).
+* Folded-cascode OTA
+* sizes from the gm/ID tables (g5v0d10v5, tt, 27 C, |VDS| = 1 V): "table: device L gm/ID: ID/W"
+* junctions: ad = as = W x 0.29, pd = ps = 2 (W + 0.29)
 
 .subckt ota inp inn out nbias vdda vss
 
@@ -51,6 +31,8 @@ XMPR pa vpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.145 p
 * triode top of the stack: half the width at half the current keeps its drop
 
 * ---- input pair and tail ----
+* 14 units: 13 left A0 82.5 dB and GBW 20.3 MHz at ss_hot, 14 give 84.7 dB and 20.8 MHz (ota_ol)
+* m with mult = m: the kit scales mismatch by sqrt(l w mult); m alone gave 8.4 mV rms of offset
 XMPT tail pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail: 14 PMOS units, about 23 uA at tt
 XMP1 f1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -1,35 +1,10 @@
-* trimdac: 5-bit binary-weighted capacitor trim DAC on the summing node (architecture: Blocks,
-* trimdac; design review R4, R9).
-*
-* Bit k has 2^k unit capacitors Ct, top plates on x, bottom plates switched to vtrimh (d_k = 1) or
-* vtriml (d_k = 0). Moving one unit's plate by (vtrimh - vtriml) puts Ct*(vtrimh - vtriml) on x,
-* which the loop moves to Cf: one step at out = Ct*(vtrimh - vtriml)/Cf, and a higher code moves
-* out down. Plan: Ct*(vtrimh - vtriml) = 0.48 fC, step 1.6 mV at Cf = 300 fF.
-* During AZ the plates sit at the reference code (ctrl); the code's difference from it is the trim.
-*
-* Unit Ct: cap_mim_m3_1 W = L = 2 um: (2.15 um)^2 x 2 fF/um^2 = 9.2 fF (plan 9 fF); with
-* vtrimh - vtriml = 52 mV (the bench's references) the step is 0.48 fC / 299 fF = 1.6 mV.
-* 31 units = 287 fF on x (plan: at most 0.3 pF). Each unit is its own instance.
-*
-* Switches: the references sit low (bench: vtriml 0.30 V, vtrimh 0.352 V), so NMOS switches with
-* about 2.9 V of gate drive suffice. Minimum size W = 0.42 um, L = 0.5 um for every bit: even the
-* MSB's 147 fF charges through a few kOhm in about 1 ns, and their channel charge lands on the
-* reference side (the bottom plate), not on x.
-*
-* Half step (architecture: revisions, rounding; R13): one Ct whose plate bh is switched between
-* vtriml and vmid, the midpoint of a poly divider from vtrimh to vtriml: Ct*(vtrimh - vtriml)/2
-* on x. Every plate is driven, so wiring on bh adds no error; the first cut's two Ct in series
-* left a floating node whose wiring (about 30 fF to vss, vtriml and b0) and, when hot, whose
-* junction leakage took half the step or more on the extracted core. dh high puts bh on vmid,
-* half a step down at out. The top level drives dh with the complement of the ctrl's half-step
-* bit, so bh rests on vmid and drops to vtriml only while searches 3 and 4 compare: they see out
-* half a step higher, and the mean of four resolves half steps. az is no longer used here.
-*
-* Ports: x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
-*        (d_k, d_kb, dh, dhb, az: 3.3 V from ls_up)
+* Capacitor trim DAC
+* junctions: ad = as = W x 0.29, pd = ps = 2 (W + 0.29)
 
 .subckt trimdac x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
 * ---- half step: one Ct on bh, bh on vmid or vtriml
+* Ct 9.2 fF: W = L = 2 um, (2.15 um)^2 x 2 fF/um^2; 52 mV of references: 0.48 fC / 299 fF = 1.6 mV
+* a step; 31 units, 287 fF on x; one instance a unit
 XCH x bh sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * half-step switches: minimum size, as every bit
 XHH bh dh  vmid   vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,13 +16,14 @@ XRM1 vtrimh vmid vss sky130_fd_pr__res_high_po_0p35 L=4
 XRM2 vmid vtriml vss sky130_fd_pr__res_high_po_0p35 L=4
 * ---- bit 0: 1 Ct on node b0
 XC0_1 x b0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* bit 0 switches: minimum size (header)
+* bit 0 switches: minimum size, 2.9 V of drive on the low references; the MSB's 147 fF charges in
+* about 1 ns; channel charge lands on the plate, not on x
 XH0 b0 d0  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL0 b0 d0b vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- bit 1: 2 Ct on node b1
 XC1_1 x b1 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC1_2 x b1 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* bit 1 switches: minimum size, as every bit (header)
+* bit 1 switches: minimum size, as bit 0
 XH1 b1 d1  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL1 b1 d1b vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- bit 2: 4 Ct on node b2
@@ -55,7 +31,7 @@ XC2_1 x b2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC2_2 x b2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC2_3 x b2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC2_4 x b2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* bit 2 switches: minimum size, as every bit (header)
+* bit 2 switches: minimum size, as bit 0
 XH2 b2 d2  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL2 b2 d2b vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- bit 3: 8 Ct on node b3
@@ -67,7 +43,7 @@ XC3_5 x b3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC3_6 x b3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC3_7 x b3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC3_8 x b3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* bit 3 switches: minimum size, as every bit (header)
+* bit 3 switches: minimum size, as bit 0
 XH3 b3 d3  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL3 b3 d3b vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ---- bit 4: 16 Ct on node b4
@@ -87,7 +63,7 @@ XC4_13 x b4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC4_14 x b4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC4_15 x b4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC4_16 x b4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* bit 4 switches: minimum size, as every bit (header)
+* bit 4 switches: minimum size, as bit 0
 XH4 b4 d4  vtrimh vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL4 b4 d4b vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends trimdac
