@@ -1,20 +1,7 @@
-* power.sp: active power over readout cycles at the typical corner (row power; design review
-* R6, R11)
-*
-* The whole channel with its ctrl through d_cosim: reset, one AZ that loads gain 11 (x12), the
-* calibration from en at 1 us, then two dark readout rows in the timing of R1 from 25 us. Power
-* is averaged over the two rows (25 to 32.4 us), after ready, with the clock gated:
-*   vdda: OTA, sink, bias (the bench's ibias is drawn from vdda), comparator (idle: no strobe
-*         in readout; counted, though the row leaves it out), the shifters' 3.3 V side;
-*   vddd: the shifters' 1.8 V side, simulated, plus the ctrl's own power, which d_cosim cannot
-*         give: p_ctrl from benches/include/ctrl_power.spice, which make flow writes from
-*         OpenSTA on the routed ctrl (tt, 1.8 V, extracted parasitics, activity of a gate-level
-*         readout at 10 MHz after ready); the ctrl_power_include row fails when it is stale.
-* The column's dark level (R6) is read at the first row's sample.
-* Prints: p_active_uw (the row), p_vdda_uw, p_vddd_uw (shifters and the routed ctrl, R11),
-*         col_dark_v
+* Active power in readout
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = 0
+* the routed ctrl's readout power (make flow)
 .include benches/include/ctrl_power.spice
 .include benches/include/readout.spice
 .include cells/csink.spice

@@ -1,11 +1,4 @@
-# coltrim_ctrl: testbench, lint, d_cosim image and synthesis.
-# Everything is written under build/rtl/ of the project root.
-#   make -C rtl tb      compile and run tb_coltrim_ctrl under Icarus
-#   make -C rtl lint    verilator --lint-only -Wall on the RTL
-#   make -C rtl vvp     build/rtl/coltrim_cosim.vvp for ngspice's d_cosim (ivlng)
-#   make -C rtl synth   Yosys onto sky130_fd_sc_hd, prints ctrl_cells = N
-#   make -C rtl tb_gl   the testbench on the synthesised netlist, sky130_fd_sc_hd cell models
-#                       with 1 ns a cell, outputs checked 5 ns after the edge that moves them
+# Ctrl: bench, lint, d_cosim image, synthesis
 
 ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 RTL      := $(ROOT)/rtl
@@ -14,6 +7,7 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 REF_CODE ?= 16
 CELLS_V  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MODEL    ?= $(RTL)/coltrim_model.sv
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -26,11 +20,16 @@ all: lint tb vvp synth
 $(OUT):
 	mkdir -p $@
 
-# The testbench exits 0 whatever it finds and prints `N passed, N failed` last; a run without
-# that line (a crash, a hang cut short) fails here.
+# a run without its last figure line fails
 tb: | $(OUT)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_ctrl_reset -o $(OUT)/tb_ctrl_reset.vvp \
+		$(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv $(MODEL) $(RTL)/tb_ctrl_reset.sv
+	cd $(OUT) && { $(VVP) -n tb_ctrl_reset.vvp > tb_ctrl_reset.log 2>&1; rc=$$?; \
+		cat tb_ctrl_reset.log; exit $$rc; }
+	@grep -Eq '^unknown_outputs = [0-9]+$$' $(OUT)/tb_ctrl_reset.log \
+		|| { echo "tb: no unknown_outputs line" >&2; exit 1; }
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_coltrim_ctrl -o $(OUT)/tb_coltrim_ctrl.vvp \
-		$(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv $(RTL)/tb_coltrim_ctrl.sv
+		$(RTL)/ctrl_icg.sv $(RTL)/coltrim_ctrl.sv $(MODEL) $(RTL)/tb_coltrim_ctrl.sv
 	cd $(OUT) && { $(VVP) -n tb_coltrim_ctrl.vvp > tb_coltrim_ctrl.log 2>&1; rc=$$?; \
 		cat tb_coltrim_ctrl.log; exit $$rc; }
 	@tail -n 1 $(OUT)/tb_coltrim_ctrl.log | grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' \
@@ -40,7 +39,7 @@ tb_gl: synth
 	$(IVERILOG) -g2012 -Wno-timescale -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 \
 		-P tb_coltrim_ctrl.TCHK=5.0 -s tb_coltrim_ctrl -o $(OUT)/tb_coltrim_ctrl_gl.vvp \
 		$(CELLS_V)/primitives.v $(CELLS_V)/sky130_fd_sc_hd.v $(OUT)/coltrim_ctrl_syn.v \
-		$(RTL)/tb_coltrim_ctrl.sv
+		$(MODEL) $(RTL)/tb_coltrim_ctrl.sv
 	cd $(OUT) && { $(VVP) -n tb_coltrim_ctrl_gl.vvp > tb_coltrim_ctrl_gl.log 2>&1; rc=$$?; \
 		cat tb_coltrim_ctrl_gl.log; exit $$rc; }
 	@tail -n 1 $(OUT)/tb_coltrim_ctrl_gl.log | grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' \
