@@ -29,8 +29,8 @@ export PLACE_DENSITY    = 0.55
 export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
                   -root_buf sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay -dont_use_dummy_load
 
-# hold repaired to 100 ps at both corners
-export HOLD_SLACK_MARGIN = 0.1
+# hold repaired to 300 ps at both corners: margin for the corners between the kit's files
+export HOLD_SLACK_MARGIN = 0.3
 # timing repaired once the tree is built, against the SDC with propagated clocks (POST_CTS_TCL)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_SRC)/post_cts.tcl
