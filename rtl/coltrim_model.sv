@@ -179,32 +179,30 @@ module coltrim_chan #(
         while (!$feof(fd)) begin
             n = $fscanf(fd, "%s %f\n", name, val);
             if (n == 2) begin
-                case (name)
-                    "a0":      a0      = val;
-                    "beta":    beta    = val;
-                    "cu_cf":   begin cu_cf = val; set_banks(); end
-                    "cin_cf_000": cin_cf[0] = val;
-                    "cin_cf_001": cin_cf[1] = val;
-                    "cin_cf_011": cin_cf[3] = val;
-                    "cin_cf_111": cin_cf[7] = val;
-                    "tau":     tau     = val;
-                    "tau_az":  tau_az  = val;
-                    "slew":    slew    = val;
-                    "v_az":    v_az    = val;
-                    "vos_u":   vos_u   = val;
-                    "w0":      w[0]    = val;
-                    "w1":      w[1]    = val;
-                    "w2":      w[2]    = val;
-                    "w3":      w[3]    = val;
-                    "w4":      w[4]    = val;
-                    "w_half":  w_half  = val;
-                    "vos_c":   vos_c   = val;
-                    "sig_c":   sig_c   = val;
-                    "sig_az":  sig_az  = val;
-                    "sig_amp": sig_amp = val;
-                    "t_dec":   t_dec   = val;
-                    default: ;                      // figures the model does not use
-                endcase
+                if      (name == "a0")         a0        = val;
+                else if (name == "beta")       beta      = val;
+                else if (name == "cu_cf")      begin cu_cf = val; set_banks(); end
+                else if (name == "cin_cf_000") cin_cf[0] = val;
+                else if (name == "cin_cf_001") cin_cf[1] = val;
+                else if (name == "cin_cf_011") cin_cf[3] = val;
+                else if (name == "cin_cf_111") cin_cf[7] = val;
+                else if (name == "tau")        tau       = val;
+                else if (name == "tau_az")     tau_az    = val;
+                else if (name == "slew")       slew      = val;
+                else if (name == "v_az")       v_az      = val;
+                else if (name == "vos_u")      vos_u     = val;
+                else if (name == "w0")         w[0]      = val;
+                else if (name == "w1")         w[1]      = val;
+                else if (name == "w2")         w[2]      = val;
+                else if (name == "w3")         w[3]      = val;
+                else if (name == "w4")         w[4]      = val;
+                else if (name == "w_half")     w_half    = val;
+                else if (name == "vos_c")      vos_c     = val;
+                else if (name == "sig_c")      sig_c     = val;
+                else if (name == "sig_az")     sig_az    = val;
+                else if (name == "sig_amp")    sig_amp   = val;
+                else if (name == "t_dec")      t_dec     = val;
+                // other names: figures the model does not use
             end else if (n != -1) begin
                 void'($fgets(name, fd));            // a comment or a bad line
             end
