@@ -41,7 +41,7 @@ module coltrim_chan #(
     real sig_az  = 0.0;         // frozen AZ sample at out, V rms
     real sig_amp = 0.0;         // amplify noise at a strobe, V rms
     real t_dec   = 30.0e-9;     // decision delay, s
-    real t_upd   = 10.0e-9;     // refresh of the out port, s (0: on changes only)
+    real t_upd   = 1.0e-9;      // refresh of the out port (up to one t_upd old), s; 0: on changes only
 
     // ---- the column's own mismatch and noise
     real    vos_u_col = 0.0;

@@ -186,8 +186,8 @@ def fit(run, header, netlist):
     fig["xtor_settle_us"] = (t[m][out_band[-1] + 1] - T_STEP) / US
     p["tau"], p["slew"] = st["tau"], st["slew"]
     m = (t >= T_AZ2 - 0.2 * US)
-    sa = mf.fit_step(t[m], vo[m], T_AZ2)
-    p["tau_az"] = sa["tau"]
+    # the AZ loop rings (beta = 1): an equivalent time constant from its 1 % settling
+    p["tau_az"] = mf.equiv_tau(t[m], vo[m], T_AZ2)
     fig["drift_uv"] = (base1 - base0) * 1e6
     fig["step_fit_rms_mv"] = st["rms"] * 1e3
     for k in range(5):

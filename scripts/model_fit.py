@@ -96,6 +96,28 @@ def fit_step(t, v, t_step, vs=None, lo=0.5e-3, hi=20e-3):
             "vf": float(vf), "rms": float(np.sqrt(np.mean(res.fun ** 2)))}
 
 
+def equiv_tau(t, v, t_step, frac=0.01):
+    """The time constant of a first-order step that enters the same band, frac of the step, at
+    the same time: for a response that rings (the AZ loop), where fit_step's tail is no law."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 10 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(t))):
+        raise ValueError("equiv_tau: too few or non-finite samples")
+    before = v[t <= t_step]
+    if before.size == 0:
+        raise ValueError("equiv_tau: no sample before the step")
+    m = t >= t_step
+    vf = v[m][-1]
+    step = vf - before[-1]
+    out = np.nonzero(np.abs(v[m] - vf) > frac * abs(step))[0]
+    if out.size == 0:
+        raise ValueError("equiv_tau: no step")
+    ts = t[m][min(out[-1] + 1, v[m].size - 1)] - t_step
+    if ts > 0.8 * (t[-1] - t_step):                 # in the band for the last fifth at least
+        raise ValueError("equiv_tau: the step does not settle into its band")
+    return float(ts / math.log(1 / frac))
+
+
 def at(t, v, when):
     """v at time `when` by linear interpolation; outside the run fails."""
     t = np.asarray(t, dtype=float)

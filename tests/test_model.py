@@ -1,0 +1,156 @@
+"""Tests of the channel model: scripts/model_fit.py and rtl/coltrim_model.sv."""
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_fit as mf  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# ---- figures from a log
+def test_figures_last_value_and_exponent():
+    f = mf.figures((CASES / "model_log_ok.txt").read_text(), ["vn_amp_uv", "vn_az_uv", "g_x12"])
+    assert f == {"vn_amp_uv": 91.5, "vn_az_uv": pytest.approx(48.107), "g_x12": 11.981}
+
+
+def test_figures_missing_fails():
+    with pytest.raises(ValueError, match="vn_az_uv"):
+        mf.figures((CASES / "model_log_missing.txt").read_text(), ["vn_amp_uv", "vn_az_uv"])
+
+
+def test_figures_nan_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        mf.figures((CASES / "model_log_nan.txt").read_text(), ["vn_amp_uv"])
+
+
+# ---- the settling law and its fit
+def test_settle_time_known_values():
+    # no slewing: tau ln(1000)
+    assert mf.settle_time(1.0, 1e7, 100e-9, 1e-3) == pytest.approx(100e-9 * math.log(1000))
+    # slewing 0.6 V at 4 V/us, then tau ln(0.4 V / 1 mV)
+    assert mf.settle_time(1.0, 4e6, 100e-9, 1e-3) == pytest.approx(
+        0.15e-6 + 100e-9 * math.log(400))
+    # the sign of the step does not matter
+    assert mf.settle_time(-1.0, 4e6, 100e-9, 1e-3) == mf.settle_time(1.0, 4e6, 100e-9, 1e-3)
+
+
+def test_settle_is_continuous_and_slews_at_slew():
+    t = np.linspace(0, 1e-6, 100001)
+    v = mf.settle(t, 0.9, 1.9, 4e6, 100e-9)
+    assert np.max(np.abs(np.diff(v))) < 4e6 * 1e-11 * 1.0001
+    assert v[0] == 0.9 and v[-1] == pytest.approx(1.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("vs, vf", [(0.9, 1.9), (1.9, 0.9)])
+def test_fit_step_recovers_slew_and_tau(vs, vf):
+    t = np.arange(0, 3e-6, 1e-9)
+    t_step = 0.5e-6
+    v = mf.settle(t - t_step - 7e-9, vs, vf, 4e6, 100e-9)
+    f = mf.fit_step(t, v, t_step)
+    assert f["tau"] == pytest.approx(100e-9, rel=0.01)
+    assert f["slew"] == pytest.approx(4e6, rel=0.02)
+    assert f["delay"] == pytest.approx(7e-9, abs=2e-9)
+
+
+def test_fit_step_too_small_fails():
+    t = np.arange(0, 3e-6, 1e-9)
+    v = mf.settle(t - 0.5e-6, 0.9, 0.95, 4e6, 100e-9)
+    with pytest.raises(ValueError, match="too small"):
+        mf.fit_step(t, v, 0.5e-6)
+
+
+def test_fit_step_nan_fails():
+    t = np.arange(0, 3e-6, 1e-9)
+    v = mf.settle(t - 0.5e-6, 0.9, 1.9, 4e6, 100e-9)
+    v[1200] = np.nan
+    with pytest.raises(ValueError):
+        mf.fit_step(t, v, 0.5e-6)
+
+
+# ---- agreement
+def test_agreement_worst_in_both_orders():
+    a, b = [0.9, 1.5, 2.1], [0.9005, 1.497, 2.1012]
+    assert mf.agreement_mv(a, b) == pytest.approx(3.0)
+    assert mf.agreement_mv(b, a) == pytest.approx(3.0)
+    assert mf.agreement_mv(a[::-1], b[::-1]) == pytest.approx(3.0)
+
+
+def test_agreement_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        mf.agreement_mv([0.9, 1.2], [0.9])
+    with pytest.raises(ValueError):
+        mf.agreement_mv([], [])
+    with pytest.raises(ValueError):
+        mf.agreement_mv([0.9, float("nan")], [0.9, 1.2])
+
+
+def test_at_outside_run_fails():
+    with pytest.raises(ValueError):
+        mf.at([0.0, 1e-6], [0.0, 1.0], 2e-6)
+
+
+# ---- the SystemVerilog model in Icarus, ideal defaults
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    d = tmp_path_factory.mktemp("model")
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(d / "t.vvp"),
+                    str(CASES / "model_tb.sv"), str(ROOT / "rtl/coltrim_model.sv")], check=True)
+    p = subprocess.run(["vvp", "-n", str(d / "t.vvp")], capture_output=True, text=True, check=True)
+    return p.stdout
+
+
+def val(log, name):
+    m = re.search(rf"^{name} ([-\d.]+)$", log, re.M)
+    assert m, f"{name} not printed"
+    return float(m.group(1))
+
+
+def test_model_levels(model_run):
+    assert val(model_run, "dark") == pytest.approx(0.902, abs=1e-6)
+    assert val(model_run, "code17") == pytest.approx(0.9004, abs=1e-6)
+    assert val(model_run, "half") == pytest.approx(0.8996, abs=1e-6)
+    # the stage inverts: light (vin < 0) moves out up by G |vin|
+    assert val(model_run, "lit") == pytest.approx(1.902, abs=1e-5)
+    assert val(model_run, "static") == pytest.approx(1.902, abs=1e-9)
+    assert val(model_run, "x2") == pytest.approx(0.902 + 2.0 / 12, abs=1e-5)
+
+
+def test_model_settles_first_order(model_run):
+    # from 0.8996 V to 1.902 V at slew 10 V/us and tau 100 ns: no slewing, 1/e of the step left
+    # after one tau; the port is refreshed every ns, so it may be one ns old (3.7 mV/ns there)
+    want = 1.902 - (1.902 - 0.8996) * math.exp(-1)
+    assert val(model_run, "t100x") == pytest.approx(want, abs=1e-6)
+    assert val(model_run, "t100") == pytest.approx(want, abs=4e-3)
+
+
+def test_model_comparator_swap_and_delay(model_run):
+    got = re.findall(r"^cmp (\d) (\d)$", model_run, re.M)
+    # out 0.4 mV above vdark, then 1.2 mV below; swap exchanges the inputs
+    assert got == [("0", "1"), ("1", "0"), ("0", "0"), ("1", "1")]
+    early = re.findall(r"^cmp_early (\d) (\d)$", model_run, re.M)
+    # 10 ns after the strobe (t_dec 30 ns) cmp still holds the previous decision
+    assert [e[1] for e in early] == ["0", "1", "0", "0"]
+
+
+def test_equiv_tau_of_a_first_order_step():
+    t = np.arange(0, 2e-6, 0.5e-9)
+    v = mf.settle(t - 0.5e-6, 1.9, 0.9, 1e9, 50e-9)
+    assert mf.equiv_tau(t, v, 0.5e-6) == pytest.approx(50e-9, rel=0.02)
+
+
+def test_equiv_tau_unsettled_fails():
+    t = np.arange(0, 2e-6, 0.5e-9)
+    v = np.where(t < 0.5e-6, 0.9, 1.9 + 0.1 * np.sin(t * 1e7))
+    with pytest.raises(ValueError):
+        mf.equiv_tau(t, v, 0.5e-6)
