@@ -8,7 +8,10 @@
 #   make results                     the README's results and the review table from the last run
 #   make layout                      draws the core: build/layout/core.gds, its area, a plot
 #   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
-#   make fpn | datasheet             not built yet: each stops and names its pending row
+#   make model                       the model bench at tt: fit, agreement, the model's settling
+#   make fpn                         150 columns through the model before and after trim, at tt:
+#                                    doc/fpn.md, doc/fpn_offsets.png, build/fpn/columns.csv
+#   make datasheet                   not built yet: stops and names its pending row
 # Everything generated goes to build/.
 
 SIGNOFF ?= signoff
@@ -39,7 +42,7 @@ else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot ff_hot_chigh),)
   endif
 endif
 
-.PHONY: all tables sim startup test pytest results rtl vvp layout extract fpn datasheet clean check-corner
+.PHONY: all tables sim startup test pytest results rtl vvp layout extract model fpn datasheet clean check-corner
 
 all: test
 
@@ -91,8 +94,13 @@ layout:
 # Magic extraction (capacitance only) and LVS of the core: build/extracted/core.spice
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml core
-fpn:
-	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
+# the channel model against the extracted core at tt (signoff/coltrimamp.toml, bench model)
+model: layout
+	$(SIGNOFF) sim -j 2 $(CONFIG) model --corner tt
+
+# 150 columns: the model bench's fit, the mismatch (50) and comp (20) samples, then rtl/tb_fpn.sv
+fpn: layout
+	$(PYTHON) scripts/fpn.py
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet (signoff/pending: datasheet)" >&2; exit 1
 

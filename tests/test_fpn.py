@@ -1,0 +1,56 @@
+"""Tests of scripts/fpn.py."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import fpn  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_columns_sorted_and_stats():
+    a = fpn.parse_columns((CASES / "model_fpn_cols.txt").read_text(), 3)
+    assert list(a[:, 4] * 1e3) == pytest.approx([-2.0, 1.0, 1.0])
+    s = fpn.stats(a)
+    # before: -2, 1, 1 mV: rms about the mean sqrt(2) mV
+    assert s["fpn_before_mv"] == pytest.approx(np.sqrt(2.0))
+    assert s["worst_before_mv"] == pytest.approx(2.0)
+    # after: -0.4, -0.6, 1.0 mV: the worst is column 2 with +1.0 mV, not the most negative
+    assert s["worst_after_mv"] == pytest.approx(1.0)
+    assert s["worst_col"] == 2
+    assert (s["code_min"], s["code_max"], s["sat"]) == (15, 17, 1)
+    assert s["fpn_before_pct"] == pytest.approx(np.sqrt(2.0) / 1200 * 100)
+    assert s["gain_span_pct"] == pytest.approx(0.012 / 12.004 * 100)
+
+
+def test_columns_missing_fails():
+    with pytest.raises(ValueError, match="2 columns"):
+        fpn.parse_columns((CASES / "model_fpn_cols_missing.txt").read_text(), 3)
+
+
+def test_columns_nan_fails():
+    with pytest.raises(ValueError, match="column 1"):
+        fpn.parse_columns((CASES / "model_fpn_cols_nan.txt").read_text(), 3)
+
+
+def test_draw_is_seeded_and_centred():
+    mm = np.array([[1.0, 12.0], [3.0, 12.0], [-1.0, 12.024]])
+    comp = np.array([2.0, -2.0])
+    a = fpn.draw(mm, comp, 200, 7)
+    b = fpn.draw(mm, comp, 200, 7)
+    assert np.array_equal(a, b)
+    # deviations about the means, in V; gain error about the mean gain
+    assert set(np.round(a[:, 0] * 1e3, 9)) <= {0.0, 2.0, -2.0}
+    assert set(np.round(a[:, 1] * 1e3, 9)) <= {-2.0, 2.0}
+    i = np.round(a[:, 0] * 1e3, 9) == -2.0
+    assert np.allclose(a[i, 2], 12.024 / 12.008 - 1)
+
+
+def test_draw_comparator_offset_is_minus_the_trip_point():
+    mm = np.array([[0.0, 12.0], [0.0, 12.0]])
+    comp = np.array([3.0, 3.0, -6.0])          # trip points, mean 0
+    a = fpn.draw(mm, comp, 200, 3)
+    assert set(np.round(a[:, 1] * 1e3, 9)) == {-3.0, 6.0}
