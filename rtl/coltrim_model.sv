@@ -46,9 +46,9 @@ module coltrim_chan #(
     // ---- the column's own mismatch and noise
     real    vos_u_col = 0.0;
     real    vos_c_col = 0.0;
-    real    gain_err  = 0.0;
+    real    gerr_col  = 0.0;
     bit     noise_on  = 1'b0;
-    integer seed      = 1;
+    integer seed_v    = 1;
 
     // ---- state
     real    n_az  = 0.0;        // frozen AZ sample of this amplify phase
@@ -88,7 +88,7 @@ module coltrim_chan #(
 
     // gain: G = (Cin/Cf) / (1 + 1/(A0 beta)) (1 + gain_err)
     function automatic real gain(input int k);
-        return cin_cf[k] / (1.0 + 1.0 / (a0 * beta_at(k))) * (1.0 + gain_err);
+        return cin_cf[k] / (1.0 + 1.0 / (a0 * beta_at(k))) * (1.0 + gerr_col);
     endfunction
 
     // trim: sum_b (d_b - d_az_b) w_b
@@ -120,7 +120,7 @@ module coltrim_chan #(
     endfunction
 
     function automatic real randn();
-        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+        return $dist_normal(seed_v, 0, 1000000) / 1.0e6;
     endfunction
 
     // new target from the present inputs; the segment starts where out is now
@@ -212,16 +212,16 @@ module coltrim_chan #(
     endtask
 
     // a column's own mismatch, about the loaded values
-    task automatic set_column(input real vos_u_, input real vos_c_, input real gain_err_);
-        vos_u_col = vos_u_;
-        vos_c_col = vos_c_;
-        gain_err  = gain_err_;
+    task automatic set_column(input real vos_u, input real vos_c, input real gain_err);
+        vos_u_col = vos_u;
+        vos_c_col = vos_c;
+        gerr_col  = gain_err;
         retarget();
     endtask
 
-    task automatic set_noise(input bit on, input int seed_);
+    task automatic set_noise(input bit on, input int seed);
         noise_on = on;
-        seed     = seed_;
+        seed_v   = seed;
     endtask
 
 endmodule
