@@ -10,6 +10,9 @@
 #   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
 #   make flow                        the ctrl's place and route (OpenROAD-flow-scripts), its timing and
 #                                    readout power; renews benches/include/ctrl_power.spice, doc/ctrl_layout.png
+#   make model                       the model bench at tt: fit, agreement, the model's settling
+#   make fpn                         150 columns through the model before and after trim, at tt:
+#                                    doc/fpn.md, doc/fpn_offsets.png, build/fpn/columns.csv
 #   make setup                       the Python packages that the scripts and tests import
 #   make datasheet                   doc/datasheet.md and its curves from the last sign-off run
 # Everything generated goes to build/.
@@ -43,7 +46,7 @@ else ifneq ($(filter $(CORNER),tt ss_hot ss_cold ff_hot ff_hot_chigh),)
   endif
 endif
 
-.PHONY: all setup tables sim startup test pytest results rtl vvp layout extract flow fpn datasheet clean check-corner
+.PHONY: all setup tables sim startup test pytest results rtl vvp layout extract flow model fpn datasheet clean check-corner
 
 all: test
 
@@ -103,8 +106,14 @@ extract: layout
 flow:
 	flow/run.sh --write
 
-fpn:
-	@echo "make fpn: the 150-column model is not built yet (signoff/pending: fpn_model)" >&2; exit 1
+# the channel model against the extracted core at tt (signoff/coltrimamp.toml, bench model)
+model: layout
+	$(SIGNOFF) sim -j 2 $(CONFIG) model --corner tt
+
+# 150 columns: the model bench's fit, the mismatch (50) and comp (20) samples, then rtl/tb_fpn.sv
+fpn: layout
+	$(PYTHON) scripts/fpn.py
+
 # doc/datasheet.md and its curves from the last sign-off run (make test first where there is none)
 # and the 150-column record (make fpn where there is none)
 datasheet:

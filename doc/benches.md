@@ -103,7 +103,10 @@ held at the reference code: the output offset out - vcm at the ADC's sample (t0 
 calibration must trim. Without mismatch it is the corner's systematic offset (the AZ switch's
 charge injection left over by its dummies, the OTA's finite gain, TX's feedthrough); with the
 sign-off's mismatch samples at tt, its spread, and the worst sample that startup inserts.
-vos_out_mv is signed: the row takes its sigma over the samples.
+vos_out_mv is signed: the row takes its sigma over the samples. After the sample, one charge
+packet (about 0.6 V at out) gives the column's gain, read 1.5 us later as out against col
+(gain_x12): make fpn takes each sample's gain error from it. The packet starts after the sample,
+which stays a time point of the run.
 
 **power** (R6, R11) runs the whole channel with its ctrl through d_cosim at the typical corner:
 reset, one AZ that loads gain 11 (x12), the calibration from en at 1 us, then two dark readout
