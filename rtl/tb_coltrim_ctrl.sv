@@ -277,6 +277,7 @@ module tb_coltrim_ctrl;
     logic [2:0] bank0;
 
     initial begin
+        chan.t_upd = 0.0;                          // out on changes only: the comparator reads it exactly
         gain = 2'b11;
         clocks(3);
         #17 rst_n = 1'b1;                          // release between edges

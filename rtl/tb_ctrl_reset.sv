@@ -77,6 +77,7 @@ module tb_ctrl_reset;
     int n_out;
     initial begin
         for (int k = 0; k < NOUT; k++) bad[k] = 0;
+        chan.t_upd = 0.0;                          // out on changes only
         chan.set_column(5.3e-3, 3.7e-3, 0.0);
         clocks(3);
         #17 rst_n = 1'b1;                          // first release, between edges
