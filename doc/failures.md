@@ -190,3 +190,35 @@ Each failure met while building the first cut: what was seen, its cause, and the
     of the loop, so H = v(x)/v(inp) is not T/(1 + T). Fix: the OTA's output on its own core pin,
     oo, joined to out at the top level; the benches break the loop there (same figures as the
     break inside the leaves to 0.001 deg).
+57. **Routing stopped on the ctrl's tie net (DRT-0305).** The synthesised netlist ties a reset
+    synchroniser flop's D to 1'h1 with no tie cell, and OpenROAD made it a power net. Fix: the
+    flow's run-time copy of the netlist puts the constant on a conb_1 tie cell (Yosys hilomap).
+58. **The stock clock tree took 22 of the ctrl's 24 uW in readout.** CTS built the always-on 10 MHz
+    clock with clkbuf_16, latency-balancing delay buffers and a dummy load. Fix: clkbuf_2 only,
+    no insertion delay, no dummy load: 4.3 uW in readout (ctrl_flow.p_readout_uw).
+59. **Outputs launched on the falling edge failed by 21 ns.** Output delays were set against the
+    rising edge only, and own, cal, dh and az_i move on the falling edge. Fix: outputs are checked
+    against both clock edges (flow/constraint.sdc).
+60. **opt_clean -purge in synthesis broke the gate-level bench.** It removed dut.own and dut.trial,
+    which the bench probes. Fix: rtl/synth.ys keeps the plain opt_clean; only the flow's run-time
+    copy is purged.
+61. **The ctrl's readout power was estimated low (2.3 uW).** The synthesis-level estimate left out
+    the clock tree and the two clock-gate cells. Fix: power.sp adds the routed figure from make
+    flow (benches/include/ctrl_power.spice), about 4.4 uW; a row fails when the include is stale.
+62. **Hold slack of 90 ps after routing.** The flow repaired hold to 100 ps. Fix: HOLD_SLACK_MARGIN
+    0.3 ns: 0.271 ns worst hold slack (ff, -40 C), setup unchanged.
+63. **Icarus 13 mis-compares a case on a string.** The model's load() matched only its first label
+    ("%cmp/u operand width mismatch"), so the noise parameters stayed zero and the bench's noise
+    case moved no decision. Fix: an if/else chain with ==.
+64. **Icarus 13 crashes on a queue as a task output and has no .unique().** Fix: fixed arrays with
+    counts in the ctrl bench.
+65. **The model's AZ relaxation rings at ss_cold** (the AZ loop has beta = 1), so a first-order tail
+    fit found no decay. Fix: tau_az is the equivalent time constant from the 1 % settling time.
+66. **The model's settling check read a stale target.** The model takes a new vin in another
+    process, so a read in the same time step saw the old target and t_settle hit its 2 us cap.
+    Fix: wait 1 ns after the step.
+67. **The model's out port lagged by up to 40 mV during a step.** It was refreshed every 10 ns.
+    Fix: refreshed every 1 ns where a bench reads the port, on changes only where the comparator
+    alone reads it (v_at() is exact).
+68. **signoff sim --samples used about 5 cores** on the mismatch run. Fix: -j 2 in make fpn and
+    make model.
