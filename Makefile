@@ -1,21 +1,4 @@
-# coltrimamp: one column channel of a low-light CMOS image sensor readout on SKY130.
-#   make tables                      gm/ID tables of the g5v0d10v5 devices and the shifters' delays
-#   make sim CORNER=ss TEMP=85       every bench at one corner of the locked limits file (core extracted)
-#   make sim CORNER=ss_hot           the same, by the corner's name
-#   make startup                     whole channel with its ctrl through d_cosim, at tt
-#   make test                        pytest, ctrl lint and testbench, the core's layout, then the
-#                                    sign-off of the core and of the channel (what CI runs)
-#   make results                     the README's results and the review table from the last run
-#   make layout                      draws the core: build/layout/core.gds, its area, a plot
-#   make extract                     Magic extraction and LVS of the core: build/extracted/core.spice
-#   make flow                        the ctrl's place and route (OpenROAD-flow-scripts), its timing and
-#                                    readout power; renews benches/include/ctrl_power.spice, doc/ctrl_layout.png
-#   make model                       the model bench at tt: fit, agreement, the model's settling
-#   make fpn                         150 columns through the model before and after trim, at tt:
-#                                    doc/fpn.md, doc/fpn_offsets.png, build/fpn/columns.csv
-#   make setup                       the Python packages that the scripts and tests import
-#   make datasheet                   doc/datasheet.md and its curves from the last sign-off run
-# Everything generated goes to build/.
+# coltrimamp (the README's "Using it" lists the targets; generated files go to build/)
 
 SIGNOFF ?= signoff
 NGSPICE ?= ngspice
@@ -54,6 +37,7 @@ all: test
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest gdstk numpy scipy matplotlib
 
+# gm/ID tables of the g5v0d10v5 devices and the shifters' delays
 tables:
 	mkdir -p build/tables
 	$(NGSPICE) -b tables/gmid.sp > build/tables/gmid.log 2>&1 || { tail -20 build/tables/gmid.log; exit 1; }
@@ -71,19 +55,24 @@ check-corner:
 	  echo "  use CORNER=tt, CORNER=ss TEMP=85 (ss_hot), CORNER=ss TEMP=-20 (ss_cold)," >&2; \
 	  echo "  CORNER=ff TEMP=85 (ff_hot), or a corner's name" >&2; exit 2; fi
 
+# every bench at one locked corner, the core extracted
 sim: check-corner $(VVP) layout
 	@for b in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(SIM_CORNER) || exit 1; done
 
+# the whole channel with its ctrl through d_cosim, at tt
 startup: $(VVP) layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
+# the ctrl: lint, benches, synthesis
 rtl:
 	$(MAKE) -C rtl lint tb synth
 
+# the scripts' tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# what CI runs: pytest, the ctrl's benches, the core's layout, both sign-offs
 test: $(VVP) pytest layout
 	$(MAKE) -C rtl lint tb
 	@echo "Open items, signoff/pending (not built or not met yet):"; sed 's/^/  /' signoff/pending

@@ -1,5 +1,4 @@
-# coltrim_ctrl on sky130hd: ORFS design configuration
-# flow/run.sh copies this, the SDC, the hooks and the netlist into build/flow/src/ (FLOW_SRC).
+# Ctrl on sky130hd
 export DESIGN_NAME     = coltrim_ctrl
 export DESIGN_NICKNAME = coltrim_ctrl
 export PLATFORM        = sky130hd

@@ -1,7 +1,4 @@
-# coltrim_ctrl constraints
-# Assumed: the sensor's timing generator launches az and gain from flops on clk's rising edge on
-# the same die; the comparator answers a strobe through the two shifters; every output goes to a
-# shifter (ls_up) or to the chip's top, where nothing samples it on a clock edge.
+# Ctrl constraints (their assumptions: README, The routed ctrl)
 
 set period 100.0
 create_clock -name clk -period $period [get_ports clk]

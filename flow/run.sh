@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# coltrim_ctrl: place and route on sky130hd, sign-off timing, readout power
-# flow/run.sh          the ctrl_flow bench: writes build/flow/ only and prints its figures
-# flow/run.sh --write  the same, then renews benches/include/ctrl_power.spice and
-#                      doc/ctrl_layout.png from this run (make flow)
+# Ctrl place and route
 set -euo pipefail
 
 WRITE=0

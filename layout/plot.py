@@ -1,4 +1,4 @@
-"""core layout plot: build/layout/core.gds to doc/core_layout.png (KLayout, in $PYTHON_EXE)."""
+"""Core layout plot."""
 import os
 import sys
 

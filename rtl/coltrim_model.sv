@@ -1,9 +1,4 @@
-// coltrim_chan: channel model
-// One column channel of coltrimamp as real-number equations (architecture: Operation; design
-// review R3, R4, R9). Its parameters are run-time reals, loaded from the model bench's fit.
-//
-// The stage inverts: light pulls col down (vin < 0) and out up, as benches/inl.sp shows, so the
-// signal enters out_static as -G vin.
+// Channel model
 
 `timescale 1ns / 1ps
 

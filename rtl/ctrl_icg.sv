@@ -1,7 +1,4 @@
-// ctrl_icg: latch-based clock gate
-// The behaviour of sky130_fd_sc_hd__dlclkp: a latch transparent while clk is low holds en
-// through the high phase, then an AND. Synthesis maps it onto the kit cell
-// (rtl/ctrl_icg_map.v), so that OpenSTA times en against clk's rising edge.
+// Latch-based clock gate (sky130_fd_sc_hd__dlclkp in synthesis)
 
 module ctrl_icg (
     input  logic clk,

@@ -1,9 +1,4 @@
 // Column FPN run
-// 150 channels (coltrim_chan) with 150 copies of the ctrl, each column with its own mismatch,
-// frozen AZ samples and comparator noise, through one power-up calibration at x12 (design
-// review R9). Per column it prints "col k vos_u_mm vos_c_mm gain_err gain before_v code sat
-// after_v" (out - vdark at the reference code and at the held code, noise excluded).
-// +noise=0 runs the same columns without temporal noise.
 
 `timescale 1ns / 1ps
 

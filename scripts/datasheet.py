@@ -1,10 +1,4 @@
-"""Datasheet generator.
-
-Fills doc/datasheet.md.in from a sign-off run (build/signoff/coltrimamp), the model's runs in it,
-the 150-column record of `make fpn` and the logic's notes, and draws the datasheet's curves from
-the data files that the benches write into their run folders. Every {{name}} of the template must
-be filled; a missing run, file or figure is an error, never a blank.
-"""
+"""Datasheet generator."""
 import argparse
 import datetime
 import json
@@ -317,10 +311,16 @@ def model_table(run):
 
 
 def strip_title(md):
-    """A markdown file's text without its first heading and generated-by comment lines."""
+    """An included document's text below its title, its headings one level down.
+
+    Lines before the first '# ' heading (a generated-by line) go with the title."""
     lines = md.splitlines()
-    while lines and (lines[0].startswith("# ") or lines[0].startswith("<!--") or not lines[0].strip()):
+    heads = [k for k, l in enumerate(lines[:5]) if l.startswith("# ")]
+    if heads:
+        lines = lines[heads[0] + 1:]
+    while lines and not lines[0].strip():
         lines.pop(0)
+    lines = ["#" + l if l.startswith("#") else l for l in lines]
     return "\n".join(lines).replace("](doc/", "](")
 
 
@@ -330,7 +330,8 @@ def fpn_section(docdir):
     for p in (rec, png):
         if not p.is_file():
             raise FileNotFoundError(f"{p}: missing; run make fpn")
-    return strip_title(rec.read_text())
+    gen = rec.read_text().splitlines()[0]
+    return strip_title(rec.read_text()) + f"\n\nThe record's first line: {gen}"
 
 
 def logic_section(run, docdir):

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Column FPN, before and after trim.
-
-make fpn: the model bench at tt gives the fitted parameters, the mismatch bench (50 samples) the
-untrimmed offsets and gains, the comp bench (20 samples) the comparator offsets; each of 150
-columns draws its own from those samples with a fixed seed, and rtl/tb_fpn.sv runs them with
-150 ctrls through one calibration, with each column's frozen AZ samples and comparator noise.
-Writes build/fpn/columns.csv, doc/fpn.md and doc/fpn_offsets.png.
-"""
+"""Column FPN, before and after trim."""
 import datetime
 import pathlib
 import re

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: fit, then agreement.
-
-The command bench `model` of signoff/coltrimamp.toml. At the corner that signoff sets it simulates
-the extracted core (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) in four runs, fits the model's
-parameters from the first three, runs rtl/coltrim_model.sv in Icarus with them, and compares it
-with the fourth, a separate transistor run of five settled levels at x12.
-
-    fit     core with col driven: vos_u, v_az, the trim weights, G, tau and slew, tau_az
-    noise   benches/noise.sp: beta from C_Sigma and Cin; sig_az and sig_amp from its terms
-    comp    benches/comp.sp: vos_c (systematic), sig_c, t_dec
-    agree   bench pixel as benches/inl.sp drives it: out at five levels, 0.9 to 2.1 V
-
-Prints `name = value` figures; agree_mv is the row model_agreement, t_settle_us the row
-model_settle. Writes model_params.txt in $SIGNOFF_DIR (make fpn reads it). Exits non-zero when a
-simulation, a figure or a fit fails.
-"""
+"""Model bench: fit, then agreement."""
 import math
 import os
 import pathlib

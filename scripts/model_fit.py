@@ -1,9 +1,4 @@
-"""Channel model fit.
-
-The equations of rtl/coltrim_model.sv on the Python side: the settling law, its fit to a
-simulated step, the figures read from ngspice logs, and the agreement between model and
-transistors. Every function raises ValueError on an input it cannot judge.
-"""
+"""Channel model fit."""
 import math
 import re
 

@@ -1,10 +1,4 @@
-"""Results table from a sign-off run.
-
-Reads the rows' limits from the sign-off configuration (and the locked file it includes), the
-run's spec/values.csv and its report.json, writes the README's results table between the
-markers <!-- results:begin --> and <!-- results:end -->, and writes the design review table from
-its template, each {{row:corner}} replaced by that run's figure.
-"""
+"""Results table from a sign-off run."""
 import argparse
 import re
 import csv

@@ -6,7 +6,7 @@ capacitor trim DAC on its summing node and a StrongARM comparator with which a S
 successive-approximation search trims the channel's dark level at power-up, so that every column
 hands its ADC the same dark level. Analog at 3.3 V on g5v0d10v5 devices, logic at 1.8 V on
 sky130_fd_sc_hd. The core (OTA, capacitor array and trim DAC) is drawn, and every bench that holds
-it simulates its extraction.
+it simulates its extraction; the ctrl is placed and routed. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -36,7 +36,8 @@ it simulates its extraction.
 | ls_up, ls_dn | cells/ls_up.spice, cells/ls_dn.spice | level shifters 1.8 to 3.3 V (with complement) and 3.3 to 1.8 V, no static current |
 | core | cells/core.spice, layout/core.py | ota + capnet + trimdac, drawn; the OTA's + input (inp) and output (oo) on pins of their own |
 | coltrimamp | cells/coltrimamp.spice | the top with the ports of the architecture; ctrl through d_cosim |
-| ctrl | rtl/coltrim_ctrl.sv | four 5-bit searches (3 and 4 half a step shifted), swap, rounded mean, phase control, clock gate; 196 cells |
+| ctrl | rtl/coltrim_ctrl.sv, rtl/ctrl_icg.sv, flow/ | four 5-bit searches (3 and 4 half a step shifted), swap, rounded mean, phase control, two clock gates on the kit's dlclkp; placed and routed by flow/ |
+| model | rtl/coltrim_model.sv | the channel as real-number equations, its parameters fitted per corner by the model bench |
 
 ## Results
 
@@ -95,14 +96,37 @@ The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 | the channel's own noise, without the pixel's follower and row select | uV rms | 86.81 | 90.25 | 75.56 | 100.3 | 92.01 |
 <!-- results:end -->
 
-Not built yet, and listed in signoff/pending: the 150-column model (`make fpn`) with its model
-agreement row and fault, the ctrl's reset test, bench around the model, logic fault and OpenROAD
-flow, and the datasheet (`make datasheet`). Rows not met on the extracted core stand there too,
-each with its best figure and attempts. The design review table, with the run that covers each
-finding, is doc/design_review.rst (written by `make results` from its template); design failures
-and their fixes are in doc/failures.md.
+Open items stand in signoff/pending, which CI prints; the verdict's line says which rows are
+open. The design review table, with the run that covers each finding, is doc/design_review.rst
+(written by `make results` from its template); design failures and their fixes are in
+doc/failures.md.
 
-Requirements on the sensor's timing generator (the readout timing, benches/include/readout.spice):
+## Set-up
+
+You need the tools under Tools on PATH and the sky130A kit under $PDK_ROOT. Two commands set you
+up and run all that CI runs (`.ci/run` does both):
+
+    make setup     # the Python packages: pytest, gdstk, numpy, scipy, matplotlib
+    make test      # pytest, the ctrl's benches, the core's layout, then the sign-off
+
+`make test` ends with `signoff run signoff/core.toml` and `signoff run signoff/coltrimamp.toml`;
+read the last line of each. Then `make results` writes the results above and the review table
+from that run, and `make datasheet` writes doc/datasheet.md with its curves.
+
+## Using it
+
+| you type | you get |
+|---|---|
+| `make sim CORNER=ss TEMP=85` | every bench at one locked corner (or `CORNER=ff_hot_chigh`; an unknown corner is an error) |
+| `make startup` | the whole channel with its ctrl through d_cosim at tt: calibration, then a dark row |
+| `make model` | the model bench at tt: the fit, the model against the transistors, the model's settling |
+| `make fpn` | 150 columns through the model before and after the power-up trim: doc/fpn.md and its plot (about 12 minutes) |
+| `make datasheet` | doc/datasheet.md and its curves, from the last sign-off run and the fpn record |
+| `make layout`, `make extract` | the drawn core (build/layout/core.gds, doc/core_layout.png); its extraction and LVS |
+| `make flow` | the ctrl placed and routed; renews benches/include/ctrl_power.spice and doc/ctrl_layout.png |
+| `make tables` | the gm/ID tables of the g5v0d10v5 devices and the shifters' delays, in build/tables/ |
+
+Your sensor's timing generator must meet these (the readout timing, benches/include/readout.spice):
 with RS on, RST holds the floating diffusion for at least 0.4 us before the 0.5 us of
 source-follower settling; az rises at the previous row's sample edge, so that the OTA has 0.6 us
 to bring out back from a bright row before RST opens; the bias current is on at least 2 us before
@@ -119,40 +143,47 @@ dummies in its own n-well; the capacitor array is common-centroid with a dummy r
 centre, the trim units in the same array, x on metal 4 only over the top plates and shielded by vss
 tracks in the transistor area.
 
-## Set-up
+## The routed ctrl
 
-You need the tools below on PATH and the sky130A kit under $PDK_ROOT. The tests, as CI runs them
-(installs the Python packages, then `make test`: pytest, ctrl lint and testbench, the core's
-layout, then `signoff run signoff/core.toml` and `signoff run signoff/coltrimamp.toml`):
+![ctrl layout](doc/ctrl_layout.png)
 
-    .ci/run
+`make flow` runs OpenROAD-flow-scripts ($FLOW_HOME, platform sky130hd) on the netlist of
+`make -C rtl synth` into build/flow/, then reads the routed ctrl in OpenSTA; the sign-off's bench
+ctrl_flow runs the same script (flow/run.sh) without renewing any file, and its figures are the
+rows flow_setup_slack, flow_hold_slack, flow_violations and ctrl_power_include above.
 
-Then `make results` writes the results above and doc/design_review.rst from that run. The whole
-channel with its calibration logic through d_cosim, at tt:
-
-    make startup
-
-`make tables` writes the gm/ID tables of the g5v0d10v5 devices and the shifters' delay table into
-build/tables/; `make sim CORNER=ss TEMP=85` runs every bench at one corner of the locked limits
-(or `CORNER=ff_hot_chigh`; an unknown corner is an error); `make layout` and `make extract` draw
-and extract the core.
+| setting | value | why |
+|---|---|---|
+| clock | 10 MHz, 0.25 ns uncertainty, 5 % derate | the specification's clock |
+| az, gain | 0.5 to 10 ns after the rising edge | the timing generator's flops on the same die |
+| cmp | 60 ns after the strobe's edge | strobe out, ls_up, 40 ns decision (comp_tdec), ls_dn |
+| en, rst_n | false paths | synchronised in two flops each |
+| outputs | settled 20 ns after either clock edge | own, cal, dh and az_i move on the falling edge |
+| flow corners | ss_n40C_1v60, ff_n40C_1v95 | slowest and fastest of 1.8 V ±10 %, -20 to 85 C |
+| sign-off corners | ss at 1.60 V, -40 and 100 C; ff at 1.95 V, -40 and 100 C | the derate covers 1.98 V |
+| clock gates | sky130_fd_sc_hd__dlclkp_1 (rtl/ctrl_icg.sv, mapped in synthesis) | their enables are timed |
+| clock tree | clkbuf_2 only, no delay buffers, no dummy loads | the stock tree took 22 of 24 uW in readout |
+| repair | after the tree, both corners, hold margin 0.3 ns | margin for the corners between the kit's files |
 
 ## Tools
 
 The project needs the sign-off command `signoff` (`signoff help`), which judges the rows; its last
 line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and
 d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130_fd_sc_hd, Magic,
-netgen, KLayout's Python ($PYTHON_EXE), Python 3.11 with gdstk and pytest, and the sky130A kit.
+netgen, KLayout's Python ($PYTHON_EXE), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME,
+Python 3.11 with the packages of `make setup`, and the sky130A kit.
 
-CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-22) took 420 s,
-most of it the channel's sign-off run (the core's takes about 10 s); the limit set for it is 40
-minutes.
+CI_TIME_LINE
 
 ## Files
 
 cells/ (one block a file), layout/ (the core's layout script, Magic's generator call, the plot),
-rtl/ (ctrl, its d_cosim wrapper, testbench, Makefile, synthesis script), benches/ (one deck a row or
-review run; benches/include/ holds the bench pixel, column line, readout timing, the core's bench supplies and loads, the loop-gain deck
-and the whole-channel stimulus), scripts/ (the results writer) with its tests in tests/, tables/
-(table generators), signoff/ (configurations, locked limits, pending list), tests/faults/ (planted
-faults), doc/ (review table, failures, layout plot).
+rtl/ (the ctrl, its clock gate and synthesis map, the channel model, the d_cosim wrapper, the
+ctrl's benches, the 150-column bench, Makefile, synthesis script), flow/ (the ctrl's OpenROAD
+configuration, constraints, hooks, sign-off and power scripts), benches/ (one deck a row or review
+run; benches/include/ holds the bench pixel, column line, readout timing, the core's bench supplies
+and loads, the loop-gain deck, the whole-channel stimulus and the routed ctrl's power),
+scripts/ (results, datasheet, model bench and fpn) with their tests in tests/, tables/ (table
+generators), signoff/ (configurations, locked limits, pending list), tests/faults/ (planted
+faults), doc/ (datasheet and its template and curves, the cells, benches and ctrl, the fpn record,
+review table, failures, layout plots).

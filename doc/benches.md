@@ -300,3 +300,23 @@ release of rst_n on, every output is checked for x or z 1 ps after every clock e
 It prints each output found unknown with its count and `unknown_outputs = N`, the number of
 outputs ever unknown; it prints no figure unless both calibrations reached ready, and the make
 target fails without that line.
+
+**model** (model_agreement, model_settle; scripts/model_bench.py, a command bench) simulates the
+extracted core at the corner through the sign-off's header and netlist in four runs, fits the
+channel model's parameters from the first three, runs rtl/coltrim_model.sv in Icarus with them,
+and compares it with the fourth, a separate transistor run. The fit run drives col directly and
+gives the untrimmed offset, the AZ level, the five trim weights, the half step, the x12 gain, tau
+and slew, and the AZ time constant; noise.sp gives beta from C_Sigma and Cin, and the frozen AZ
+and amplify noise from its terms; comp.sp gives the comparator's systematic offset, its noise and
+its decision time. The agreement run drives the bench pixel as inl.sp does, five settled levels
+of out from 0.9 to 2.1 V at x12; agree_mv is the largest difference. t_settle_us is the model's
+own settling of a 1 V step at x12 to 0.1 % with the fitted tau and slew. It writes
+model_params.txt in its run folder, which make fpn reads, and exits non-zero when a simulation,
+a figure or a fit fails.
+
+**fpn** (`make fpn`, scripts/fpn.py and rtl/tb_fpn.sv) takes the model bench's fit at tt, the
+mismatch bench's 50 samples (untrimmed offsets and gains) and the comp bench's 20 samples
+(comparator offsets); each of 150 columns draws its own from those samples with a fixed seed, and
+150 ctrls run one calibration each, with each column's frozen AZ samples and comparator noise.
+tb_fpn prints a line a column (col k, its offsets, gain error, gain, out - vdark before, the held
+code, sat, out - vdark after); `+noise=0` runs the same columns without temporal noise.
