@@ -119,12 +119,9 @@ def run_tb(params, columns, noise):
 
 
 def plot(a, path):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        return False
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     k = np.arange(a.shape[0])
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=100)
     ax.plot(k, a[:, 4] * 1e3, "o", ms=3, label="before trim (reference code)")
@@ -145,6 +142,11 @@ def plot(a, path):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
+        # the bench first, so a compile error stops before the runs
+        subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(OUT / "tb_fpn.vvp"),
+                        str(ROOT / "rtl/tb_fpn.sv"), str(ROOT / "rtl/coltrim_model.sv"),
+                        str(ROOT / "rtl/ctrl_icg.sv"), str(ROOT / "rtl/coltrim_ctrl.sv")],
+                       check=True)
         mdir, t_model = signoff("model")
         params = mdir / CORNER / "model_params.txt"
         if not params.exists():
@@ -156,9 +158,6 @@ def main():
         cols = draw(mm, comp, N_COL, SEED)
         cfile = OUT / "column_mismatch.txt"
         cfile.write_text("".join(f"{a:.9e} {b:.9e} {c:.9e}\n" for a, b, c in cols))
-        subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(OUT / "tb_fpn.vvp"),
-                        str(ROOT / "rtl/tb_fpn.sv"), str(ROOT / "rtl/coltrim_model.sv"),
-                        str(ROOT / "rtl/coltrim_ctrl.sv")], check=True)
         a = run_tb(params, cfile, True)
         a0 = run_tb(params, cfile, False)
     except (ValueError, OSError, subprocess.CalledProcessError) as e:
