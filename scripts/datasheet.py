@@ -49,6 +49,14 @@ def figures(log):
     return got
 
 
+def bench_log(d):
+    """A run folder's log: run.log of a deck, command.log of a command bench."""
+    for name in ("run.log", "command.log"):
+        if (pathlib.Path(d) / name).is_file():
+            return pathlib.Path(d) / name
+    raise FileNotFoundError(f"{d}: no run.log or command.log")
+
+
 def need(figs, names, where):
     missing = [n for n in names if n not in figs]
     if missing:
@@ -293,7 +301,7 @@ def model_table(run):
     for c in CORNERS:
         d = base / c
         if d.is_dir():
-            logs[c] = figures(d / "run.log")
+            logs[c] = figures(bench_log(d))
     if "tt" not in logs:
         raise FileNotFoundError(f"{base}/tt: no model run at tt")
     names = [n for n in logs["tt"]]
@@ -340,9 +348,7 @@ def logic_section(run, docdir):
         raise FileNotFoundError(f"{ctrl}: missing")
     figs = {}
     for bench in ("ctrl_tb", "ctrl_synth", "ctrl_flow"):
-        log = pathlib.Path(run) / "spec" / bench / "tt" / "run.log"
-        if not log.is_file():
-            raise FileNotFoundError(f"{log}: missing")
+        log = bench_log(pathlib.Path(run) / "spec" / bench / "tt")
         for k, v in figures(log).items():
             figs[f"{bench}.{k}"] = v
     table = ["| figure | value |", "|---|---|"] + [f"| {k} | {results.fmt(v)} |" for k, v in figs.items()]
