@@ -4,7 +4,8 @@ coltrimamp design review
 ========================
 
 The project's review table: every finding of the design review of the plan (R1 to R14), every
-case of the second review of the plan, and every item of the review of the first cut, each with
+case of the second review of the plan, every item of the review of the first cut and of the
+issue for the model and the logic (M1 to M6), each with
 its failing case, severity, fix (or the reason for none) and the test or run that covers it. The
 plan's revisions after the first cut close the document.
 
@@ -49,7 +50,7 @@ Design review of the plan
      - high
      - held code (c1 + c2 + c3 + c4 + 2) >> 2, all four searches after the same crossing
      - rtl/tb_coltrim_ctrl.sv (ctrl_held_code): 0 held codes differ from
-       the model's rounded mean; worst residual 0.6875 step (ctrl_residual)
+       the model's rounded mean; worst residual 0.75 step (ctrl_residual)
    * - R5
      - gain or az changed while x floats rails out or corrupts a search
      - high
@@ -76,8 +77,10 @@ Design review of the plan
      - one AZ sample frozen into the code
      - medium
      - four searches, each after its own AZ
-     - ready 22.5 (tt) us; the 150-column model that shows the spread is not built
-       (signoff/pending: fpn_model)
+     - ready 22.5 (tt) us; ``make fpn`` (rtl/tb_fpn.sv: 150 model columns, each with its
+       own ctrl, mismatch from the mismatch and comp benches' samples, its own frozen AZ sample
+       and comparator noise at every search; doc/fpn.md, tt, 2026-12-22): 0.670 mV rms column FPN
+       after trim (1.828 before), worst column 1.95 mV (4.02 before), no saturated search
    * - R10
      - settling had no margin in its capacitance budget
      - high
@@ -87,7 +90,9 @@ Design review of the plan
      - the logic's power share
      - medium
      - clock gated after ready
-     - power.sp (power_vddd) 2.309 uW; ctrl_gated 0 edges
+     - power.sp (power_vddd) 4.393 uW, with the routed ctrl's readout power from
+       its flow (0.00525 % from the include, ctrl_power_include); ctrl_gated
+       0 edges
    * - R12
      - an AC source on vcm gives no phase margin at x2
      - medium
@@ -104,10 +109,12 @@ Design review of the plan
      - a half-step shift on every search rounds only with a zero comparator offset
      - medium
      - the shift on searches 3 and 4 only (one of each polarity), Ct/2 in the trim DAC
-     - ctrl testbench over the swept offsets: mean residual 0.60 mV before, 0.19 mV after; worst
-       residual 0.94 step before, 0.69 after (make -C rtl tb, 2026-12-22); 231 of 4207 cases (all
-       at comparator offsets of 2 and 5 mV) hold a code one from the nearest, which no rounding
-       of four codes removes where the offset is not a whole number of half steps
+     - ctrl testbench around the channel model over the swept offsets (make -C rtl tb,
+       2026-12-22): mean residual 0.61 mV before, 0.18 mV after; worst residual 1.00 step before,
+       0.75 after (ctrl_residual); 240 of 4207 cases hold a code one from the
+       nearest, which no rounding of four codes removes where the comparator's offset is not a
+       whole number of half steps; 224 cases fall on a tie of the 0.1 mV grid, where either
+       decision is accepted
    * - R14
      - the noise deck reads devices by schematic name
      - medium
@@ -254,7 +261,7 @@ uW after the OTA's tail reference was halved, signoff sim power), offset_x12 2.4
      - 1.32 (ff_hot_chigh)
    * - power
      - at most 162 uW
-     - 161.5
+     - 163.5
    * - offset_x12
      - at most 2.7 mV
      - 1.57 (ff_hot_chigh)
@@ -398,6 +405,58 @@ item 3). The other rows were not run again after those changes.
      - 21.71
      - 13.62
      - 16.26
+
+The model, the logic's verification and its place and route
+-----------------------------------------------------------
+
+Items that the issue for the model, the logic and the datasheet brought, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - M1
+     - a model whose parameters are typed drifts from the transistors it stands for
+     - medium
+     - the model bench fits every parameter from block runs on the extracted core at the corner
+       and checks the model against a separate transistor run
+     - model_agreement 0.6333 (ss_hot) mV; model_settle 0.8916 (ss_hot) us
+   * - M2
+     - a circuit fault that slows the OTA leaves the drawing and LVS clean
+     - medium
+     - the model's settling is a row at every corner; the fault ota_tail_slip (tail at 4 of 14
+       units, drawn) must fail it
+     - the faults check of this run (1.64 us at tt under the fault, the model helper's run on a
+       patched copy, 2026-12-22)
+   * - M3
+     - the swap's inversion of the decision dropped in the ctrl
+     - high
+     - the ctrl's bench closes the calibration loop on the channel model
+     - logic_bench 0; the fault swap_inversion_dropped must fail it (faults check)
+   * - M4
+     - an output of the ctrl unknown after reset
+     - medium
+     - none needed in the ctrl: the reset test found no unknown output; it now guards it
+     - logic_reset: 0 outputs unknown at any clock edge after the release
+       (rtl/tb_ctrl_reset.sv); a planted register without reset gave 1 (2026-12-22)
+   * - M5
+     - the two latch clock gates are untimed cells of the netlist
+     - medium
+     - mapped onto sky130_fd_sc_hd__dlclkp_1 (rtl/ctrl_icg.sv, rtl/ctrl_icg_map.v), their
+       enables timed by OpenSTA
+     - flow_setup_slack 6.77 ns, flow_hold_slack 0.271 ns,
+       flow_violations 0
+   * - M6
+     - the ctrl's readout power a fixed estimate (2.3 uW) without clock tree or gate cells
+     - medium
+     - power.sp adds the routed ctrl's readout power from its flow (include written by make flow)
+     - power 163.5 uW, power_vddd 4.393 uW; a stale include fails
+       ctrl_power_include
 
 The plan's revisions after the first cut
 ----------------------------------------

@@ -42,7 +42,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 ## Results
 
 <!-- results:begin -->
-From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (verdict OPEN); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
+From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (verdict PASS); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
 
 | row | limit | unit | at tt | worst (where) | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -53,13 +53,13 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 | offset_x12 | ≤ 3 | mV | 0.2257 | 1.57 (ff_hot_chigh) | 48 % | schematic | met |
 | ready | ≤ 30 | us | 22.5 | 22.5 (tt) | 25 % | schematic | met |
 | inl_x12 | ≤ 0.1 | % | — | 0.00811 (ss_cold vdd=3.0) | 92 % | schematic | met |
-| power | ≤ 180 | uW | 161.5 | 161.5 (tt) | 10 % | schematic | met |
-| model_agreement | ≤ 2 | mV | — | — | — | — | no figure in this run |
+| power | ≤ 180 | uW | 163.5 | 163.5 (tt) | 9 % | schematic | met |
+| model_agreement | ≤ 2 | mV | 0.3475 | 0.6333 (ss_hot) | 68 % | schematic | met |
 | logic_bench | ≤ 0 | cases | 0 | 0 (tt) | — | configured | met |
-| logic_reset | ≤ 0 | outputs | — | — | — | — | no figure in this run |
-| flow_setup_slack | ≥ 0 | ns | — | — | — | — | no figure in this run |
-| flow_hold_slack | ≥ 0 | ns | — | — | — | — | no figure in this run |
-| flow_violations | ≤ 0 | violations | — | — | — | — | no figure in this run |
+| logic_reset | ≤ 0 | outputs | 0 | 0 (tt) | — | configured | met |
+| flow_setup_slack | ≥ 0 | ns | 6.77 | 6.77 (tt) | — | configured | met |
+| flow_hold_slack | ≥ 0 | ns | 0.271 | 0.271 (tt) | — | configured | met |
+| flow_violations | ≤ 0 | violations | 0 | 0 (tt) | — | configured | met |
 | noise_x12_typ | ≤ 80 | uV rms | 109.3 | 109.3 (tt) | -37 % | schematic | missed (stretch) |
 | offset_x12_stretch | ≤ 1 | mV | 0.2257 | 1.57 (ff_hot_chigh) | -57 % | schematic | missed (stretch) |
 | offset_untrimmed | — | mV | — | 1.8 (tt, sigma of 50 samples) | — | schematic | reported |
@@ -68,7 +68,7 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 | gain_error | ≤ 0.5 | % | 0.1216 | 0.1396 (ff_hot) | 72 % | schematic | met |
 | search_match | ≤ 100 | uV | 2 | 14 (ss_hot) | 86 % | schematic | met |
 | col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | schematic | met |
-| power_vddd | ≤ 5 | uW | 2.309 | 2.309 (tt) | 54 % | schematic | met |
+| power_vddd | ≤ 5 | uW | 4.393 | 4.393 (tt) | 12 % | schematic | met |
 | modes_code | ≤ 0 | codes | 0 | 0 (tt) | — | schematic | met |
 | modes_gain | ≤ 1 | mV | 0 | 0.001 (ss_hot) | 100 % | schematic | met |
 | modes_bank | ≤ 0 | lines | 0 | 0 (tt) | — | schematic | met |
@@ -82,9 +82,11 @@ From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is buil
 | ota_a0_hi | ≥ 80 | dB | 94.76 | 91.3 (ss_hot) | 14 % | schematic | met |
 | sink_compliance | ≤ 0.5 | V | — | 0.3661 (ss_cold) | 27 % | schematic | met |
 | ctrl_held_code | ≤ 0 | cases | 0 | 0 (tt) | — | configured | met |
-| ctrl_residual | ≤ 1 | steps | 0.6875 | 0.6875 (tt) | 31 % | configured | met |
+| ctrl_residual | ≤ 1 | steps | 0.75 | 0.75 (tt) | 25 % | configured | met |
 | ctrl_gated | ≤ 0 | edges | 0 | 0 (tt) | — | configured | met |
-| ctrl_cells | ≤ 200 | cells | 196 | 196 (tt) | 2 % | configured | met |
+| ctrl_cells | ≤ 200 | cells | 198 | 198 (tt) | 1 % | configured | met |
+| ctrl_power_include | ≤ 5 | % | 0.00525 | 0.00525 (tt) | 100 % | configured | met |
+| model_settle | ≤ 1.5 | us | 0.7523 | 0.8916 (ss_hot) | 41 % | schematic | met |
 
 The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 
@@ -173,7 +175,10 @@ d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130
 netgen, KLayout's Python ($PYTHON_EXE), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME,
 Python 3.11 with the packages of `make setup`, and the sky130A kit.
 
-CI_TIME_LINE
+CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores shared with two other
+simulation jobs, 2026-12-22, commit 9cb8512) took 11 min 31 s: `make test` 689 s, of which the
+channel's sign-off spent 501 s on the rows and 144 s on its two faults; the core's sign-off takes
+about 20 s. The limit set for it is 40 minutes.
 
 ## Files
 

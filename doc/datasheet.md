@@ -1,0 +1,466 @@
+# coltrimamp datasheet
+
+coltrimamp is one column channel of a low-light CMOS image sensor readout on SKY130. An
+auto-zeroed capacitive-feedback gain stage (x2, x4, x8, x12) sits behind a cascoded column sink.
+A 5-bit capacitor trim DAC on its summing node and a StrongARM comparator let a SystemVerilog
+successive-approximation search trim the channel's dark level at power-up, so that every column
+hands its ADC the same dark level. The closed-loop bandwidth is just wide enough to settle the
+row, which limits the thermal noise of the pixel's follower and of everything behind it. Analog
+blocks run at 3.3 V on g5v0d10v5 devices, the logic at 1.8 V on sky130_fd_sc_hd. The core (OTA,
+capacitor array and trim DAC) is drawn, and every bench that holds it simulates its extraction.
+
+<!-- Written by `make datasheet` (scripts/datasheet.py) from doc/datasheet.md.in; edit the template, not this file. -->
+Figures from the sign-off run `signoff run signoff/coltrimamp.toml` of 2026-12-22 23:27 UTC at commit 9cb8512, verdict **PASS**; its folder is build/signoff/coltrimamp, and each figure below names the run folder in it that made it.
+
+## Block diagram
+
+```
+ bench: 4T pixel + 200-row column RC                 coltrimamp
+ ───────────────────────────────── col ──┬── csink: cascoded NMOS sink, 12 uA, filtered mirror of ibias
+                                         │
+                      gain[1:0] ─► capnet: Cin banks 4+4+8+8 Cu, bottom plates to col or vcm
+                                         │ top plates
+                                         x ── summing node ─────────────(−)┐
+                            Cf = 2 Cu fixed, x ── out                       │ ota: folded cascode,
+                            AZ switch (CMOS, dummies), x ── out (az_i)      │ PMOS input, 32 uA
+                            trimdac: 1,2,4,8,16 Ct on vtrimh/vtriml, a half-step Ct (dh) on vmid
+                                                          vcm ──────────(+)┘── out ──► ADC, 1 pF
+  out ───────────────┐ swap ┌─► comp: swap, PMOS-input StrongARM, SR latch ─► ls_dn ─┐
+ vdark ── R_b, C_b ──┘      └                                                      ▼
+  ls_up ◄── az_i, d[4:0], dh, bank[2:0], swap, cal, strobe ◄── ctrl (SystemVerilog): SAR, swap, mean, ready
+```
+
+## Pins
+
+| pin | kind | level | what it does |
+|---|---|---|---|
+| vdda | supply | 3.3 V | analog supply |
+| vddd | supply | 1.8 V | logic supply |
+| vss | supply | 0 | one ground for both domains (one substrate tap net) |
+| col | analog in | 3.3 V | column line: the pixel follower's output and the sink's drain |
+| out | analog out | 3.3 V | to the ADC, 1 pF; dark level = vcm after calibration, signal up to vcm + 1.2 V |
+| ibias | current in | 3.3 V | bias current from the bench, 2 uA, into a diode-connected NMOS |
+| vcm | analog in | 3.3 V | the OTA's reference; tie it to vdark |
+| vdark | analog in | 3.3 V | dark-level reference, seen by the comparator only |
+| vtrimh | analog in | 3.3 V | upper trim reference |
+| vtriml | analog in | 3.3 V | lower trim reference; vtrimh − vtriml sets the trim step |
+| clk | in | 1.8 V | 10 MHz |
+| rst_n | in | 1.8 V | asynchronous reset, synchronous release: code = reference code, ready low |
+| en | in | 1.8 V | a rising edge starts a calibration; en low clears ready and keeps the code |
+| az | in | 1.8 V | auto-zero phase from the sensor's timing generator; ignored during calibration |
+| gain1 | in | 1.8 V | gain, high bit: 00 x2, 01 x4, 10 x8, 11 x12; taken at the next auto-zero |
+| gain0 | in | 1.8 V | gain, low bit |
+| ready | out | 1.8 V | high when a calibration has ended, until en falls |
+| code4 | out | 1.8 V | held trim code, MSB |
+| code3 | out | 1.8 V | held trim code |
+| code2 | out | 1.8 V | held trim code |
+| code1 | out | 1.8 V | held trim code |
+| code0 | out | 1.8 V | held trim code, LSB |
+| sat | out | 1.8 V | a search ended at code 0 or 31: the offset is outside the trim range |
+
+## Operating conditions
+
+The corners at which every binding row is judged (the specification's locked corners):
+
+| corner | devices | vdda | vddd | temperature | resistors, capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 1.8 V | 27 C | typical |
+| ss_hot | ss | 2.97 V | 1.62 V | 85 C | high, high |
+| ss_cold | ss | 2.97 V | 1.62 V | -20 C | high, high |
+| ff_hot | ff | 3.63 V | 1.98 V | 85 C | low, low |
+| ff_hot_chigh | ff | 3.63 V | 1.98 V | 85 C | high, high |
+
+Your sensor's timing generator must meet these (the readout timing of the benches,
+benches/include/readout.spice): with RS on, RST holds the floating diffusion for at least 0.4 us
+before the 0.5 us of source-follower settling; az rises at the previous row's sample edge, so that
+the OTA has 0.6 us to bring out back from a bright row before RST opens; the bias current is on at
+least 2 us before en rises, so that the sink's filtered mirror has settled by the end of the first
+auto-zero. A row takes 3.7 us: az falls at t0, TX from t0 + 0.1 to t0 + 1.1 us, the ADC samples
+out at t0 + 2.6 us.
+
+## Results
+
+| row | limit | unit | typical (tt) | worst (where) | margin | simulated on | run folder |
+|---|---|---|---|---|---|---|---|
+| noise_x12 | ≤ 150 | uV rms | 109.3 | 123.9 (ff_hot) | 17 % | extracted core, schematic blocks | spec/noise/ff_hot |
+| settle_x12 | ≤ 1.5 | us | 1.063 | 1.32 (ff_hot_chigh) | 12 % | extracted core, schematic blocks | spec/settle/ff_hot_chigh |
+| pm_az | ≥ 60 | deg | 78.95 | 76.45 (ff_hot) | 27 % | extracted core, schematic blocks | spec/pm_az/ff_hot |
+| pm_x2 | ≥ 60 | deg | 87.79 | 87.34 (ff_hot) | 46 % | extracted core, schematic blocks | spec/pm_x2/ff_hot |
+| offset_x12 | ≤ 3 | mV | 0.2257 | 1.57 (ff_hot_chigh) | 48 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
+| ready | ≤ 30 | us | 22.5 | 22.5 (tt) | 25 % | extracted core, schematic blocks | spec/startup/tt |
+| inl_x12 | ≤ 0.1 | % | — | 0.00811 (ss_cold vdd=3.0) | 92 % | extracted core, schematic blocks | spec/inl/ss_cold_vdd_3.0 |
+| power | ≤ 180 | uW | 163.5 | 163.5 (tt) | 9 % | extracted core, schematic blocks | spec/power/tt |
+| model_agreement | ≤ 2 | mV | 0.3475 | 0.6333 (ss_hot) | 68 % | model against extracted core | spec/model/ss_hot |
+| logic_bench | ≤ 0 | cases | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
+| logic_reset | ≤ 0 | outputs | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
+| flow_setup_slack | ≥ 0 | ns | 6.77 | 6.77 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
+| flow_hold_slack | ≥ 0 | ns | 0.271 | 0.271 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
+| flow_violations | ≤ 0 | violations | 0 | 0 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
+| noise_x12_typ (stretch, missed) | ≤ 80 | uV rms | 109.3 | 109.3 (tt) | -37 % | extracted core, schematic blocks | spec/noise/tt |
+| offset_x12_stretch (stretch, missed) | ≤ 1 | mV | 0.2257 | 1.57 (ff_hot_chigh) | -57 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
+| offset_untrimmed | — | mV | — | 1.8 (tt, sigma of 50 samples) | — | — | spec/mismatch |
+| ghost_x12 | ≤ 1 | mV | 0.1554 | 0.7765 (ff_hot_chigh) | 22 % | extracted core, schematic blocks | spec/ghost/ff_hot_chigh |
+| dark_drift | ≤ 0.3 | mV | 0.0073 | 0.088 (ff_hot_chigh) | 71 % | extracted core, schematic blocks | spec/readrow/ff_hot_chigh |
+| gain_error | ≤ 0.5 | % | 0.1216 | 0.1396 (ff_hot) | 72 % | extracted core, schematic blocks | spec/readrow/ff_hot |
+| search_match | ≤ 100 | uV | 2 | 14 (ss_hot) | 86 % | extracted core, schematic blocks | spec/searches/ss_hot |
+| col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | extracted core, schematic blocks | spec/power/ss_cold |
+| power_vddd | ≤ 5 | uW | 4.393 | 4.393 (tt) | 12 % | extracted core, schematic blocks | spec/power/tt |
+| modes_code | ≤ 0 | codes | 0 | 0 (tt) | — | extracted core, schematic blocks | spec/modes/tt |
+| modes_gain | ≤ 1 | mV | 0 | 0.001 (ss_hot) | 100 % | extracted core, schematic blocks | spec/modes/ss_hot |
+| modes_bank | ≤ 0 | lines | 0 | 0 (tt) | — | extracted core, schematic blocks | spec/modes/tt |
+| az_before_tx | ≥ 0 | ns | 96.3 | 95.94 (ss_hot) | — | extracted core, schematic blocks | spec/modes/ss_hot |
+| offset_x12_mc | ≤ 3 | mV | — | 2.632 (ss_hot sample 1) | 12 % | extracted core, schematic blocks | spec/startup_mc/ss_hot_sample_1 |
+| comp_offset | ≤ 8 | mV | — | 6.043 (tt, 3sigma of 20 samples) | 24 % | — | spec/comp |
+| comp_kick | ≤ 0.3 | mV | 0 | 0.003906 (ss_hot) | 99 % | schematic | spec/comp/ss_hot |
+| comp_noise | ≤ 300 | uV rms | 202.2 | 240.5 (ff_hot) | 20 % | schematic | spec/comp/ff_hot |
+| comp_tdec | ≤ 40 | ns | 14.95 | 23.42 (ss_hot) | 41 % | schematic | spec/comp/ss_hot |
+| ota_a0_lo | ≥ 80 | dB | 87.55 | 84.74 (ss_hot) | 6 % | schematic | spec/ota_ol/ss_hot |
+| ota_a0_hi | ≥ 80 | dB | 94.76 | 91.3 (ss_hot) | 14 % | schematic | spec/ota_ol/ss_hot |
+| sink_compliance | ≤ 0.5 | V | — | 0.3661 (ss_cold) | 27 % | schematic | spec/ota_ol/ss_cold |
+| ctrl_held_code | ≤ 0 | cases | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
+| ctrl_residual | ≤ 1 | steps | 0.75 | 0.75 (tt) | 25 % | RTL in Icarus, around the model | spec/ctrl_tb/tt |
+| ctrl_gated | ≤ 0 | edges | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
+| ctrl_cells | ≤ 200 | cells | 198 | 198 (tt) | 1 % | synthesised netlist | spec/ctrl_synth/tt |
+| ctrl_power_include | ≤ 5 | % | 0.00525 | 0.00525 (tt) | 100 % | routed ctrl | spec/ctrl_flow/tt |
+| model_settle | ≤ 1.5 | us | 0.7523 | 0.8916 (ss_hot) | 41 % | model against extracted core | spec/model/ss_hot |
+
+## The bench pixel
+
+The bench pixel is a 4T cell (benches/include/readout.spice); its conversion gain and the noise row in electrons, from noise.sp (`spec/noise/CORNER`):
+
+| figure | unit | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
+|---|---|---|---|---|---|---|
+| conversion gain at col | uV/e- | 6.708 | 6.511 | 6.548 | 6.799 | 6.799 |
+| the noise row | uV rms | 109.3 | 112.3 | 96.56 | 123.9 | 116 |
+| the noise row in electrons | e- rms | 16.3 | 17.24 | 14.75 | 18.22 | 17.06 |
+| the channel's own noise, without the pixel's follower and row select | uV rms | 86.81 | 90.25 | 75.56 | 100.3 | 92.01 |
+
+## Curves
+
+![Input-referred noise density of the amplify phase at x12](noise_density.png)
+
+Input-referred noise density of the amplify phase at x12; from the run folders `spec/noise/tt`, `spec/noise/ff_hot`.
+
+![Settling of the 1 V output step at x12](settle_step.png)
+
+Settling of the 1 V output step at x12; from the run folders `spec/settle/tt`, `spec/settle/ff_hot_chigh`.
+
+![Loop gain and phase margin, auto-zero and x2](loop_gain.png)
+
+Loop gain and phase margin, auto-zero and x2; from the run folders `spec/pm_az/ff_hot`, `spec/pm_x2/ff_hot`.
+
+![INL over the 1.2 V swing at x12](inl.png)
+
+INL over the 1.2 V swing at x12; from the run folders `spec/inl/ss_cold_vdd_3.0`.
+
+
+## The model and 150 columns
+
+The model bench fits the model's parameters from block runs on the extracted core at each corner and compares it with a separate transistor run (rtl/coltrim_model.sv, scripts/model_bench.py; run folders `spec/model/CORNER`):
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
+|---|---|---|---|---|---|
+| level0_xtor_v | 0.9003 | 0.9016 | 0.9003 | 0.9005 | 0.9021 |
+| level0_model_v | 0.9002 | 0.9011 | 0.9002 | 0.9004 | 0.9015 |
+| level1_xtor_v | 1.201 | 1.194 | 1.194 | 1.206 | 1.207 |
+| level1_model_v | 1.202 | 1.195 | 1.194 | 1.207 | 1.208 |
+| level2_xtor_v | 1.502 | 1.488 | 1.488 | 1.513 | 1.514 |
+| level2_model_v | 1.503 | 1.488 | 1.488 | 1.513 | 1.514 |
+| level3_xtor_v | 1.803 | 1.781 | 1.781 | 1.819 | 1.82 |
+| level3_model_v | 1.803 | 1.781 | 1.781 | 1.82 | 1.82 |
+| level4_xtor_v | 2.103 | 2.073 | 2.073 | 2.125 | 2.126 |
+| level4_model_v | 2.103 | 2.074 | 2.073 | 2.125 | 2.126 |
+| swing_v | 1.203 | 1.172 | 1.173 | 1.224 | 1.224 |
+| agree_mv | 0.3475 | 0.6333 | 0.1945 | 0.6175 | 0.6218 |
+| t_settle_us | 0.7523 | 0.8916 | 0.7101 | 0.8316 | 0.8778 |
+| xtor_settle_us | 0.7512 | 0.8875 | 0.7055 | 0.8311 | 0.8771 |
+| a0_db | 81.93 | 82.16 | 82.78 | 80.77 | 82.31 |
+| beta | 0.06761 | 0.06767 | 0.06787 | 0.06722 | 0.06763 |
+| gain_x12 | 11.99 | 11.99 | 11.99 | 11.98 | 11.99 |
+| tau_ns | 100.1 | 118.8 | 95.09 | 110.9 | 117.1 |
+| tau_az_ns | 54.15 | 61.08 | 48.92 | 59.31 | 58.88 |
+| slew_v_us | 3.935 | 3.336 | 4.278 | 3.592 | 3.411 |
+| vos_u_mv | 0.017 | 0.0272 | 0.0016 | 0.0594 | 0.0521 |
+| v_az_mv | 0.0238 | 0.0222 | 0.0151 | 0.0342 | 0.0342 |
+| step_mv | 1.617 | 1.717 | 1.719 | 1.518 | 1.717 |
+| w1_mv | 3.244 | 3.444 | 3.446 | 3.047 | 3.444 |
+| w2_mv | 6.55 | 6.941 | 6.947 | 6.164 | 6.941 |
+| w3_mv | 13.05 | 13.84 | 13.85 | 12.27 | 13.84 |
+| w4_mv | 26.18 | 27.74 | 27.77 | 24.64 | 27.74 |
+| w_half_mv | 0.817 | 0.852 | 0.8681 | 0.7641 | 0.8539 |
+| vos_c_mv | -0.0039 | -0 | -0 | -0 | -0 |
+| sig_c_uv | 202.2 | 206.2 | 170.6 | 240.5 | 217.9 |
+| sig_az_uv | 725.9 | 745.6 | 623.9 | 851 | 752.5 |
+| sig_amp_uv | 770.9 | 792 | 689.1 | 860 | 826.7 |
+| t_dec_ns | 14.95 | 23.42 | 20.97 | 12.19 | 13.12 |
+| drift_uv | -0.21 | 11.22 | -0.14 | 15.11 | 11.29 |
+| step_fit_rms_mv | 6.465 | 6.621 | 5.97 | 6.293 | 6.404 |
+
+You see 150 columns of the channel model (rtl/coltrim_model.sv), each with its own ctrl
+(rtl/coltrim_ctrl.sv), through one power-up calibration at x12 (rtl/tb_fpn.sv). Each column
+draws its untrimmed offset and its gain from one of the mismatch bench's 50 samples, and its
+comparator offset from one of the comp bench's 20 samples (seed 2026, with replacement,
+deviations about the samples' means); each has its own frozen AZ sample at every AZ and its own
+comparator and amplify noise at every decision (seeds 1000 + column), design review R9.
+The model's other parameters are the model bench's fit at tt. Offsets are out - vdark
+without temporal noise, at the reference code (before) and at the held code (after).
+
+![150 columns' offsets before and after trim](fpn_offsets.png)
+
+| figure | before trim | after trim | after, no temporal noise |
+|---|---|---|---|
+| column FPN, mV rms | 1.828 | 0.670 | 0.470 |
+| column FPN, % of the 1.2 V swing | 0.1524 | 0.0558 | 0.0392 |
+| worst column, mV | 4.019 | 1.946 (column 94) | 1.263 |
+| held codes | 16 | 13 to 18, 1.17 rms | 14 to 18, 1.16 rms |
+| saturated searches (sat) | — | 0 | 0 |
+| column gain spread, % rms | 0.0374 | 0.0374 | 0.0374 |
+| column gain span, % | 0.2003 | 0.2003 | 0.2003 |
+
+The trim moves the offset, not the gain: the gain spread is the same before and after.
+
+### The fitted parameters (model bench, tt)
+
+| parameter | value |
+|---|---|
+| gain at x12 | 11.98580 |
+| tau, ns | 100.1 |
+| slew, V/us | 3.935 |
+| vos_u (systematic), mV | 0.0170 |
+| trim step w0, mV | 1.6173 |
+| half step, mV | 0.8170 |
+| frozen AZ sample sig_az, uV rms at out | 726 |
+| amplify sample sig_amp, uV rms at out | 771 |
+| comparator noise sig_c, uV rms | 202 |
+
+### The samples
+
+| bench | samples | spread | wall time |
+|---|---|---|---|
+| mismatch (untrimmed offset, gain) | 50 | 1.800 mV, 0.0403 % | 43 s |
+| comp (comparator offset) | 20 | 2.127 mV | 584 s |
+| model (the fit) | 1 | — | 69 s |
+
+Each sign-off run uses two cores (-j 2). The per-column table is build/fpn/columns.csv.
+
+The record's first line: Generated by make fpn on 2026-12-22 23:13 UTC, corner tt; do not edit.
+
+## The calibration logic
+
+rtl/coltrim_ctrl.sv trims the channel's dark level at power-up and runs its phases in readout.
+It is synthesisable SystemVerilog on sky130_fd_sc_hd at 1.8 V, clocked at 10 MHz (one clock is
+0.1 us). Four 5-bit successive-approximation searches, two with the comparator's inputs
+exchanged and two half a step shifted, are averaged into the held code, so that the comparator's
+offset drops out and the code resolves half steps.
+
+### Ports
+
+| port | dir | width | what it is |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz |
+| rst_n | in | 1 | asynchronous reset, active low; released through two flops |
+| en | in | 1 | calibration request: a rising edge starts one, low aborts it |
+| az | in | 1 | auto-zero phase from the timing generator |
+| gain | in | 2 | 00 x2, 01 x4, 10 x8, 11 x12 |
+| cmp | in | 1 | comparator decision, in+ > in- |
+| az_i | out | 1 | AZ switch control |
+| d | out | 5 | trim DAC bottom plates, 1 = vtrimh |
+| bank | out | 3 | Cin bank enables |
+| swap | out | 1 | comparator inputs exchanged |
+| strobe | out | 1 | comparator clock |
+| ready | out | 1 | calibration done, until en falls |
+| code | out | 5 | held trim code |
+| sat | out | 1 | a search ended at code 0 or 31 |
+| dh | out | 1 | half-step plate: out half a step up in searches 3 and 4 |
+| cal | out | 1 | comparator connected: a calibration runs |
+
+REF_CODE (parameter, 16) is the AZ reference code, the zero of the trim range (R2).
+
+### Readout
+
+With no calibration running, az_i follows the az pin through a gate with no clock of latency.
+The gate's select (own) changes only on a falling clk edge, when both sources are stable, and in
+a form that cannot glitch (second review, case 2). d is REF_CODE while az_i is high; at the
+first rising clk edge after az_i falls it moves to the held code, and stays there until az_i
+rises again. The gate is written az_c | (~own & az): the ctrl's own AZ (az_c) is high only while
+the ctrl owns az_i or in the half clock before own rises at a start, so the two agree, and az_i
+cannot dip when own changes with both sources high (a readout AZ running when a calibration
+starts, whose first AZ then continues it).
+
+bank is loaded from gain at the first rising edge of every readout AZ (az_i high), never while
+x floats (design review R5); reset sets it to 111 (x12) until the first readout AZ.
+
+| gain | gain | bank[2:0] |
+|---|---|---|
+| 00 | x2 | 000 |
+| 01 | x4 | 001 |
+| 10 | x8 | 011 |
+| 11 | x12 | 111 |
+
+bank0 is the second 4-unit bank, bank1 the first 8-unit bank, bank2 the second 8-unit bank.
+
+### Calibration
+
+A calibration starts at the third rising clk edge after en rises (two synchroniser flops, then
+the start edge). The ctrl then owns az_i and ignores the az pin; bank is frozen. Each of the four
+searches k = 1..4 follows a fresh AZ:
+
+| step | length | what happens |
+|---|---|---|
+| AZ | 20 clocks (2 us) before search 1, 5 clocks (0.5 us) before searches 2-4 | az_i high, d = REF_CODE |
+| after AZ | 1 clock | d stays REF_CODE (the readout's own order) |
+| each of 5 decisions | 8 clocks settling + 1 clock strobe | trial code applied, strobe high for one clock; cmp is sampled at the rising edge that ends the strobe, which also applies the next trial |
+| swap | 1 clock | swap = 0 in searches 1 and 3, 1 in 2 and 4; it changes at the edge that ends a search, one clock before the next AZ |
+
+A higher code moves out down by one step (1.6 mV). With swap = 0, cmp = 1 means out > vdark:
+the code is too small, and the trial bit stays. With swap = 1 the comparator's inputs are
+exchanged and the decision is inverted (keep = cmp ^ swap), so all four searches look for the
+same crossing and the comparator's offset enters them with opposite signs.
+
+Half step (architecture, revisions: rounding; R13): each search ends on the largest code that
+leaves out above vdark, a residual of 0 to 1 step. Searches 3 and 4, one of each polarity,
+compare with out half a step higher: dh is high from the edge that applies their MSB trial to
+the edge that ends their LSB strobe, and low in every AZ, in the clock after it, in the swap
+clock and in readout. Those two searches end on the largest code that leaves out above
+vdark - 1/2 step, and the four together resolve half steps.
+
+The held code is (c1 + c2 + c3 + c4 + 2) >> 2 (R4): the nearest code where the comparator's
+offset is zero. With an offset that is not a whole number of half steps it can be one code below
+the nearest (see the ctrl bench's worst residual). sat is high when a search ended at code 0 or
+31. The held code, sat and ready change together at the edge that ends search 4.
+
+cal (architecture, revisions: comparator load) is high while the ctrl owns az_i, from the
+falling clk edge after a calibration starts to the falling edge after it ends or aborts; while it
+is low the comparator's inputs are disconnected from out and vdark.
+
+#### en to ready
+
+ready rises at the 225th rising clk edge after en rises, 22.4 to 22.5 us at 10 MHz:
+
+| clocks | what |
+|---|---|
+| 2 | en synchroniser |
+| 1 | start edge |
+| 20 + 3 x 5 | AZ |
+| 3 | swap clocks |
+| 4 x (1 + 5 x 9) | the clock after each AZ, then five decisions of 9 clocks |
+| 225 | in all |
+
+The plan's 22 us has no swap clock and no clock between the fall of az_i and the first trial.
+
+### Abort and reset
+
+en low during a calibration aborts it at the next clock: the previous held code and sat stay,
+az_i returns to the pin, ready stays low, and the next en rise runs a full calibration (second
+review, case 3). en low otherwise clears ready and keeps the code.
+
+rst_n asserts asynchronously and is released through two flops. It sets code to REF_CODE, ready
+and sat low and the calibration idle. It sets the en synchroniser high, so an en held high
+through reset starts nothing: a calibration needs an en rise after the reset's release.
+
+### Clock gating
+
+(R11) Only the en synchroniser (three flops with its edge flop) and the az flop see every clk
+edge. Two latch-based gates (latch transparent while clk is low, then an AND) drive the rest:
+
+| gated clock | flops | open |
+|---|---|---|
+| bclk | bank | the first rising edge of each readout AZ |
+| gclk | everything else, the reset synchroniser included | while reset is released, while a calibration starts or runs, and for the clock that clears ready when en falls |
+
+After ready the held code is static, and those flops see no clock edge in readout.
+
+### d_cosim wrapper
+
+rtl/coltrim_cosim.sv puts the ctrl behind one input vector and one output vector for ngspice's
+d_cosim with Icarus (simulation="ivlng"); `make -C rtl vvp` writes build/rtl/coltrim_cosim.vvp.
+d_cosim lists a vector's nodes MSB first:
+
+| vector | bits, MSB first |
+|---|---|
+| i[6:0] | cmp, gain[1], gain[0], az, en, rst_n, clk |
+| o[19:0] | cal, dh, sat, code[4:0], ready, strobe, swap, bank[2:0], d[4:0], az_i |
+
+A deck's instance (digital nodes, MSB first):
+
+```
+actrl [cmp g1 g0 az en rst_n clk]
++ [cal dh sat c4 c3 c2 c1 c0 ready strobe swap b2 b1 b0 d4 d3 d2 d1 d0 az_i] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["<root>/build/rtl/coltrim_cosim.vvp"]
+```
+
+Outputs change at the Verilog time of the clk edge that makes them, with no added delay: give
+the deck's bridges the delays they need. In simulation the wrapper also prints each search's end
+code as `c1 = N` .. `c4 = N` at the rising edge that ends its LSB strobe, which the startup bench
+reads from the deck's log.
+
+### Make targets
+
+Everything is written under build/rtl/.
+
+| command | what it does |
+|---|---|
+| `make -C rtl tb` | the reset test and the ctrl bench around the channel model, in Icarus |
+| `make -C rtl lint` | Verilator --lint-only -Wall on the RTL |
+| `make -C rtl vvp` | build/rtl/coltrim_cosim.vvp for d_cosim |
+| `make -C rtl synth` | Yosys onto sky130_fd_sc_hd (tt Liberty, no lpflow cells); prints ctrl_cells = N |
+| `make -C rtl tb_gl` | the ctrl bench on the synthesised netlist, sky130_fd_sc_hd cell models with 1 ns a cell, outputs checked 5 ns after the edge that moves them |
+
+From the sign-off run (run folders `spec/ctrl_tb/tt`, `spec/ctrl_synth/tt`, `spec/ctrl_flow/tt`):
+
+| figure | value |
+|---|---|
+| ctrl_tb.reset_edges_checked | 2086 |
+| ctrl_tb.reset_calibrations | 2 |
+| ctrl_tb.unknown_samples | 0 |
+| ctrl_tb.unknown_outputs | 0 |
+| ctrl_tb.dh_clocks | 90 |
+| ctrl_tb.gated_clk_edges_readout | 0 |
+| ctrl_tb.calibration_gclk_edges | 223 |
+| ctrl_tb.en_to_start_clocks | 3 |
+| ctrl_tb.noise_code_delta | 0 |
+| ctrl_tb.noise_decisions_moved | 1 |
+| ctrl_tb.mean_residual_mv_before | 0.612 |
+| ctrl_tb.worst_residual_steps_before | 1 |
+| ctrl_tb.held_code_misses_before | 966 |
+| ctrl_tb.model_mismatches_before | 0 |
+| ctrl_tb.mean_residual_mv_after | 0.1838 |
+| ctrl_tb.t_ready_us | 22.5 |
+| ctrl_tb.t_ready_cycles | 225 |
+| ctrl_tb.sweep_cases | 4207 |
+| ctrl_tb.sweep_ties | 224 |
+| ctrl_tb.held_code_misses | 240 |
+| ctrl_tb.held_code_misses_sat | 790 |
+| ctrl_tb.model_mismatches | 0 |
+| ctrl_tb.sat_count | 1510 |
+| ctrl_tb.worst_residual_steps | 0.75 |
+| ctrl_tb.worst_residual_mv | 1.2 |
+| ctrl_tb.failures | 0 |
+| ctrl_synth.ctrl_cells | 198 |
+| ctrl_flow.setup_slack_ns | 6.77 |
+| ctrl_flow.hold_slack_ns | 0.271 |
+| ctrl_flow.route_violations | 0 |
+| ctrl_flow.drc_violations | 0 |
+| ctrl_flow.antenna_violations | 0 |
+| ctrl_flow.p_readout_uw | 4.384 |
+| ctrl_flow.p_include_err_pct | 0.00525 |
+
+## Where to read more
+
+The design of each block, with the reasons for its sizes: The cells (doc/cells.md). What each
+bench does and how it measures: The benches (doc/benches.md). Every review finding with the test
+or run that covers it: the design review table (doc/design_review.rst). Design failures and their
+fixes: doc/failures.md.
+
+## Layout
+
+![the drawn core](core_layout.png)
+
+The core: `make layout` draws it (layout/core.py, gdstk over the kit's Magic device generators,
+sized from the schematics by instance name), `signoff run signoff/core.toml` judges its drc, lvs
+and pex. The input pair is interdigitated ABBA with dummies in its own n-well; the capacitor array
+is common-centroid with a dummy ring and Cf at the centre, the trim units in the same array.
+
+![the routed ctrl](ctrl_layout.png)
+
+The ctrl, placed and routed by its OpenROAD flow (flow/, the ctrl_flow bench).
