@@ -361,7 +361,10 @@ through reset starts nothing: a calibration needs an en rise after the reset's r
 ### Clock gating
 
 (R11) Only the en synchroniser (three flops with its edge flop) and the az flop see every clk
-edge. Two latch-based gates (latch transparent while clk is low, then an AND) drive the rest:
+edge. Two clock gates, rtl/ctrl_icg.sv (a latch transparent while clk is low, then an AND),
+drive the rest; synthesis maps each onto the kit's integrated clock gate,
+sky130_fd_sc_hd__dlclkp_1 (rtl/ctrl_icg_map.v), so that OpenSTA times their enables in the
+ctrl's flow:
 
 | gated clock | flops | open |
 |---|---|---|
@@ -403,7 +406,8 @@ Everything is written under build/rtl/.
 | `make -C rtl tb` | the reset test and the ctrl bench around the channel model, in Icarus |
 | `make -C rtl lint` | Verilator --lint-only -Wall on the RTL |
 | `make -C rtl vvp` | build/rtl/coltrim_cosim.vvp for d_cosim |
-| `make -C rtl synth` | Yosys onto sky130_fd_sc_hd (tt Liberty, no lpflow cells); prints ctrl_cells = N |
+| `make -C rtl synth` | Yosys onto sky130_fd_sc_hd (tt Liberty, no lpflow cells), the clock gates onto dlclkp_1; prints ctrl_cells = N |
+| `make flow` (the project's root) | the ctrl placed and routed by OpenROAD-flow-scripts, its timing at the slow and fast corners and its readout power |
 | `make -C rtl tb_gl` | the ctrl bench on the synthesised netlist, sky130_fd_sc_hd cell models with 1 ns a cell, outputs checked 5 ns after the edge that moves them |
 
 From the sign-off run (run folders `spec/ctrl_tb/tt`, `spec/ctrl_synth/tt`, `spec/ctrl_flow/tt`):
