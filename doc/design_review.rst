@@ -5,7 +5,7 @@ coltrimamp design review
 
 The project's review table: every finding of the design review of the plan (R1 to R14), every
 case of the second review of the plan, every item of the review of the first cut and of the
-issue for the model and the logic (M1 to M6), each with
+issue for the model and the logic (M1 to M7), each with
 its failing case, severity, fix (or the reason for none) and the test or run that covers it. The
 plan's revisions after the first cut close the document.
 
@@ -457,6 +457,15 @@ Items that the issue for the model, the logic and the datasheet brought, each wi
      - power.sp adds the routed ctrl's readout power from its flow (include written by make flow)
      - power 163.5 uW, power_vddd 4.393 uW; a stale include fails
        ctrl_power_include
+   * - M7
+     - with the routed ctrl's power the power row keeps less than the 10 % margin that the
+       project targets at every row
+     - low
+     - none yet: of the ctrl's 4.4 uW in readout, the clock tree's three buffers take 2.0 uW,
+       the four always-clocked flops 1.6 uW and the two gates 0.5 uW (build/flow/power.log of
+       make flow, 2026-12-22); one tree level less would save about 0.6 uW, not the 1.5 uW
+       needed, and the OTA's current holds the noise and settling margins
+     - power 163.5 uW at tt (limit 180): stated as a margin below target, not a miss
 
 The plan's revisions after the first cut
 ----------------------------------------
