@@ -222,3 +222,13 @@ Each failure met while building the first cut: what was seen, its cause, and the
     alone reads it (v_at() is exact).
 68. **signoff sim --samples used about 5 cores** on the mismatch run. Fix: -j 2 in make fpn and
     make model.
+69. **Noise stretch, attempt 1: the sink mirror's gate behind 16 triode NMOS gave 103.56 uV at tt
+    (target 80).** It removes only the mirror diode's share (2,894 to 1,651 uV2); the pixel's
+    follower and the OTA stay. The chain came out near 18 MOhm, so I_col settles 90 us after ibias
+    and offset_x12 rose to 2.538 mV at ss_hot. Fix: none for the stretch row; not adopted.
+70. **Noise stretch, attempt 2: Cu 300 fF gave 92.92 uV but settle_x12 1.879 us and 25,958 um2.**
+    Doubling Cin loads the column and the feedback network (tau 172 to 248 ns at ff_hot_chigh).
+    Fix: none within the settle and area limits; not adopted.
+71. **Noise stretch, attempt 3: the OTA at 9/7 of its current raised the noise to 111.66 uV** (power
+    190.12 uW, area 22,551 um2). The OTA's terms are set by capacitance, and the wider bandwidth
+    let more of the pixel's and the sink's noise through. Fix: none; not adopted.
