@@ -5,11 +5,7 @@
 
 * ---- analog
 xsink col ibias nbias vdda vss csink
-* half step (R13): the core's dh pin takes the shifter's complement, so the half-step plate rests
-* on vtrimh in every AZ and in readout and falls to vtriml while the ctrl's dh is high: out moves
-* up by half a step in searches 3 and 4, which then end on the largest code that leaves out above
-* vdark - 1/2 step, and (c1 + c2 + c3 + c4 + 2) >> 2 is the nearest code (the plate on vtrimh
-* moves out down, as a higher code does, and the held code would truncate)
+* half step (R13): dh from the shifter's complement, plate on vmid except in searches 3 and 4
 xcore col out out vcm vcm nbias azh azhb b0h b0hb b1h b1hb b2h b2hb
 + d0h d0hb d1h d1hb d2h d2hb d3h d3hb d4h d4hb dhhb dhh vtrimh vtriml vdda vss core
 * the comparator's inputs leave out while cal is low (calh complement high)

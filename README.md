@@ -99,7 +99,10 @@ The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 <!-- results:end -->
 
 Open items stand in signoff/pending, which CI prints; the verdict's line says which rows are
-open. The design review table, with the run that covers each finding, is doc/design_review.rst
+open. The two stretch rows are missed and stay printed above; the review table's sections on
+them record three attempts each, with the best figures of those scratch runs (87.66 uV at tt, at
+the cost of settling and area; 0.79 mV for the inserted mismatch sample with az 50 ns later,
+outside the specification's timing) and why neither was adopted. The design review table, with the run that covers each finding, is doc/design_review.rst
 (written by `make results` from its template); design failures and their fixes are in
 doc/failures.md.
 

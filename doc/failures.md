@@ -232,3 +232,13 @@ Each failure met while building the first cut: what was seen, its cause, and the
 71. **Noise stretch, attempt 3: the OTA at 9/7 of its current raised the noise to 111.66 uV** (power
     190.12 uW, area 22,551 um2). The OTA's terms are set by capacitance, and the wider bandwidth
     let more of the pixel's and the sink's noise through. Fix: none; not adopted.
+72. **Offset stretch, attempt 1: 14 uA in the sink met 1 mV for the inserted sample but took the
+    power row to 170.2 uW (5.5 % margin).** The column's tail shrinks only as its current grows.
+    Fix: none adopted.
+73. **Offset stretch, attempt 2: holding the half step left ff_hot_chigh at 1.569 mV.** The residual
+    there is the column's tail after RST opens (+2.04 mV), which calibration never sees. Fix: none
+    in the ctrl; not adopted.
+74. **Offset stretch, attempt 3: az 50 ns later met 1 mV for the inserted sample, but a sweep of the
+    sample at ff_hot_chigh reached 1.85 mV.** A whole-step held code on top of the 1.15 mV tail
+    left; the change also leaves the specification's 0.5 us of follower settling. Fix: none
+    within the specification; not adopted.
