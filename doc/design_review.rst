@@ -467,6 +467,116 @@ Items that the issue for the model, the logic and the datasheet brought, each wi
        needed, and the OTA's current holds the noise and settling margins
      - power 163.5 uW at tt (limit 180): stated as a margin below target, not a miss
 
+Stretch row noise_x12_typ: three attempts
+-----------------------------------------
+
+Each attempt is a change in a scratch copy of the project (not in the design), run with the
+unchanged benches on the extracted core (``python3 layout/core.py`` redraws it from the changed
+schematics; the sink has no layout) and ``signoff sim signoff/coltrimamp.toml BENCH --corner C``,
+2026-12-22. The design as it stands gives 109.32 uV at tt (noise), 1.5698 mV (startup,
+ff_hot_chigh), 163.54 uW (power, tt), 1.320 us (settle, ff_hot_chigh) and 19,817 um2 of core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 16 10 26 10
+
+   * - attempt
+     - change
+     - run
+     - noise at tt
+     - the endangered row
+     - verdict
+   * - 1
+     - csink: the mirror's gate filtered through 16 NMOS in triode (W 0.42, L 20, gate at vdda)
+       into the 1 pF: a time constant near 18 us at tt instead of the diode's 1/gm
+     - noise, settle, ghost, startup at all five corners
+     - 103.56 uV
+     - offset_x12 2.538 mV at ss_hot (was 1.570 at ff_hot_chigh, limit 3); noise_x12 117.0 uV at
+       ff_hot (was 123.9); settle_x12 1.309 us; I_col settles to 0.1 % 90 us after ibias (was
+       1.2 us)
+     - missed; keeps the binding rows, but eats offset_x12's margin and needs the bias on about
+       90 us before en
+   * - 2
+     - capnet and trimdac: Cu 300 fF (was 150), Ct 18.4 fF (was 9.2), so gain and trim step stay
+     - noise tt; settle ff_hot_chigh; the redrawn core's area
+     - 92.92 uV
+     - settle_x12 1.879 us at ff_hot_chigh (limit 1.5); core area 25,958 um2 (limit 20,000)
+     - missed; breaks settle and area
+   * - 3
+     - ota: current x 9/7 (tail 18 units, fold sinks 9, input pair 26 fingers of 5 um)
+     - noise tt; power tt
+     - 111.66 uV
+     - power 190.12 uW at tt (limit 180); core area 22,551 um2
+     - missed; noise rises, breaks power and area
+   * - 1 and 2
+     - both
+     - noise tt; settle ff_hot_chigh
+     - 87.66 uV
+     - settle_x12 1.891 us at ff_hot_chigh; core area 25,958 um2
+     - the best figure; breaks settle and area
+
+The best figure is 87.66 uV at tt (attempts 1 and 2 together); no change that keeps the binding
+rows gets below 103.56 uV (attempt 1), and the design keeps its 109.3 uV. The row is out of reach
+with this bench pixel: its source follower alone puts 66.4 uV at the input (on the schematic 4,536
+of the 12,190 uV2 at tt, 3,240 of them its 1/f noise, which a narrower bandwidth cuts only by the
+log of the ratio), which leaves 44.6 uV for the channel against its own 86.8 uV, and the AZ
+switch's kT/C at Cu = 150 fF is 36.8 uV of that on its own. The OTA's terms are set by
+capacitance, not by its gm (attempt 3: more current widened the bandwidth and raised the noise),
+and capacitance is what the settling and the core's area have no room for.
+
+Stretch row offset_x12_stretch: three attempts
+----------------------------------------------
+
+Each attempt is a change in a scratch copy of the project (not in the design), run with the
+unchanged benches on the extracted core: ``signoff sim signoff/coltrimamp.toml BENCH --corner C``
+after ``make -C rtl vvp`` and ``make layout``, 2026-12-22. A scratch deck that calibrates, then
+reads a dark row with the pixel held in reset (A), with RST opened and no TX (B), and with RST and
+TX as startup does (C) splits the 1.57 mV at ff_hot_chigh into the held code as calibration sees
+it (A, -0.42 mV), the column's tail after RST opens (B - A, +2.04 mV: the column is still 122 uV
+above its final level when az falls, times 12, plus the AZ loop's lag) and TX (C - B, -0.05 mV);
+droop and the comparator add less than 0.02 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 16 14 22 10
+
+   * - attempt
+     - change
+     - run
+     - residual, ff_hot_chigh / tt (mV)
+     - the endangered row
+     - verdict
+   * - 1
+     - column sink 12 to 14 uA (7 units, the cascode at the same current density)
+     - startup at all five corners; power tt; noise; power at ss_cold (col_dark)
+     - 0.906 / 0.081 (worst 0.906, ff_hot_chigh)
+     - power 170.15 uW at tt (was 163.5, limit 180); noise_x12 125.8 uV at ff_hot; col_dark
+       1.516 V at ss_cold
+     - met for the inserted sample at every corner; not adopted: the power row's margin falls to
+       5.5 %
+   * - 2
+     - half step held: the held code (c1 + c2 + c3 + c4 + 4) / 4 to the half step, searches 3
+       and 4 half a step down
+     - startup at ff_hot_chigh and tt; ctrl_synth
+     - 1.569 / 0.225
+     - ctrl_cells 193 of 200; the ctrl's bench would need its reference reworked
+     - missed: only ff_hot moves (1.04 to 0.27 mV)
+   * - 3
+     - az falls at 0.95 us, not 0.9 (0.55 us of follower settling, 50 ns before TX)
+     - startup at all five corners; modes, settle, ghost, power
+     - 0.731 / 0.052 (worst 0.790, ff_hot)
+     - az_before_tx 45.9 ns (was 95.9); settle 1.320 us; ghost 0.556 mV
+     - met for the inserted sample at every corner; not adopted: it changes the specification's
+       0.5 us of follower settling, and a sweep of the mismatch sample at ff_hot_chigh reaches
+       1.85 mV (5 of 9 points over 1 mV)
+
+The design keeps 1.57 mV at ff_hot_chigh. The best figure is 0.731 mV at ff_hot_chigh (0.790 mV
+at its worst corner) with attempt 3, for the inserted sample only. The residual is the column's
+tail after RST opens, which calibration cannot see with the pixel held in reset; meeting 1 mV for
+every mismatch sample needs that tail below about 1 mV at ff_hot_chigh, which costs column
+current and so the power row's margin (attempt 1), or more follower settling than the
+specification's timing gives (attempt 3).
+
 The plan's revisions after the first cut
 ----------------------------------------
 
