@@ -106,5 +106,5 @@ if [ "$WRITE" = 1 ]; then
     echo "* from tb_power (10 MHz, rows of 3.7 us with az high for 0.5 us); setup $setup ns, hold $hold ns"
     echo ".param p_ctrl = ${p_new}u"
   } > "$INCLUDE"
-  "$PYTHON_EXE" "$ROOT/flow/plot.py" "$RES/6_final.gds" "$ROOT/doc/ctrl_layout.png"
+  "$PYTHON_EXE" "$ROOT/layout/plot.py" "$RES/6_final.gds" "$ROOT/doc/ctrl_layout.png" ctrl 600 600
 fi

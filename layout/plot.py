@@ -1,4 +1,4 @@
-"""Core layout plot."""
+"""Layout plot (the core; the routed ctrl from flow/run.sh)."""
 import os
 import sys
 
@@ -8,6 +8,8 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "core.gds")
 png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "core_layout.png")
+name = sys.argv[3] if len(sys.argv) > 3 else "core"
+width, height = (int(sys.argv[4]), int(sys.argv[5])) if len(sys.argv) > 5 else (520, 1040)
 
 # layer: colour (drawn layers only, top metal last so it stays visible)
 COLOURS = [((64, 20), 0xc8e6c9), ((65, 20), 0x66bb6a), ((66, 20), 0xe53935), ((67, 20), 0xab47bc),
@@ -31,6 +33,6 @@ for (layer, datatype), colour in COLOURS:
     props.dither_pattern = 0 if (layer, datatype) == (64, 20) else 5
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(png, 520, 1040)
+view.save_image(png, width, height)
 box = layout.top_cell().bbox()
-print(f"{png}: core {box.width() * layout.dbu:.2f} x {box.height() * layout.dbu:.2f} um")
+print(f"{png}: {name} {box.width() * layout.dbu:.2f} x {box.height() * layout.dbu:.2f} um")
