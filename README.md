@@ -178,10 +178,10 @@ d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130
 netgen, KLayout's Python ($PYTHON_EXE), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME,
 Python 3.11 with the packages of `make setup`, and the sky130A kit.
 
-CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores shared with two other
-simulation jobs, 2026-12-22, commit 9cb8512) took 11 min 31 s: `make test` 689 s, of which the
-channel's sign-off spent 501 s on the rows and 144 s on its two faults; the core's sign-off takes
-about 20 s. The limit set for it is 40 minutes.
+CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23, commit
+ac5ceb6) took 10 min 12 s: `make test` 610 s, of which the channel's sign-off spent 440 s on the
+rows and 129 s on its two faults; the core's sign-off takes about 20 s. The limit set for it is
+40 minutes.
 
 ## Files
 

@@ -10,7 +10,7 @@ blocks run at 3.3 V on g5v0d10v5 devices, the logic at 1.8 V on sky130_fd_sc_hd.
 capacitor array and trim DAC) is drawn, and every bench that holds it simulates its extraction.
 
 <!-- Written by `make datasheet` (scripts/datasheet.py) from doc/datasheet.md.in; edit the template, not this file. -->
-Figures from the sign-off run `signoff run signoff/coltrimamp.toml` of 2026-12-22 23:27 UTC at commit 9cb8512, verdict **PASS**; its folder is build/signoff/coltrimamp, and each figure below names the run folder in it that made it.
+Figures from the sign-off run `signoff run signoff/coltrimamp.toml` of 2026-12-23 00:01 UTC at commit ac5ceb6, verdict **PASS**; its folder is build/signoff/coltrimamp, and each figure below names the run folder in it that made it.
 
 ## Block diagram
 
