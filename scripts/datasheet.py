@@ -177,6 +177,13 @@ def _save(fig, path):
     _plt().close(fig)
 
 
+def _finish(fig, axes, out):
+    for ax in axes:
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=8)
+    _save(fig, out)
+
+
 def plot_noise(run, values, out):
     plt = _plt()
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
@@ -220,10 +227,7 @@ def plot_settle(run, values, out):
     a2.set_ylabel("|out − final| (mV)")
     a2.set_xlabel("time after TX falls (us)")
     a1.set_title("1 V output step at x12; band 1 mV (0.1 %), limit 1.5 us", fontsize=10)
-    for ax in (a1, a2):
-        ax.grid(True, which="both", alpha=0.3)
-        ax.legend(fontsize=8)
-    _save(fig, out)
+    _finish(fig, (a1, a2), out)
     return used
 
 
@@ -247,10 +251,7 @@ def plot_loop(run, values, out):
     a2.set_ylabel("phase of T (deg)")
     a2.set_xlabel("frequency (Hz)")
     a1.set_title("loop gain by Tian's method, auto-zero and x2, worst corners", fontsize=10)
-    for ax in (a1, a2):
-        ax.grid(True, which="both", alpha=0.3)
-        ax.legend(fontsize=8)
-    _save(fig, out)
+    _finish(fig, (a1, a2), out)
     return used
 
 
