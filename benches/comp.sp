@@ -1,5 +1,5 @@
 * Comparator bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/comp.spice
 .param vin=0 sw=0 t1=0 t2=0
 vdd vdda 0 {vdd}

@@ -1,5 +1,5 @@
 * Core operating point in auto-zero
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/csink.spice
 .include cells/ota.spice
 .include cells/capnet.spice

@@ -1,5 +1,5 @@
 * Ghost of a full-scale row at x12
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/include/readout.spice
 .include cells/csink.spice
 .include cells/ota.spice

@@ -1,5 +1,5 @@
 * Mode changes on the whole channel
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = 0
 .param qsig = 1.0
 .param tq = 100n

@@ -1,5 +1,5 @@
 * OTA open loop
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/csink.spice
 .include cells/ota.spice
 

@@ -1,5 +1,5 @@
 * Phase margin in auto-zero
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param azon = 1
 .param e0 = 1
 .param e1 = 1

@@ -1,5 +1,5 @@
 * Phase margin at x2
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param azon = 0
 .param e0 = 0
 .param e1 = 0

@@ -1,5 +1,5 @@
 * Active power in readout
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = 0
 * the routed ctrl's readout power (make flow)
 .include benches/include/ctrl_power.spice

@@ -1,5 +1,5 @@
 * The four searches at the MSB trial
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vins = -4.06m
 .include benches/include/readout.spice
 .include cells/csink.spice

@@ -1,5 +1,5 @@
 * Calibration at power-up, worst core sample
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 * the core's worst sample: seed 14, 4.124 mV above the mean of 50 at tt
 .param vins = 4.124m
 .include benches/include/startup_run.spice

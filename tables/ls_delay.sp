@@ -31,7 +31,7 @@ foreach c tt ss_hot ss_cold ff_hot
     set tc = 85
   end
   echo "* ls_delay $c" > build/tables/ls_delay.cir
-  echo ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $proc" >> build/tables/ls_delay.cir
+  echo ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $proc" >> build/tables/ls_delay.cir
   echo ".include cells/ls_up.spice" >> build/tables/ls_delay.cir
   echo ".include cells/ls_dn.spice" >> build/tables/ls_delay.cir
   echo ".temp $tc" >> build/tables/ls_delay.cir

@@ -24,8 +24,9 @@ vinj out oo dc 0 ac 0
 iinj 0 out dc 0 ac 0
 xcore col out oo vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
 + boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
-* the comparator: on out in auto-zero (calibration's AZ, the heavier load), off in amplify (readout)
-vcalb calb 0 {(1-azon)*vdd}
+* the comparator off out in both phases: readout's AZ is the lighter load, the lower margin for a
+* one-stage OTA (calibration's AZ, with the comparator on out, reads about 2 deg higher)
+vcalb calb 0 {vdd}
 xcomp out vdark boff bon boff calb dec vdda 0 comp
 * x's DC path with the AZ switch off: a noiseless 1 TOhm to out (pole near 0.04 Hz)
 rdc xcore.x out 1T noisy=0
