@@ -15,7 +15,7 @@
 .include cells/coltrimamp.spice
 .include benches/include/channel.spice
 
-.param trd = 25u
+.param trd = 26.2u
 ven en 0 pwl(0 0 1.001u 0 1.002u {vddd})
 vaz az 0 pwl(0 0 201n 0 202n {vddd} 801n {vddd} 802n 0
 + {trd+1n} 0 {trd+2n} {vddd} {trd+t0row+1n} {vddd} {trd+t0row+2n} 0

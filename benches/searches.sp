@@ -22,7 +22,7 @@ vrst rst 0 {vdd+vboost}
 vtx tx 0 0
 vph ph 0 0
 * search 4's first strobe rises at 19.8 us (ctrl timing: en at 1 us, start at 1.3 us)
-.tran 2n 20u 0 10n
+.tran 2n 22u 0 10n
 
 .control
 set num_threads=1

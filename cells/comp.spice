@@ -78,6 +78,11 @@ xt4p out e1b inn vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * sqrt(2kT/C_hold) with C_hold 0.37 pF, is 150 uV of the noise estimate at tt.
 xcl1 inp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcl2 inn vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* inputs held on vdf outside calibration (calb high), so that cal's rise puts no charge from a
+* power-up level onto out and vdf: held inputs at 1.95 and 2.34 V pushed out 0.7 V up in the
+* first AZ (startup_mc, ff_hot_chigh). NMOS W 1 um: vdf = 0.9 V leaves it 2 V of gate drive.
+xhp inp calb vdf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn inn calb vdf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- strobe delay: strb = not strobe, three stages, so that the tail turns on
 * after the swap gates are open (e0/e1 take one stage, e0b/e1b two).

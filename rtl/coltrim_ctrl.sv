@@ -115,8 +115,8 @@ module coltrim_ctrl #(
         end else if (tmr == 5'd0) strobe <= 1'b1;     // settled: strobe for one clock
 
     always_ff @(posedge gclk)
-        if (en_rise) begin                            // start (never while busy): 20 clocks of AZ
-            tmr <= 5'd19; sum <= 7'd2; sat_a <= 1'b0;
+        if (en_rise) begin                            // start (never while busy): 32 clocks of AZ
+            tmr <= 5'd31; sum <= 7'd2; sat_a <= 1'b0;
         end else if (gap) begin                       // 5 clocks of AZ
             tmr <= 5'd4;
         end else if (az_c) begin

@@ -301,7 +301,7 @@ module tb_coltrim_ctrl;
         check("first_code", done && agrees(int'(code), sat),
               $sformatf("code %0d model %0d", code, m_held[0]));
         ok = mon_strobes == 20 && mon_wide == 0 && mon_short_settle == 0 && mon_swap_bad == 0
-             && mon_dref_bad == 0 && mon_d_early == 0 && n_az == 4 && az_len[0] == 20
+             && mon_dref_bad == 0 && mon_d_early == 0 && n_az == 4 && az_len[0] == 32
              && az_len[1] == 5 && az_len[2] == 5 && az_len[3] == 5;
         check("protocol", ok,
               $sformatf("strobes %0d wide %0d short %0d swap %0d dref %0d early %0d az %0d: %0d %0d %0d %0d",
@@ -393,7 +393,7 @@ module tb_coltrim_ctrl;
             end
         join
         az = 1'b0; gain = 2'b11;
-        ok = done && agrees(int'(code), sat) && mon_strobes == 20 && n_az == 4 && az_len[0] == 20
+        ok = done && agrees(int'(code), sat) && mon_strobes == 20 && n_az == 4 && az_len[0] == 32
              && az_len[1] == 5 && az_len[2] == 5 && az_len[3] == 5 && mon_short_settle == 0
              && bank == bank0;
         check("az_ignored_in_calibration", ok,

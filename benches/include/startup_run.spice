@@ -11,7 +11,7 @@
 .include cells/coltrimamp.spice
 .include benches/include/channel.spice
 
-.param trd = 25u
+.param trd = 26.2u
 ven en 0 pwl(0 0 1.001u 0 1.002u {vddd})
 vaz az 0 pwl(0 0 201n 0 202n {vddd} 801n {vddd} 802n 0
 + {trd+1n} 0 {trd+2n} {vddd} {trd+t0row+1n} {vddd} {trd+t0row+2n} 0)
@@ -45,7 +45,7 @@ foreach b code0 code1 code2 code3 code4
   let k = k + 1
 end
 meas tran sk find v(sat) at=$&tsm
-let sat = sk > vh
+let sat = sk gt vh
 let vout_dark = vo
 echo "vos_res_mv = $&vos_res_mv"
 echo "t_ready_us = $&t_ready_us"

@@ -60,7 +60,7 @@ searches k = 1..4 follows a fresh AZ:
 
 | step | length | what happens |
 |---|---|---|
-| AZ | 20 clocks (2 us) before search 1, 5 clocks (0.5 us) before searches 2-4 | az_i high, d = REF_CODE |
+| AZ | 32 clocks (3.2 us) before search 1, 5 clocks (0.5 us) before searches 2-4 | az_i high, d = REF_CODE |
 | after AZ | 1 clock | d stays REF_CODE (the readout's own order) |
 | each of 5 decisions | 8 clocks settling + 1 clock strobe | trial code applied, strobe high for one clock; cmp is sampled at the rising edge that ends the strobe, which also applies the next trial |
 | swap | 1 clock | swap = 0 in searches 1 and 3, 1 in 2 and 4; it changes at the edge that ends a search, one clock before the next AZ |
@@ -88,16 +88,16 @@ is low the comparator's inputs are disconnected from out and vdark.
 
 ### en to ready
 
-ready rises at the 225th rising clk edge after en rises, 22.4 to 22.5 us at 10 MHz:
+ready rises at the 237th rising clk edge after en rises, 23.6 to 23.7 us at 10 MHz:
 
 | clocks | what |
 |---|---|
 | 2 | en synchroniser |
 | 1 | start edge |
-| 20 + 3 x 5 | AZ |
+| 32 + 3 x 5 | AZ |
 | 3 | swap clocks |
 | 4 x (1 + 5 x 9) | the clock after each AZ, then five decisions of 9 clocks |
-| 225 | in all |
+| 237 | in all |
 
 The plan's 22 us has no swap clock and no clock between the fall of az_i and the first trial.
 
