@@ -58,6 +58,8 @@ figure() {  # figure NAME FILE: the number printed as "NAME = number", or fail
 setup=$(figure setup_slack_ns "$OUT/signoff.log")
 hold=$(figure hold_slack_ns "$OUT/signoff.log")
 ant=$(figure antenna_violations "$OUT/signoff.log")
+slew_v=$(figure slew_violations "$OUT/signoff.log")
+cap_v=$(figure cap_violations "$OUT/signoff.log")
 
 # detailed-route DRC: the router's final report (empty when clean) and its metric must agree
 [ -f "$REP/5_route_drc.rpt" ] || fail "no detailed-route DRC report"
@@ -93,6 +95,8 @@ echo "hold_slack_ns = $hold"
 echo "route_violations = $route_violations"
 echo "drc_violations = $drc_rpt"
 echo "antenna_violations = $ant"
+echo "slew_violations = $slew_v"
+echo "cap_violations = $cap_v"
 echo "p_readout_uw = $p_new"
 [ -n "$p_old" ] && echo "p_include_err_pct = $err"
 

@@ -42,7 +42,13 @@ report_checks -path_delay max -corner slow_cold -format full_clock_expanded -dig
 report_checks -path_delay min -corner fast_cold -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -violators
 
+# the Liberty's max_transition and max_capacitance over the four corners: a pin counts once
+set slew_v [sta::max_slew_violation_count]
+set cap_v [sta::max_capacitance_violation_count]
+
 set ant [check_antennas]
 puts [format "setup_slack_ns = %.3f" $setup]
 puts [format "hold_slack_ns = %.3f" $hold]
+puts "slew_violations = $slew_v"
+puts "cap_violations = $cap_v"
 puts "antenna_violations = $ant"
