@@ -78,27 +78,89 @@ def fmt(v):
     return f"{v:.4g}"
 
 
-def table(rows, values):
+# report.json: a row's item status in the spec check, and the word of a stretch row's note
+ITEM_STATUS = {"pass": "met", "fail": "missed"}
+STRETCH_STATUS = {"met": "met (stretch)", "missed": "missed (stretch)", "measured": "reported"}
+STRETCH_NOTE = re.compile(r"^stretch row ([A-Za-z0-9_]+), ([a-z ]+?)(?: on the [a-z ]+)?: (.*)$")
+# spec items that are not rows: the corners' own item, and a pending row's item
+NOT_ROWS = re.compile(r"^(corners|pending/.*)$")
+
+
+def load_status(path):
+    """report.json -> {row: (status, text)}, as the sign-off decided them.
+
+    Binding rows are the spec check's items (status pass or fail, a pending reason where the
+    pending list holds the row); stretch rows are its notes 'stretch row NAME, WORD...: TEXT'.
+    Any other item, status or stretch word is an error, and so is a row named twice."""
+    report = json.loads(pathlib.Path(path).read_text())
+    try:
+        spec = report["checks"]["spec"]
+        items, notes = spec["items"], spec["notes"]
+    except (KeyError, TypeError):
+        raise ValueError(f"{path}: no spec check with items and notes")
+    out = {}
+
+    def put(name, status, text):
+        if name in out:
+            raise ValueError(f"{path}: row {name} stands twice")
+        out[name] = (status, text)
+
+    for item in items:
+        name, st, text = item.get("name"), item.get("status"), item.get("text", "")
+        if NOT_ROWS.match(name or ""):
+            continue
+        if st not in ITEM_STATUS:
+            raise ValueError(f"{path}: row {name} has status {st!r}, which results.py does not know")
+        status = ITEM_STATUS[st]
+        if "pending" in item:
+            if st != "fail":
+                raise ValueError(f"{path}: row {name} is pending with status {st!r}")
+            status = f"missed, pending: {item['pending']}"
+        put(name, status, text)
+    for note in notes:
+        if not note.startswith("stretch row "):
+            continue
+        m = STRETCH_NOTE.match(note)
+        if not m or m.group(2) not in STRETCH_STATUS:
+            raise ValueError(f"{path}: stretch note not understood: {note!r}")
+        put(m.group(1), STRETCH_STATUS[m.group(2)], m.group(3))
+    return out
+
+
+def row_status(status, name):
+    """A row's (status, text) from load_status; a row the report does not hold is an error."""
+    if name not in status:
+        raise KeyError(f"row {name} is not in the sign-off's report")
+    return status[name]
+
+
+def cell(s):
+    return s.replace("|", "\\|").replace("\n", " ")
+
+
+def table(rows, values, status):
+    """The README's table: figures from values.csv, each row's status from the report."""
+    extra = sorted(set(status) - set(rows))
+    if extra:
+        raise KeyError(f"the report holds rows that the configuration does not: {', '.join(extra)}")
     out = ["| row | limit | unit | at tt | worst (where) | margin | netlist | status |",
            "|---|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
+        st, text = row_status(status, name)
         vals = values.get(name)
         unit = spec.get("unit", "")
+        # a missed binding row carries the sign-off's words on it
+        stxt = f"{st}: {text}" if st == "missed" else st
         if not vals:
-            out.append(f"| {name} | {limit_text(spec)} | {unit} | — | — | — | — | no figure in this run |")
+            out.append(f"| {name} | {limit_text(spec)} | {unit} | — | — | — | — | {cell(stxt)} |")
             continue
         tt = [v for w, v, _ in vals if w == "tt"]
         w, v, net = worst(spec, vals)
         m = margin_pct(spec, v)
-        if "max" not in spec and "min" not in spec:
-            status = "reported"
-        else:
-            ok = v <= spec.get("max", math.inf) and v >= spec.get("min", -math.inf)
-            status = ("met" if ok else "missed") + (" (stretch)" if spec.get("stretch") else "")
         mtxt = "—" if m is None else f"{m:.0f} %"
         nets = sorted({n for _, _, n in vals})
         out.append(f"| {name} | {limit_text(spec)} | {unit} | {fmt(tt[0]) if tt else '—'} | "
-                   f"{fmt(v)} ({w}) | {mtxt} | {', '.join(nets)} | {status} |")
+                   f"{fmt(v)} ({w}) | {mtxt} | {', '.join(nets)} | {cell(stxt)} |")
     return "\n".join(out)
 
 
@@ -137,6 +199,7 @@ def render(config, run_dir):
     run_dir = pathlib.Path(run_dir)
     rows = load_rows(config)
     values = load_values(run_dir / "spec" / "values.csv")
+    status = load_status(run_dir / "report.json")
     report = json.loads((run_dir / "report.json").read_text())
     verdict = report["verdict"]
     data = tomllib.loads(pathlib.Path(config).read_text())
@@ -153,18 +216,22 @@ def render(config, run_dir):
                      key=["tt", "ss_hot", "ss_cold", "ff_hot", "ff_hot_chigh"].index)
     pix = ("\n\nThe bench pixel (benches/include/readout.spice), from noise.sp in the same run:\n\n"
            + pixel_table(run_dir, corners))
-    return head + "\n\n" + table(rows, values) + pix
+    return head + "\n\n" + table(rows, values, status) + pix
 
 
 TOKEN = re.compile(r"\{\{([A-Za-z0-9_]+):([A-Za-z0-9_]+)\}\}")
 
 
-def fill(template, rows, values):
-    """Replace {{row:corner}} by the row's figure there and {{row:worst}} by 'figure (corner)'.
+def fill(template, rows, values, status):
+    """Replace {{row:corner}} by the row's figure there, {{row:worst}} by 'figure (corner)',
+    {{row:status}} and {{row:text}} by the row's status and text in the sign-off's report.
 
     A token whose row or corner has no figure is an error, never left blank."""
     def one(m):
         row, where = m.group(1), m.group(2)
+        if where in ("status", "text"):
+            st, text = row_status(status, row)
+            return st if where == "status" else text
         vals = values.get(row)
         if not vals:
             raise KeyError(f"no figure for row {row}")
@@ -202,9 +269,10 @@ def main(argv=None):
     if a.review:
         rows = load_rows(a.config)
         values = load_values(pathlib.Path(a.run) / "spec" / "values.csv")
+        status = load_status(pathlib.Path(a.run) / "report.json")
         head = (f".. Written by `make results` (scripts/results.py) from {tpl} and the sign-off "
                 f"run in {a.run}; edit the template, not this file.\n\n")
-        pathlib.Path(a.review).write_text(head + fill(tpl.read_text(), rows, values))
+        pathlib.Path(a.review).write_text(head + fill(tpl.read_text(), rows, values, status))
         print(f"results: {a.review} written from {tpl}")
 
 

@@ -13,3 +13,15 @@ unit = "us"
 name = "pm_az"
 min = 60
 unit = "deg"
+
+[[spec]]
+name = "noise_x12_typ"
+max = 80
+unit = "uV rms"
+stretch = true
+corners = ["tt"]
+
+[[spec]]
+name = "vaz"
+unit = "mV"
+stretch = true
