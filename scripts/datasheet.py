@@ -131,6 +131,8 @@ def netlist_from(run, bench, where):
 def results_table(config, run):
     rows = results.load_rows(config)
     values = results.load_values(pathlib.Path(run) / "spec" / "values.csv")
+    # met or missed as the sign-off decided it (report.json), never judged here
+    status_of = results.load_status(pathlib.Path(run) / "report.json")
     out = ["| row | limit | unit | typical (tt) | worst (where) | margin | simulated on | run folder |",
            "|---|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
@@ -144,12 +146,13 @@ def results_table(config, run):
         tt = [v for w, v, _ in vals if w == "tt"]
         w, v, _ = results.worst(spec, vals)
         m = results.margin_pct(spec, v)
-        status = ""
-        if "max" in spec or "min" in spec:
-            ok = spec.get("min", -np.inf) <= v <= spec.get("max", np.inf)
-            status = "" if ok else " **missed**"
-            if spec.get("stretch"):
-                status = " (stretch" + (", missed)" if not ok else ", met)")
+        st = status_of.get(name)
+        if st is None:
+            raise ValueError(f"{run}/report.json: no status for row {name}")
+        word = st[0].split(",")[0].replace(" (stretch)", "")
+        status = "" if word in ("met", "reported") else f" **{word}**"
+        if spec.get("stretch"):
+            status = f" (stretch, {word})"
         mtxt = "—" if m is None else f"{m:.0f} %"
         try:
             src = netlist_from(run, bench, w)

@@ -1,4 +1,5 @@
 """Tests of the datasheet generator (scripts/datasheet.py)."""
+import json
 import pathlib
 import sys
 
@@ -134,10 +135,23 @@ def test_results_table_marks_a_miss(tmp_path):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
                                      "settle_x12,tt,1.0,us,schematic\n"
                                      "settle_x12,ss_hot,1.6,us,schematic\n")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"status": "fail", "items": [
+        {"name": "settle_x12", "status": "fail", "text": "1.6 us (at most 1.5) at ss_hot"}],
+        "notes": []}}}))
     t = datasheet.results_table(ROOT / "signoff" / "coltrimamp.toml", tmp_path)
     line = [l for l in t.splitlines() if l.startswith("| settle_x12")][0]
     assert "**missed**" in line and "1.6 (ss_hot)" in line and "spec/settle/ss_hot" in line
     assert "-7 %" in line
+
+
+def test_results_table_needs_the_sign_offs_status(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nsettle_x12,tt,1.0,us,schematic\n")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"status": "pass",
+                                                                          "items": [], "notes": []}}}))
+    with pytest.raises(ValueError):
+        datasheet.results_table(ROOT / "signoff" / "coltrimamp.toml", tmp_path)
 
 
 def test_strip_title_demotes_and_drops_the_generated_line():
