@@ -12,7 +12,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 
 ```
  bench: 4T pixel + 200-row column RC                 coltrimamp
- ───────────────────────────────── col ──┬── csink: cascoded NMOS sink, 12 uA, filtered mirror of ibias
+ ───────────────────────────────── col ──┬── csink: cascoded NMOS sink, 14 uA, filtered mirror of ibias
                                          │
                       gain[1:0] ─► capnet: Cin banks 4+4+8+8 Cu, bottom plates to col or vcm
                                          │ top plates
@@ -28,7 +28,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 
 | block | file | what it is |
 |---|---|---|
-| csink | cells/csink.spice | cascoded NMOS column sink, I_col = 6 x ibias = 12 uA, cascoded input diode, 1 pF on the mirror gate |
+| csink | cells/csink.spice | cascoded NMOS column sink, I_col = 7 x ibias = 14 uA, cascoded input diode, cascode gate on the ibias pin through R_c, 1 pF on the mirror gate |
 | ota | cells/ota.spice | single-ended folded cascode, 100 um PMOS input pair, 32 uA |
 | capnet | cells/capnet.spice | Cin 24 Cu (4+4+8+8), Cf 2 Cu, Cu = 150 fF MIM; CMOS AZ switch with half-size dummies |
 | trimdac | cells/trimdac.spice | 31 Ct of 9.2 fF, NMOS bottom-plate switches to vtrimh / vtriml: 1.6 mV a step; a half step, one Ct switched between vtriml and a poly-divider midpoint, for searches 3 and 4 |
@@ -135,7 +135,7 @@ Your sensor's timing generator must meet these (the readout timing, benches/incl
 with RS on, RST holds the floating diffusion for at least 0.4 us before the 0.5 us of
 source-follower settling; az rises at the previous row's sample edge, so that the OTA has 0.6 us
 to bring out back from a bright row before RST opens; the bias current is on at least 2 us before
-en, so that the sink's filtered mirror has settled by the end of the first AZ.
+en, so that the sink's filtered mirror has settled by the end of the first AZ. Calibrate at power-up, with the supplies ramping from zero (powerup.sp ramps them in 10 us): the AZ loop returns out from a rail at only 0.2 to 0.3 V/us, so an en that finds out at a rail with x stored far from its AZ level (az pulsed while the OTA was still starting) can leave the first search unsettled.
 
 ## The drawn core
 

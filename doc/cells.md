@@ -120,15 +120,25 @@ Ports: inp (vcm, 0.9 V), inn (x), out, nbias, vdda (3.3 V), vss.
 
 ## csink (cells/csink.spice)
 
-A cascoded NMOS column sink. I_col = 6 x ibias = 12 uA, not the plan's 4 uA: a dark row after a
+A cascoded NMOS column sink. I_col = 7 x ibias = 14 uA, not the plan's 4 uA: a dark row after a
 full-scale row must settle col (the pixel's follower into Cin 3.6 pF plus about 1 pF of line) to
 about 80 uV (1 mV at out, x12) before az falls, and the column's own tail after RST opens must be
 small when az falls, since calibration (pixel in reset) never sees it. With az rising at the
-previous row's sample, 8, 10 and 12 uA gave ghost_x12 0.47, 0.18 and 0.13 mV at ff_hot_chigh;
-10 uA left 3.45 mV after calibration there (col still 150 uV from its final level when az fell)
-against 2.47 mV at 12 uA (signoff sim ghost, readrow and startup, 2026-12-22). 12 uA costs 6.6 uW
-of the power row against 10 uA. The multiplier is the one m = 6 on XMS (and 3 cascode units)
-against the single unit XMD.
+previous row's sample, 8, 10 and 12 uA gave ghost_x12 0.47, 0.18 and 0.13 mV at ff_hot_chigh
+(signoff sim ghost, 2026-12-22, before the core was drawn). The tail sets the current: the
+follower's floating gate follows col (fd moves 0.63 of col) and the AZ loop lets x move against
+col (0.42 of it), so the column settles with tau near 88 ns at ff_hot_chigh and is still 121 uV
+above its level when az falls at 12 uA, 94 uV at 14 uA and 56 uV at 16 uA (1.45, 1.13 and 0.67 mV
+at out; scratch runs of the tail alone, 2026-12-23). 14 uA is what the power row's margin pays
+for. The multiplier is m = 7 on XMS against the single unit XMD, under 7 cascode units of XMCI's
+size (so XMC's VGS is XMCI's).
+
+Cascode bias. The cascodes' gate is the ibias pin itself: ibias flows through R_c (res_high_po,
+w 0.35 um, l 120 um, about 115 kOhm) into XMCI's drain, which is the diode's gate, so the gate
+sits 2 uA x R_c above nbias and puts XMS's drain near its saturation voltage + 0.1 V at every
+corner. The first cut's self-cascode stack with its PMOS mirror drew 2 uA of its own (6.6 uW):
+dropping it pays for the 2 uA more of I_col (power 161.3 uW at tt, 163.5 before). A 0.5 pF on
+the gate node changed nothing (the gate's coupling from col is not the tail).
 
 The mirror unit, shared with the OTA, is an nfet W = 1.5 um, L = 4 um at 2 uA (table: nfet L=4
 gm/ID=6: ID/W=1.25 uA/um). The low gm/ID keeps the sinks' noise current small (the OTA's sinks
@@ -154,12 +164,14 @@ first AZ (en + 2 us). The noise row with 0, 0.5, 1 and 2 pF: 110.9, 108.7, 107.1
 a larger C needs the sink settled later than the first AZ, or a bypass of the filter at power-up
 driven from the ctrl.
 
-ota_ol (2026-12-22, with XCF): I_col 12.03 uA at tt, ss_hot and ss_cold; compliance (I_col 1 %
-below its value at col = 1.3 V) 0.41 V at tt, 0.38 V at ss_cold, 0.47 V at ss_hot. At 12 uA, XCF
-moved settle_x12 at ss_hot from 1.455 to 1.460 us and ghost_x12 from 0.575 to 0.607 mV.
+ota_ol (2026-12-23, 14 uA with R_c): I_col 14.00 uA at tt, ss_cold and ff_hot_chigh; compliance
+(I_col 1 % below its value at col = 1.3 V) 0.42 V at tt, 0.38 V at ss_cold, 0.47 V at
+ff_hot_chigh. At 12 uA (2026-12-22), XCF moved settle_x12 at ss_hot from 1.455 to 1.460 us and
+ghost_x12 from 0.575 to 0.607 mV.
 
 Ports: col (column line, the sink's drain), ibias (bench bias current in, 2 uA), nbias (the
-input diode's gate, filtered by XCF, to the OTA's mirrors), vdda (3.3 V), vss.
+input diode's gate, filtered by XCF, to the OTA's mirrors), vdda (3.3 V; no device of the cell
+draws from it now), vss.
 
 ## comp (cells/comp.spice)
 
@@ -168,7 +180,9 @@ hold the inputs while strobe = 1, a PMOS-input StrongARM and a NAND SR latch. st
 evaluates, strobe = 0 resets, and the latch holds dec through reset. dec = 1 when in+ > in-; with
 swap = 0 in+ = out and in- = vdark, with swap = 1 they are exchanged. calb = 1 (readout, cal low)
 opens both swap paths: out sees only the open gates and the wire (architecture, revisions:
-comparator load). No static path in either strobe state: the comp bench's transient average from
+comparator load), and two NMOS switches hold inp and inn on vdf, so that the held inputs come
+back to vdark's level between calibrations: left floating, they sat at 1.95 and 2.34 V from the
+bench's operating point, and cal's rise put that charge on out and C_b in the first AZ. No static path in either strobe state: the comp bench's transient average from
 0.5 us after a reset was 1.7 nA at tt and 3.8 nA at ff_hot before the tail clamp (xms), 0.59 nA
 at ss_hot and 0.23 nA at ss_cold with it. The input capacitance seen from out with calb = 0 is
 391 fF at tt (434 ss_hot, 436 ss_cold) with the estimated wire loads, mostly C_l; with calb = 1

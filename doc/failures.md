@@ -242,3 +242,54 @@ Each failure met while building the first cut: what was seen, its cause, and the
     sample at ff_hot_chigh reached 1.85 mV.** A whole-step held code on top of the 1.15 mV tail
     left; the change also leaves the specification's 0.5 us of follower settling. Fix: none
     within the specification; not adopted.
+
+## The residual with mismatch and the drawn core's review (2026-12-23)
+
+Runs are `signoff sim signoff/coltrimamp.toml BENCH --corner C` on the extracted core, or the
+named scratch run, on 2026-12-23.
+
+75. **A first search ended at code 0 and set sat in 2 of 36 mismatch samples at ff_hot_chigh**
+    (seed draw 2, samples 20007 and 20027: residual 9.70 and 8.27 mV; in 18 more the first search
+    ended 1 to 5 codes from the third). Two causes. The comparator's held inputs float outside
+    calibration; from the bench's operating point they sat at 1.95 and 2.34 V, and cal's rise put
+    their charge on out and on C_b (out 0.7 V up, vdf 0.26 V up, inside the first AZ). And the
+    first AZ began with x about 0.6 V above its AZ level (stored by the bench's az pulse while the
+    OTA's output was still at the rail of its operating point), which the AZ loop brings back at
+    only 0.2 to 0.3 V/us at ff_hot_chigh, so 2 us ended 43 mV short. Fix: comp holds inp and inn
+    on vdf while calb is high (xhp, xhn); the first AZ is 32 clocks (3.2 us; ready 22.5 to 23.7
+    us). The same draw then gave every first search within 2 codes of the third, but one sample
+    (20029) still ended search 1 at 0 from the operating-point start (its out fell at 0.2 V/us
+    through the whole first AZ, even with az held high from 0.2 us). With the supplies ramped from
+    zero (powerup_run.spice) the same sample calibrates (2.41 mV). offset_x12_mc now runs that
+    power-up order; the AZ loop's slow recovery from an output at a rail stays a stated limit
+    (review table, item D10).
+76. **The column's tail after RST opens left 1.45 mV at ff_hot_chigh.** The follower drives the
+    column with its floating gate following col (fd moves 0.63 of col) into 1 pF of line and Cin's
+    3.6 pF, and the AZ loop lets x move against col (x 0.42 of col, opposite), so the column settles
+    with tau near 88 ns and is still 121 uV above its level when az falls, 0.5 us after RST opens
+    (scratch deck without TX, 2026-12-23). Fix: I_col 14 uA (m = 7), paid for by dropping the
+    sink's own 2 uA cascode-bias branch: the cascodes' gate is now the ibias pin, 2 uA x R_c
+    (res_high_po, w 0.35, l 120) above the diode's gate. Tail 94 uV, offset_x12 1.11 mV at
+    ff_hot_chigh (was 1.57), power 161.3 uW at tt (was 163.5), compliance 0.385 V at ss_cold (was
+    0.366). Costs: ghost_x12 0.78 to 0.84 mV at ff_hot_chigh; noise_x12 +1.1 uV at ff_hot.
+77. **A 0.5 pF capacitor on the sink's cascode gate (the ibias pin, now behind R_c) changed
+    nothing** (tail 99 against 94 uV at ff_hot_chigh): the gate's coupling from col is not the
+    tail. Not adopted.
+78. **startup's sat was the raw voltage, not a bit.** `let sat = sk > vh` in `.control` is a
+    redirection in ngspice: it wrote a file named vh and set sat to sk (the corner's vddd when
+    high). Fix: `gt`.
+79. **Residual targets, attempt 1 (adopted): I_col 14 uA with the sink's bias branch dropped
+    (item 76), comparator inputs held and a 3.2 us first AZ (item 75).** offset_x12 1.11 mV at
+    ff_hot_chigh, under the 1.5 mV target at every corner; offset_x12_mc 0.07 to 2.73 mV over
+    16 seeds at tt, ss_hot and ff_hot_chigh, two samples at ff_hot_chigh over the 2.5 mV target
+    (signoff sim startup_mc, the sign-off's draw). With mismatch the residual at ff_hot_chigh is
+    +1.05 to +2.73 mV, every sample positive: the tail (+1.1 mV) on top of the held code's
+    quantisation (a step is 1.6 mV, so +-0.8 mV) and the samples' own spread.
+80. **Residual targets, attempt 2: I_col 16 uA** left 56 uV of tail at ff_hot_chigh (0.67 mV at
+    out; scratch tail deck with the first cut's bias stack, 2026-12-23), but 2 uA more costs
+    6.6 uW: about 167.9 uW at tt, 6.7 % margin against the 10 % the power row keeps. Not adopted.
+81. **Residual targets, attempt 3: the OTA at twice its current** (tail and folding sinks
+    doubled, schematic scratch at ff_hot_chigh) cut the tail from 74 to 48 uV by holding x
+    against col, for about 75 uW more. Not adopted. What is left is a shift of the calibration's
+    target by a fraction of a step (a plate smaller than Ct moved only while the comparator
+    decides): new hardware in the drawn core, left to the next drawing.
