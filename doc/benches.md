@@ -10,7 +10,8 @@ which the sign-off reads as BENCH.name.
 
 | bench | rows | prints |
 |---|---|---|
-| noise | noise_x12, noise_x12_typ | vn_in_uv, vn_amp_uv, vn_az_uv, vn_ktc_uv, vn_chan_uv, cg_uv_e, vn_e, g_x12, c_sigma_pf, c_in_pf, ron_az_kohm, n_explicit |
+| noise | noise_x12, noise_x12_typ | vn_in_uv, vn_cds_uv, vn_az_uv, vn_smp_uv, vn_ktc_uv, vn_amp_uv, vn_chan_uv, cg_uv_e, vn_e, g_x12, f_split_khz, c_sigma_pf, c_in_pf, ron_az_kohm, n_explicit |
+| noise_tran | none (a recorded run at tt) | vn_tran_uv, vn_tran_sigma_uv, n_pairs, vn_sampled_uv, vn_band_uv, vn_twice_uv, the terms by source |
 | settle | settle_x12 | t_settle_us, step_v, t_slew_us, tau_ns |
 | pm_az, pm_x2 | pm_az, pm_x2 | pm_deg, fu_mhz, t1k_db |
 | inl | inl_x12 | inl_pct, swing_v, gain |
@@ -26,40 +27,136 @@ which the sign-off reads as BENCH.name.
 | ota_ol | ota_a0_lo | a0_db_lo, a0_db_hi, gbw_mhz, pm_deg, pm_az_deg, ugf_az_mhz, fnd_over_ugf_az, i_ota_ua, vos_sys_uv, cin_inn_ff, vn_az_uv, i_col_ua, vcol_min_sat |
 | core_op | | i_core_ua, vaz_mv |
 
-**noise** (design review R8, R14) gives the input-referred temporal noise at x12 as the plan's
-Budgets section writes it, with the AZ term as the revisions after the first cut define it:
+**noise** (design review R8, R14, R17) gives the input-referred temporal noise at x12 with each
+sampled term counted once, as the plan's revisions for the column array state it:
 
-    vn_in^2 = int S_out(f) 4 sin^2(pi f T_cds) df / G^2     amplify phase, both CDS samples
-            + int S_d,az(f) / (2 pi f R_on Cin)^2 df         charge the AZ switch freezes on x
-            + k T C_Sigma / Cin^2                             the AZ switch's kT/C
+    vn_in^2 = int_1^f_c  S_out(f) 4 sin^2(pi f T_cds) df / G^2     vn_cds: below f_c, the CDS weight
+            + int_f_c^1G S_d,az(f) / (2 pi f R_on Cin)^2 df        vn_az: the AZ instant, col free
+            + int_f_c^1G S_out(f) df / G^2                         vn_smp: the ADC's sample
+            + k T C_Sigma / Cin^2                                  vn_ktc: the AZ switch's kT/C
 
-S_out is the .noise of out in the amplify phase at x12 (pixel follower and row select, column
-line, sink, OTA, switches, 1 pF), T_cds = 2.6 us, f from 1 Hz to 1 GHz, G the simulated x12 gain
-out/col at 10 kHz, T the corner's temperature. Above 1 MHz the CDS weight is taken at its mean,
-2: the .noise grid of 100 points a decade cannot follow its 385 kHz period there. When the AZ
-switch opens, x keeps the charge that has flowed through it; its current is (v(x) - v(out))/R_on,
-so the frozen charge has the spectrum S_d/(2 pi f R_on)^2, with S_d the density of v(x) - v(out)
-in the AZ configuration and the switch a noiseless R_on (its own noise is the kT/C term). v(x)
-itself is not the frozen quantity: above the AZ loop's bandwidth x follows the bank and trim
-switches' wideband noise with no charge through the switch, and the amplify term counts that noise
-in both samples; for the same reason col is held at AC ground in the AZ analysis. Nothing is read
-by a device's schematic name (R14): R_on, C_Sigma and Cin come from one 10 kHz AC test in the AZ
-phase with x and out held at their operating point (Re(Y_x) = 1/R_on, Im(Y_x) = 2 pi f C_Sigma,
-and the current into x from an AC source on col is 2 pi f Cin v(col)). Every g5v0d10v5 device
-fully on in the analysed phase (overdrive above 0.1 V, |vds| below a tenth of it, from an .op)
-gets BSIM4's charge-based thermal noise (tnoimod 0, 4kT g_ds at V_DS = 0) through altermod on its
-own model copy, since the kit's holistic model reads negative or nan there; devices in saturation
-keep the kit's model. One negative or nan point voids the figure: the deck then prints an error
-and no figure (without the explicit noise: 84 such points at ss, 3.63 V, -20 C). On the schematic
-this form gave the figure of the same formula read by device names within 0.1 % at tt, ss_hot and
-ff_hot; its R_on is 5 % higher, since the AC test sees the switch's diffusion resistance, which
-gds leaves out (signoff sim noise, 2026-12-22). The comparator hangs on out through its swap gates
-as in readout, and its devices are found by their operating point. The bench pixel is the one
-part read by name, as a bench part: vn_chan_uv, the channel's own, leaves out its follower and
-row select. x has no DC path in the amplify phase: a noiseless 1 TOhm from x to out sets its
-operating point (pole near 0.04 Hz, below the band). cg_uv_e is the pixel's conversion gain at
-col and vn_e the row in electrons at the pixel; n_explicit counts the devices given explicit
-noise in the amplify phase.
+S_out is the .noise density of out in the amplify phase at x12 (pixel follower and row select,
+column line, sink, OTA, switches, 1 pF), S_d,az that of v(x) - v(out) in the AZ configuration
+with the AZ switch a noiseless R_on and col free, T_cds = 2.6 us and f_c = 1/(2 T_cds) =
+192.3 kHz, both read from the readout timing, G the simulated x12 gain out/col at 10 kHz, T the
+corner's temperature. The deck runs .noise three times: AZ from f_c to 1 GHz (50 points a
+decade), amplify from 1 Hz to f_c and from f_c to 1 GHz (100 a decade), so f_c is a grid point
+of each.
+
+How the split is chosen and why nothing is counted twice. A source reaches the CDS difference
+through two instants: the charge that the AZ switch freezes on x when az falls (transfer H_a) and
+out at the ADC's sample T_cds later (H_s). Its share is int S |H_s - H_a e^(-j 2 pi f T_cds)|^2 df
+= int S (|H_s|^2 + |H_a|^2 - 2 Re(H_s H_a* e^(j 2 pi f T_cds))) df. Below f_c the AZ loop (about 4
+MHz) and the amplify loop (about 1 MHz) follow every source, H_a = H_s, and the integrand is S
+|H_s|^2 4 sin^2(pi f T_cds): the CDS weight of the amplify density, which takes each source once,
+the column's 1/f noise included. (For the OTA's own noise the AZ instant takes (C_Sigma -
+Cf)/C_Sigma = 14/15 of the sample's transfer; the unweighted remainder, (1/15)^2 of its noise below
+f_c, is about 1 uV^2 at tt (0.01 % of the row) and left out.) Above f_c the cross term turns with
+period 1/T_cds in f and the split drops it; what remains is each instant's own power once, the AZ
+analysis (col free, so the column's wideband noise frozen with the reset sample is in it) for the
+first and the amplify analysis for the second. f_c sits at the first zero of sin(2 pi f T_cds),
+where the dropped cross term, -2 int_f_c^inf S cos(2 pi f T_cds) df, is zero for a flat density;
+for a 1/f density K/f it is 2 Ci(pi) K = 0.15 K, against the K ln(f_c/1 Hz) = 12 K that counting it
+again below f_c would add. So the column's 1/f noise enters only through the CDS weight, and the
+amplify phase's white noise once, at the sample. The first cut's form did both wrong, and the
+errors nearly cancelled (design review R17): it held col at AC ground in the AZ analysis (dropping
+the column's noise at the reset sample) and weighted S_out with the CDS weight over the whole band
+(counting its white noise at both samples); it gave 109.3 uV at tt and 123.9 at ff_hot against
+108.2 and 123.0 now. R17's failing case, the AZ term with col free from 1 Hz beside S_out at both
+samples, would read 135.6 uV at tt (noise_tran's vn_twice_uv, 130.5, with kT/C).
+
+vn_amp_uv is the amplify analysis' share, vn_cds and vn_smp together, which the model bench
+reads. When the AZ switch opens, x keeps the charge that has flowed through it; its current is
+(v(x) - v(out))/R_on, so the frozen charge has the spectrum S_d/(2 pi f R_on)^2, with the switch
+a noiseless R_on (its own noise is the kT/C term). Nothing is read by a device's schematic name
+(R14): R_on, C_Sigma and Cin come from one 10 kHz AC test in the AZ phase with x and out held at
+their operating point (Re(Y_x) = 1/R_on, Im(Y_x) = 2 pi f C_Sigma, and the current into x from
+an AC source on col is 2 pi f Cin v(col)). Every g5v0d10v5 device fully on in the analysed phase
+(overdrive above 0.1 V, |vds| below a tenth of it, from an .op) gets BSIM4's charge-based
+thermal noise (tnoimod 0, 4kT g_ds at V_DS = 0) through altermod on its own model copy, since
+the kit's holistic model reads negative or nan there; devices in saturation keep the kit's
+model. One negative or nan point in any of the three spectra voids the figure: the deck then
+prints an error and no figure (without the explicit noise: 84 such points at ss, 3.63 V,
+-20 C). On the schematic the first form of this deck gave the figure of the same formula read
+by device names within 0.1 % at tt, ss_hot and ff_hot; its R_on is 5 % higher, since the AC test
+sees the switch's diffusion resistance, which gds leaves out (signoff sim noise, 2026-12-22).
+The comparator hangs on out through its swap gates as in readout, and its devices are found by
+their operating point. The bench pixel is the one part read by name, as a bench part:
+vn_chan_uv, the channel's own, leaves out its follower and row select from all three spectra.
+x has no DC path in the amplify phase: a noiseless 1 TOhm from x to out sets its operating
+point (pole near 0.04 Hz, below the band). cg_uv_e is the pixel's conversion gain at col and
+vn_e the row in electrons at the pixel; n_explicit counts the devices given explicit noise in
+the amplify phase. noise_out_density.txt, the datasheet's density plot, holds out's density in
+amplify from 1 Hz to 1 GHz (the two amplify runs, f_c in both). Two elements carry nothing in
+the row's run: a 0 V source between vcm and the OTA's + input (vinp) and 0 A into the sink's
+mirror gate (inb); with `ngspice -D noise_tran` the deck also writes its three spectra (binary
+rawfiles) and the transfers from vcolac, vinp and inb for the transient check.
+
+At the five corners (`signoff sim signoff/coltrimamp.toml noise --corner C -j 2`, 2026-12-23;
+build/sim_noise5 for this form, build/sim_noise_old for the first cut's deck), uV rms at the
+input:
+
+| corner | vn_cds | vn_az | vn_smp | vn_ktc | vn_in | first cut: amplify, AZ, kT/C, vn_in |
+|---|---|---|---|---|---|---|
+| tt | 47.61 | 71.96 | 53.90 | 36.83 | 108.2 | 90.99, 48.11, 36.83, 109.3 |
+| ss_hot | 50.73 | 71.98 | 54.51 | 37.78 | 110.2 | 93.44, 49.42, 37.78, 112.3 |
+| ss_cold | 42.52 | 62.55 | 48.18 | 31.72 | 95.12 | 81.32, 41.29, 31.72, 96.56 |
+| ff_hot | 53.46 | 82.58 | 59.96 | 43.10 | 123.0 | 101.5, 56.44, 43.10, 123.9 |
+| ff_hot_chigh | 53.39 | 74.46 | 56.68 | 37.79 | 114.2 | 97.53, 50.13, 37.79, 116.0 |
+
+**noise_tran** (R17) checks the estimate once at tt against a transient run with seeded noise
+sources; scripts/noise_tran.py (a command bench, cell core, csink, comp) runs it through the
+sign-off's header and netlist: `signoff sim signoff/coltrimamp.toml noise_tran --corner tt -j 2`.
+No row reads it, so `signoff run` and CI leave it out: its 800 rows took 36 minutes on two cores,
+far over the two minutes a CI bench may take at one corner. The script
+
+- runs noise.sp with `-D noise_tran` and groups every device's contribution by where its noise
+  enters, from its name's bench part or the nets on its drain and source: the column (pixel,
+  column line, the sink's output and cascode bias, the bank and trim switches on col or a
+  capacitor plate), the sink's mirror gate nbias (its input diode and cascode) and the OTA (any
+  device on a net of xota). The comparator and the AZ switch, the rest, carry 0.01 uV. The
+  resistors, which ngspice's noise plot does not list one by one, enter as the remainder of
+  the total, on the column (its line is 600 Ohm in series with col). The groups' terms must add
+  up to the deck's own within 0.2 %, or the check fails;
+- sizes one equivalent source a group from the amplify density and the AC transfer at its
+  place: a voltage in series with col (where vcolac sits), a voltage in series with the OTA's +
+  input (vinp) and a current into nbias (inb), S_e = S_out,group / |H_amp|^2. The same source
+  through the AZ transfer gives the group's AZ term within 0.03 % for the column and nbias, and
+  5 % high for the OTA (its inner nodes), 0.5 % of the sampled power in all;
+- draws the three sources with one fixed seed (20261223) as one circular series each, shaped
+  in frequency to S_e on 2.5 ns samples over all 800 rows (2.96 ms, so from 338 Hz up), rolled
+  off above 50 MHz (fourth order) and pre-emphasised for the filesource's linear interpolation;
+- runs the bench of noise.sp through 800 readout rows as two transients of 400 rows side by
+  side, each on its half of the series: RS on, RST for 0.4 us at each row's start, az falling
+  at t0 and rising 1 ns after the ADC's sample, no TX and no charge (a dark pixel), the sources
+  on a filesource, largest step 2.5 ns;
+- takes out at each row's ADC sample, leaves out the first three rows of each run (the sink's
+  mirror filter settling), and refers the samples' spread about their mean to the input by G:
+  each sample is one CDS pair (reset level frozen when az falls, signal at the sample). A run
+  of eight rows without noise gives the dark level's own spread from row to row.
+
+The transient holds what the estimate's split approximates: the real switched AZ, the frozen
+charge, the amplify phase's settling from it and the correlation of the two instants below and
+above f_c. It does not hold the AZ switch's kT/C, which both take as the computed term, and
+vn_sampled_uv = sqrt(vn_cds^2 + vn_az^2 + vn_smp^2) is what it must match; vn_band_uv is the same
+estimate from the three equivalent sources within the generated band. The uncertainty of the
+transient figure is that of an rms from N independent Gaussian pairs, sigma/sqrt(2 (N - 1)).
+
+The run (`signoff sim signoff/coltrimamp.toml noise_tran --corner tt -j 2 --out
+build/sim_noise_tran`, 2026-12-23, 36 minutes on two cores, the core extracted): 794 pairs give
+vn_tran_uv = 100.5 uV rms, plus or minus 2.5 uV (one sigma, 2.5 %), against 101.7 uV for the
+estimate's sampled terms (vn_band_uv 101.8): 1.2 % low, half a sigma. The two runs gave
+97.8 +- 3.5 and 103.2 +- 3.7 uV; successive pairs correlate by -0.012 and pass a normality test
+(p = 0.43); without noise the dark level moved 0.28 uV from row to row. With the computed kT/C
+the transient's row is 107.0 uV against vn_in_uv 108.2. R17's failing case (the AZ term with
+col free from 1 Hz and S_out at both samples) gives 130.5 uV sampled, 135.6 with kT/C: 12 sigma
+above the transient. The first cut's form, 102.9 uV sampled at tt, also lies within one sigma:
+its two errors cancel at tt to 1 %, so the run cannot tell it from this form. What the run
+shows is that this form, whose terms follow from the split above, is right within 2.5 % at tt.
+
+Numerical settings: with the sources rolled off above 50 MHz, out at the samples of a four-row
+scratch run moved by at most 9 uV (0.7 uV at the input) between reltol 1e-3, 1e-4, 1e-5 and
+1e-6; with sources up to 200 MHz it moved by 0.17 mV, a tenth of the noise.
 
 **settle** (R1, R10) runs one readout row in the timing of R1: hard reset, AZ, then TX for 1 us,
 with the pixel's charge arriving in the last 50 ns of TX, the worst case for settling (R10), for
