@@ -21,8 +21,7 @@ module coltrim_chan #(
 
     // ---- parameters (SI units), an ideal channel until load()
     real a0      = 1.0e9;       // OTA dc gain, V/V
-    real beta    = 2.0 / 26.0;  // feedback factor at x12 (Cf / all of x)
-    real cu_cf   = 0.5;         // one Cin unit over Cf (Cu / 2 Cu)
+    real beta    = 2.0 / 26.0;  // feedback factor, Cf over all of x (the same at every gain)
     real cin_cf [0:7];          // Cin/Cf per bank setting
     real tau     = 100.0e-9;    // amplify time constant, s
     real tau_az  = 100.0e-9;    // AZ time constant, s
@@ -55,35 +54,30 @@ module coltrim_chan #(
     logic       dh_az = 1'b0;
     logic       dec   = 1'b0;
 
+    // the ideal channel: Cin = 4 Cu + 4 Cu bank0 + 8 Cu bank1 + 8 Cu bank2 over Cf = 2 Cu
     initial begin
         for (int b = 0; b < 5; b++) w[b] = 1.6e-3 * (2.0 ** b);
-        set_banks();
+        for (int k = 0; k < 8; k++) cin_cf[k] = 2.0 + 2.0 * k[0] + 4.0 * k[1] + 4.0 * k[2];
         cmp = 1'b0;
     end
 
-    // Cin = 4 Cu + 4 Cu bank0 + 8 Cu bank1 + 8 Cu bank2
-    function automatic real cin_units(input int k);
-        return 4.0 + 4.0 * k[0] + 8.0 * k[1] + 8.0 * k[2];
-    endfunction
-
-    task automatic set_banks();
-        for (int k = 0; k < 8; k++) cin_cf[k] = cu_cf * cin_units(k);
+    // the settings that the ctrl never drives, from the banks of the four fitted ones:
+    // A = 000, B = 001 - 000, C = 011 - 001, D = 111 - 011
+    task automatic fill_banks();
+        cin_cf[2] = cin_cf[3] - cin_cf[1] + cin_cf[0];
+        cin_cf[4] = cin_cf[7] - cin_cf[3] + cin_cf[0];
+        cin_cf[5] = cin_cf[7] - cin_cf[3] + cin_cf[1];
+        cin_cf[6] = cin_cf[7] - cin_cf[1] + cin_cf[0];
     endtask
 
     function automatic real now_s();
         return $realtime * 1.0e-9;
     endfunction
 
-    // beta at a bank: the parasitic share of x (trim units, Cgg, wiring) is the x12 fit's
-    function automatic real beta_at(input int k);
-        real cp_cf;
-        cp_cf = 1.0 / beta - 1.0 - cin_cf[7];
-        return 1.0 / (1.0 + cin_cf[k] + cp_cf);
-    endfunction
-
-    // gain: G = (Cin/Cf) / (1 + 1/(A0 beta)) (1 + gain_err)
+    // gain: G = (Cin/Cf) / (1 + 1/(A0 beta)) (1 + gain_err); a disabled bank keeps its plates
+    // on vcm, so all of x, and beta, is the same at every gain
     function automatic real gain(input int k);
-        return cin_cf[k] / (1.0 + 1.0 / (a0 * beta_at(k))) * (1.0 + gerr_col);
+        return cin_cf[k] / (1.0 + 1.0 / (a0 * beta)) * (1.0 + gerr_col);
     endfunction
 
     // trim: sum_b (d_b - d_az_b) w_b
@@ -164,46 +158,85 @@ module coltrim_chan #(
         cmp  <= #(t_dec * 1.0e9) dec;
     end
 
-    // ---- run-time parameters
+    // ---- run-time parameters: load() sets the names that a file holds, load_fit() needs them all
+    localparam int NPAR = 22;
+    logic [NPAR-1:0] seen = '0;
+
+    function automatic string par_name(input int i);
+        case (i)
+            0: return "a0";
+            1: return "beta";
+            2: return "cin_cf_000";
+            3: return "cin_cf_001";
+            4: return "cin_cf_011";
+            5: return "cin_cf_111";
+            6: return "tau";
+            7: return "tau_az";
+            8: return "slew";
+            9: return "v_az";
+            10: return "vos_u";
+            11: return "w0";
+            12: return "w1";
+            13: return "w2";
+            14: return "w3";
+            15: return "w4";
+            16: return "w_half";
+            17: return "vos_c";
+            18: return "sig_c";
+            19: return "sig_az";
+            20: return "sig_amp";
+            21: return "t_dec";
+            default: return "";
+        endcase
+    endfunction
+
     task automatic load(input string file);
         integer fd, n;
         string  name;
         real    val;
+        seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "coltrim_chan: cannot open %s", file);
         while (!$feof(fd)) begin
             n = $fscanf(fd, "%s %f\n", name, val);
             if (n == 2) begin
-                if      (name == "a0")         a0        = val;
-                else if (name == "beta")       beta      = val;
-                else if (name == "cu_cf")      begin cu_cf = val; set_banks(); end
-                else if (name == "cin_cf_000") cin_cf[0] = val;
-                else if (name == "cin_cf_001") cin_cf[1] = val;
-                else if (name == "cin_cf_011") cin_cf[3] = val;
-                else if (name == "cin_cf_111") cin_cf[7] = val;
-                else if (name == "tau")        tau       = val;
-                else if (name == "tau_az")     tau_az    = val;
-                else if (name == "slew")       slew      = val;
-                else if (name == "v_az")       v_az      = val;
-                else if (name == "vos_u")      vos_u     = val;
-                else if (name == "w0")         w[0]      = val;
-                else if (name == "w1")         w[1]      = val;
-                else if (name == "w2")         w[2]      = val;
-                else if (name == "w3")         w[3]      = val;
-                else if (name == "w4")         w[4]      = val;
-                else if (name == "w_half")     w_half    = val;
-                else if (name == "vos_c")      vos_c     = val;
-                else if (name == "sig_c")      sig_c     = val;
-                else if (name == "sig_az")     sig_az    = val;
-                else if (name == "sig_amp")    sig_amp   = val;
-                else if (name == "t_dec")      t_dec     = val;
+                if      (name == "a0")         begin a0 = val; seen[0] = 1'b1; end
+                else if (name == "beta")       begin beta = val; seen[1] = 1'b1; end
+                else if (name == "cin_cf_000") begin cin_cf[0] = val; seen[2] = 1'b1; end
+                else if (name == "cin_cf_001") begin cin_cf[1] = val; seen[3] = 1'b1; end
+                else if (name == "cin_cf_011") begin cin_cf[3] = val; seen[4] = 1'b1; end
+                else if (name == "cin_cf_111") begin cin_cf[7] = val; seen[5] = 1'b1; end
+                else if (name == "tau")        begin tau = val; seen[6] = 1'b1; end
+                else if (name == "tau_az")     begin tau_az = val; seen[7] = 1'b1; end
+                else if (name == "slew")       begin slew = val; seen[8] = 1'b1; end
+                else if (name == "v_az")       begin v_az = val; seen[9] = 1'b1; end
+                else if (name == "vos_u")      begin vos_u = val; seen[10] = 1'b1; end
+                else if (name == "w0")         begin w[0] = val; seen[11] = 1'b1; end
+                else if (name == "w1")         begin w[1] = val; seen[12] = 1'b1; end
+                else if (name == "w2")         begin w[2] = val; seen[13] = 1'b1; end
+                else if (name == "w3")         begin w[3] = val; seen[14] = 1'b1; end
+                else if (name == "w4")         begin w[4] = val; seen[15] = 1'b1; end
+                else if (name == "w_half")     begin w_half = val; seen[16] = 1'b1; end
+                else if (name == "vos_c")      begin vos_c = val; seen[17] = 1'b1; end
+                else if (name == "sig_c")      begin sig_c = val; seen[18] = 1'b1; end
+                else if (name == "sig_az")     begin sig_az = val; seen[19] = 1'b1; end
+                else if (name == "sig_amp")    begin sig_amp = val; seen[20] = 1'b1; end
+                else if (name == "t_dec")      begin t_dec = val; seen[21] = 1'b1; end
                 // other names: figures the model does not use
             end else if (n != -1) begin
                 void'($fgets(name, fd));            // a comment or a bad line
             end
         end
         $fclose(fd);
+        if (&seen[5:2]) fill_banks();               // all four fitted bank settings
         retarget();
+    endtask
+
+    // a fit's file: every parameter of the model, none left at the ideal channel's value
+    task automatic load_fit(input string file);
+        load(file);
+        for (int i = 0; i < NPAR; i++)
+            if (!seen[i]) $fatal(1, "coltrim_chan: %s has no %s", file, par_name(i));
     endtask
 
     // a column's own mismatch, about the loaded values

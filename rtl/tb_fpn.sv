@@ -39,7 +39,7 @@ module tb_fpn;
             real a, b, c;
             chan.t_upd = 0.0;       // the comparator reads out exactly; no refresh needed
             #1;
-            chan.load(pfile);
+            chan.load_fit(pfile);
             fd = $fopen(cfile, "r");
             if (fd == 0) $fatal(1, "tb_fpn: cannot open %s", cfile);
             for (j = 0; j <= k; j++) begin

@@ -16,10 +16,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/fpn"
 CONFIG = "signoff/coltrimamp.toml"
 CORNER = "tt"
-N_COL = 150
-N_MM = 50                 # the offset_untrimmed row's samples
-N_COMP = 20               # the comp_offset row's samples
-SEED = 2026               # the columns' draw
+N_COL = 150               # one mismatch sample and one comp sample a column, none drawn twice
+COMP_SEED = 2             # the comp bench's draw: another than the mismatch bench's (seed 1)
 NOISE_SEED = 1000         # column k's noise seed is NOISE_SEED + k
 SWING = 1.2               # V
 STEP = 1.6e-3             # V, the design's trim step
@@ -30,19 +28,38 @@ def die(msg):
     sys.exit(1)
 
 
-def signoff(bench, samples=None):
-    """One signoff sim at tt into build/fpn/BENCH; returns its folder and its wall time."""
-    out = OUT / bench
-    cmd = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", CORNER, "--out", str(out)]
+def sim_cmd(bench, samples=None, seed=None):
+    """The signoff sim command of one bench at tt into build/fpn/BENCH."""
+    cmd = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", CORNER,
+           "--out", str((OUT / bench).relative_to(ROOT))]
     if samples:
         cmd += ["--samples", str(samples)]
+    if seed is not None:
+        cmd += ["--seed", str(seed)]
+    return cmd
+
+
+def signoff(bench, samples=None, seed=None):
+    """One signoff sim at tt; returns its spec folder, its wall time and its command."""
+    cmd = sim_cmd(bench, samples, seed)
     t0 = time.monotonic()
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     dt = time.monotonic() - t0
     (OUT / f"{bench}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise ValueError(f"signoff sim {bench} exited {p.returncode}; see build/fpn/{bench}.log")
-    return out / "spec" / bench, dt
+    return OUT / bench / "spec" / bench, dt, " ".join(cmd)
+
+
+def commit():
+    """The short commit of HEAD and whether the tree differs from it (build/ is ignored)."""
+    h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                       text=True)
+    d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                       capture_output=True, text=True)
+    if h.returncode != 0 or d.returncode != 0:
+        raise ValueError("git cannot name the commit")
+    return h.stdout.strip(), bool(d.stdout.strip())
 
 
 def samples(folder, names, n):
@@ -57,19 +74,19 @@ def samples(folder, names, n):
     return np.array(rows)
 
 
-def draw(mm, comp, n_col, seed):
-    """Each column's mismatch about the samples' means: (vos_u, vos_c, gain_err), V and a fraction.
+def columns(mm, comp):
+    """Column k's mismatch about the samples' means: (vos_u, vos_c, gain_err), V and a fraction.
 
-    vos_u and the gain come from one mismatch sample (they share its devices), vos_c from a comp
-    sample drawn apart. vos_c = -trip point: the model adds vos_c to in+ - in-.
+    vos_u and the gain come from mismatch sample k (they share its devices), vos_c from comp
+    sample k of another draw; no sample serves two columns. vos_c = -trip point: the model adds
+    vos_c to in+ - in-.
     """
-    rng = np.random.default_rng(seed)
-    i = rng.integers(0, mm.shape[0], n_col)
-    j = rng.integers(0, comp.shape[0], n_col)
+    if mm.ndim != 2 or mm.shape[1] != 2 or comp.ndim != 1 or mm.shape[0] != comp.shape[0]:
+        raise ValueError(f"{mm.shape[0]} mismatch samples against {comp.shape[0]} comp samples")
     vos = (mm[:, 0] - mm[:, 0].mean()) * 1e-3
     gerr = mm[:, 1] / mm[:, 1].mean() - 1
     vosc = -(comp - comp.mean()) * 1e-3
-    return np.column_stack([vos[i], vosc[j], gerr[i]])
+    return np.column_stack([vos, vosc, gerr])
 
 
 def parse_columns(text, n_col):
@@ -147,15 +164,17 @@ def main():
                         str(ROOT / "rtl/tb_fpn.sv"), str(ROOT / "rtl/coltrim_model.sv"),
                         str(ROOT / "rtl/ctrl_icg.sv"), str(ROOT / "rtl/coltrim_ctrl.sv")],
                        check=True)
-        mdir, t_model = signoff("model")
+        rev, dirty = commit()
+        t_start = time.monotonic()
+        mdir, t_model, c_model = signoff("model")
         params = mdir / CORNER / "model_params.txt"
         if not params.exists():
             raise ValueError(f"no {params}")
-        mmdir, t_mm = signoff("mismatch", N_MM)
-        cdir, t_comp = signoff("comp", N_COMP)
-        mm = samples(mmdir, ["vos_out_mv", "gain_x12"], N_MM)
-        comp = samples(cdir, ["offset_signed_mv"], N_COMP)[:, 0]
-        cols = draw(mm, comp, N_COL, SEED)
+        mmdir, t_mm, c_mm = signoff("mismatch", N_COL)
+        cdir, t_comp, c_comp = signoff("comp", N_COL, COMP_SEED)
+        mm = samples(mmdir, ["vos_out_mv", "gain_x12"], N_COL)
+        comp = samples(cdir, ["offset_signed_mv"], N_COL)[:, 0]
+        cols = columns(mm, comp)
         cfile = OUT / "column_mismatch.txt"
         cfile.write_text("".join(f"{a:.9e} {b:.9e} {c:.9e}\n" for a, b, c in cols))
         a = run_tb(params, cfile, True)
@@ -171,24 +190,30 @@ def main():
     for k, v in s.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
     print(f"worst_after_no_noise_mv = {s0['worst_after_mv']:.4g}")
-    write_md(s, s0, p, mm, comp, (t_model, t_mm, t_comp), has_png)
+    run = {"rev": rev, "dirty": dirty, "cmds": (c_model, c_mm, c_comp),
+           "times": (t_model, t_mm, t_comp), "total": time.monotonic() - t_start}
+    write_md(s, s0, p, mm, comp, run, has_png)
 
 
-def write_md(s, s0, p, mm, comp, times, has_png):
+def write_md(s, s0, p, mm, comp, run, has_png):
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    t_model, t_mm, t_comp = times
+    t_model, t_mm, t_comp = run["times"]
+    c_model, c_mm, c_comp = run["cmds"]
+    tree = "with changes not yet committed" if run["dirty"] else "clean"
     png = ("![150 columns' offsets before and after trim](fpn_offsets.png)\n" if has_png else
            "No plot: matplotlib is not installed.\n")
-    md = f"""Generated by make fpn on {date}, corner {CORNER}; do not edit.
+    md = f"""Generated by make fpn (scripts/fpn.py) on {date}, corner {CORNER}, from commit
+{run['rev']} (work tree {tree}), run folder build/fpn, {run['total'] / 60:.0f} min; do not edit.
 
 # Column fixed-pattern noise
 
 You see 150 columns of the channel model (rtl/coltrim_model.sv), each with its own ctrl
-(rtl/coltrim_ctrl.sv), through one power-up calibration at x12 (rtl/tb_fpn.sv). Each column
-draws its untrimmed offset and its gain from one of the mismatch bench's {N_MM} samples, and its
-comparator offset from one of the comp bench's {N_COMP} samples (seed {SEED}, with replacement,
-deviations about the samples' means); each has its own frozen AZ sample at every AZ and its own
-comparator and amplify noise at every decision (seeds {NOISE_SEED} + column), design review R9.
+(rtl/coltrim_ctrl.sv), through one power-up calibration at x12 (rtl/tb_fpn.sv). Column k takes
+its untrimmed offset and its gain from sample k of the mismatch bench's {N_COL}, and its
+comparator offset from sample k of the comp bench's {N_COL} (seed {COMP_SEED}, another draw than
+the mismatch bench's), as deviations about the samples' means: 150 independent columns, no sample
+used twice. Each has its own frozen AZ sample at every AZ and its own comparator and amplify
+noise at every decision (seeds {NOISE_SEED} + column), design review R9.
 The model's other parameters are the model bench's fit at {CORNER}. Offsets are out - vdark
 without temporal noise, at the reference code (before) and at the held code (after).
 
@@ -221,13 +246,15 @@ The trim moves the offset, not the gain: the gain spread is the same before and 
 
 ## The samples
 
-| bench | samples | spread | wall time |
-|---|---|---|---|
-| mismatch (untrimmed offset, gain) | {N_MM} | {np.std(mm[:, 0], ddof=1):.3f} mV, {np.std(mm[:, 1], ddof=1) / np.mean(mm[:, 1]) * 100:.4f} % | {t_mm:.0f} s |
-| comp (comparator offset) | {N_COMP} | {np.std(comp, ddof=1):.3f} mV | {t_comp:.0f} s |
-| model (the fit) | 1 | — | {t_model:.0f} s |
+| bench | samples | spread | wall time | command |
+|---|---|---|---|---|
+| mismatch (untrimmed offset, gain) | {N_COL} | {np.std(mm[:, 0], ddof=1):.3f} mV, {np.std(mm[:, 1], ddof=1) / np.mean(mm[:, 1]) * 100:.4f} % | {t_mm:.0f} s | `{c_mm}` |
+| comp (comparator offset) | {N_COL} | {np.std(comp, ddof=1):.3f} mV | {t_comp:.0f} s | `{c_comp}` |
+| model (the fit) | 1 | — | {t_model:.0f} s | `{c_model}` |
 
-Each sign-off run uses two cores (-j 2). The per-column table is build/fpn/columns.csv.
+Each sign-off run uses two cores (-j 2). The columns run in Icarus from build/fpn/tb_fpn.vvp
+with the fit's build/fpn/model/spec/model/{CORNER}/model_params.txt and
+build/fpn/column_mismatch.txt; the per-column table is build/fpn/columns.csv.
 """
     (ROOT / "doc/fpn.md").write_text(md)
 

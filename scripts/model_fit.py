@@ -143,3 +143,41 @@ def read_wrdata(path, ncols):
     if not np.all(np.isfinite(d)):
         raise ValueError(f"{path}: a value is not a number")
     return d[:, 0], [d[:, 2 * k + 1] for k in range(ncols)]
+
+
+def peak_slope(t, v, window):
+    """The steepest |dv/dt| over `window` s (a difference across the window, on a uniform
+    resample at a tenth of it), V/s."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 10 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(t))):
+        raise ValueError("peak_slope: too few or non-finite samples")
+    g = np.arange(t[0], t[-1], window / 10)
+    if g.size < 20:
+        raise ValueError("peak_slope: the run is shorter than twice the window")
+    u = np.interp(g, t, v)
+    return float(np.max(np.abs(u[10:] - u[:-10])) / (g[10] - g[0]))
+
+
+def band_exit(t, v, t_step, frac):
+    """Time from t_step to the last exit of v from frac of its step about its final value (the
+    last sample); the step is the last value less the last one at or before t_step."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 10 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise ValueError("band_exit: too few or non-finite samples")
+    before = v[t <= t_step]
+    if before.size == 0:
+        raise ValueError("band_exit: no sample before the step")
+    vf = v[-1]
+    step = vf - before[-1]
+    if step == 0:
+        raise ValueError("band_exit: no step")
+    m = t >= t_step
+    out = np.nonzero(np.abs(v[m] - vf) > frac * abs(step))[0]
+    if out.size == 0:
+        return 0.0
+    k = out[-1] + 1
+    if k >= v[m].size - 1:
+        raise ValueError("band_exit: the step does not settle into its band")
+    return float(t[m][k] - t_step)

@@ -36,21 +36,30 @@ def test_columns_nan_fails():
         fpn.parse_columns((CASES / "model_fpn_cols_nan.txt").read_text(), 3)
 
 
-def test_draw_is_seeded_and_centred():
+def test_columns_pair_sample_k_with_sample_k():
     mm = np.array([[1.0, 12.0], [3.0, 12.0], [-1.0, 12.024]])
-    comp = np.array([2.0, -2.0])
-    a = fpn.draw(mm, comp, 200, 7)
-    b = fpn.draw(mm, comp, 200, 7)
-    assert np.array_equal(a, b)
-    # deviations about the means, in V; gain error about the mean gain
-    assert set(np.round(a[:, 0] * 1e3, 9)) <= {0.0, 2.0, -2.0}
-    assert set(np.round(a[:, 1] * 1e3, 9)) <= {-2.0, 2.0}
-    i = np.round(a[:, 0] * 1e3, 9) == -2.0
-    assert np.allclose(a[i, 2], 12.024 / 12.008 - 1)
+    comp = np.array([2.0, -2.0, 3.0])
+    a = fpn.columns(mm, comp)
+    assert a.shape == (3, 3)
+    # deviations about the means, in V, each sample once and in order
+    assert list(np.round(a[:, 0] * 1e3, 9)) == [0.0, 2.0, -2.0]
+    assert list(np.round(a[:, 1] * 1e3, 9)) == [-1.0, 3.0, -2.0]
+    assert a[2, 2] == pytest.approx(12.024 / 12.008 - 1)
 
 
-def test_draw_comparator_offset_is_minus_the_trip_point():
-    mm = np.array([[0.0, 12.0], [0.0, 12.0]])
+def test_columns_comparator_offset_is_minus_the_trip_point():
+    mm = np.array([[0.0, 12.0], [0.0, 12.0], [0.0, 12.0]])
     comp = np.array([3.0, 3.0, -6.0])          # trip points, mean 0
-    a = fpn.draw(mm, comp, 200, 3)
-    assert set(np.round(a[:, 1] * 1e3, 9)) == {-3.0, 6.0}
+    a = fpn.columns(mm, comp)
+    assert list(np.round(a[:, 1] * 1e3, 9)) == [-3.0, -3.0, 6.0]
+
+
+def test_columns_unequal_samples_fail():
+    # fewer comp samples than columns would need a draw with replacement
+    with pytest.raises(ValueError, match="3 mismatch samples against 2"):
+        fpn.columns(np.zeros((3, 2)), np.zeros(2))
+
+
+def test_commit_names_the_head():
+    rev, dirty = fpn.commit()
+    assert len(rev) >= 7 and isinstance(dirty, bool)

@@ -11,6 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench as mb  # noqa: E402
 import model_fit as mf  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -154,3 +155,92 @@ def test_equiv_tau_unsettled_fails():
     v = np.where(t < 0.5e-6, 0.9, 1.9 + 0.1 * np.sin(t * 1e7))
     with pytest.raises(ValueError):
         mf.equiv_tau(t, v, 0.5e-6)
+
+
+# ---- the model's load(): every fitted name, the banks the ctrl never drives from the fitted four
+PARAMS = {"a0": 1e9, "beta": 0.0675, "cin_cf_000": 2.002, "cin_cf_001": 4.001,
+          "cin_cf_011": 7.996, "cin_cf_111": 11.993, "tau": 1e-7, "tau_az": 5e-8, "slew": 4e6,
+          "v_az": 0.0, "vos_u": 0.0, "w0": 1.6e-3, "w1": 3.2e-3, "w2": 6.4e-3, "w3": 12.8e-3,
+          "w4": 25.6e-3, "w_half": 0.8e-3, "vos_c": 0.0, "sig_c": 0.0, "sig_az": 0.0,
+          "sig_amp": 0.0, "t_dec": 15e-9}
+
+
+@pytest.fixture(scope="module")
+def load_vvp(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    d = tmp_path_factory.mktemp("load")
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(d / "t.vvp"),
+                    str(CASES / "model_load_tb.sv"), str(ROOT / "rtl/coltrim_model.sv")],
+                   check=True)
+    return d
+
+
+def run_load(d, params):
+    f = d / "p.txt"
+    f.write_text("".join(f"{k} {v:.9e}\n" for k, v in params.items()))
+    return subprocess.run(["vvp", "-n", str(d / "t.vvp"), f"+params={f}"], capture_output=True,
+                          text=True)
+
+
+def test_load_sets_the_fitted_ratios(load_vvp):
+    p = run_load(load_vvp, PARAMS)
+    assert p.returncode == 0, p.stdout + p.stderr
+    g = {int(k): float(v) for k, v in re.findall(r"^g(\d) ([-\d.]+)$", p.stdout, re.M)}
+    assert g[0] == pytest.approx(2.002, abs=1e-5) and g[7] == pytest.approx(11.993, abs=1e-5)
+    # bank 010 is A + C: 000 + (011 - 001); 100 is A + D: 000 + (111 - 011)
+    assert g[2] == pytest.approx(2.002 + 7.996 - 4.001, abs=1e-5)
+    assert g[4] == pytest.approx(2.002 + 11.993 - 7.996, abs=1e-5)
+
+
+@pytest.mark.parametrize("name", ["cin_cf_011", "a0", "w_half"])
+def test_load_without_a_fitted_name_fails(load_vvp, name):
+    p = run_load(load_vvp, {k: v for k, v in PARAMS.items() if k != name})
+    assert p.returncode != 0 or "FATAL" in p.stdout + p.stderr
+    assert f"has no {name}" in p.stdout + p.stderr
+
+
+# ---- the bench's reads and bounds
+def test_settled_read_passes_a_flat_tail_and_fails_a_moving_one():
+    t = np.arange(0, 4e-6, 1e-9)
+    v = mf.settle(t - 1e-6, 0.9, 0.926, 1e9, 100e-9)
+    assert mb.settled(t, v, 3.99e-6) == pytest.approx(0.926, abs=1e-7)
+    with pytest.raises(ValueError, match="not settled"):
+        mb.settled(t, v, 1.9e-6)
+
+
+def test_bound_fails_outside_and_on_nan():
+    assert mb.bound("w0", 1.62e-3, 1.60e-3, 0.97, 1.03) == pytest.approx(1.0125)
+    with pytest.raises(ValueError, match="w_half"):
+        mb.bound("w_half", -0.7e-3, 0.82e-3, 0.9, 1.1)
+    with pytest.raises(ValueError, match="not a number"):
+        mb.bound("tau", float("nan"), 1e-7, 0.7, 1.3)
+
+
+def test_events_reference_col_where_az_falls():
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    col = np.array([1.8, 1.8, 1.7, 1.7, 1.6])
+    az = [(0.0, 1), (1e-6, 0), (2.5e-6, 1), (3e-6, 0)]
+    grid, text = mb.events(t, col, 4e-6, az)
+    vin = {round(float(x) * 1e9): float(v) for x, v in re.findall(r"^vin (\S+) (\S+)$", text,
+                                                                   re.M)}
+    assert vin[0] == pytest.approx(0.0) and vin[2000] == pytest.approx(-0.1)
+    # in the second AZ, and after it, against col where it falls (1.7 V)
+    assert vin[2600] == pytest.approx(0.0) and vin[4000] == pytest.approx(-0.1)
+    assert text.count("read ") == grid.size
+
+
+def test_band_exit_and_peak_slope_of_a_known_step():
+    t = np.arange(0, 3e-6, 1e-9)
+    v = mf.settle(t - 0.5e-6, 0.9, 1.9, 4e6, 100e-9)
+    assert mf.band_exit(t, v, 0.5e-6, 1e-3) == pytest.approx(
+        mf.settle_time(1.0, 4e6, 100e-9, 1e-3), abs=2e-9)
+    assert mf.peak_slope(t, v, 10e-9) == pytest.approx(4e6, rel=1e-3)
+    with pytest.raises(ValueError, match="does not settle"):
+        mf.band_exit(t[:700], v[:700], 0.5e-6, 1e-3)
+
+
+def test_rescore_of_an_unknown_name_fails(tmp_path):
+    (tmp_path / "model_params.txt").write_text("tau 1.0e-07\n")
+    with pytest.raises(ValueError, match="no fitted taux"):
+        mb.rescore(tmp_path, ["taux=1.5"])
