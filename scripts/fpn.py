@@ -17,7 +17,7 @@ OUT = ROOT / "build/fpn"
 CONFIG = "signoff/coltrimamp.toml"
 CORNER = "tt"
 N_COL = 150               # one mismatch sample and one comp sample a column, none drawn twice
-COMP_SEED = 2             # the comp bench's draw: another than the mismatch bench's (seed 1)
+COMP_SEED = 2             # the comp bench's draw (seeds 20001..): not the mismatch bench's (1..)
 NOISE_SEED = 1000         # column k's noise seed is NOISE_SEED + k
 SWING = 1.2               # V
 STEP = 1.6e-3             # V, the design's trim step
@@ -63,10 +63,14 @@ def commit():
 
 
 def samples(folder, names, n):
-    """The figures of each sample run tt_sample_1..n; a missing run or figure fails."""
+    """The figures of each sample run, in seed order (tt_sample_SEED: 1.. for the first draw,
+    20001.. for --seed 2); not exactly n runs, or a missing figure, fails."""
+    runs = sorted(folder.glob(f"{CORNER}_sample_*"), key=lambda d: int(d.name.split("_")[-1]))
+    if len(runs) != n:
+        raise ValueError(f"{len(runs)} sample runs in {folder}, expected {n}")
     rows = []
-    for k in range(1, n + 1):
-        log = folder / f"{CORNER}_sample_{k}" / "run.log"
+    for d in runs:
+        log = d / "run.log"
         if not log.exists():
             raise ValueError(f"no sample run {log}")
         f = mf.figures(log.read_text(), names)

@@ -63,3 +63,14 @@ def test_columns_unequal_samples_fail():
 def test_commit_names_the_head():
     rev, dirty = fpn.commit()
     assert len(rev) >= 7 and isinstance(dirty, bool)
+
+
+def test_samples_in_seed_order_and_counted(tmp_path):
+    for seed, v in [(20002, 2.0), (20010, 10.0), (20001, 1.0)]:
+        d = tmp_path / f"tt_sample_{seed}"
+        d.mkdir()
+        (d / "run.log").write_text(f"offset_signed_mv = {v}\n")
+    a = fpn.samples(tmp_path, ["offset_signed_mv"], 3)
+    assert list(a[:, 0]) == [1.0, 2.0, 10.0]
+    with pytest.raises(ValueError, match="3 sample runs"):
+        fpn.samples(tmp_path, ["offset_signed_mv"], 4)
