@@ -16,7 +16,8 @@ which the sign-off reads as BENCH.name.
 | pm_az, pm_x2 | pm_az, pm_x2 | pm_deg, fu_mhz, t1k_db |
 | inl | inl_x12 | inl_pct, swing_v, gain |
 | startup | offset_x12, ready | vos_res_mv, t_ready_us, code, c1 .. c4, sat, vout_dark |
-| startup_mc | offset_x12_mc | as startup |
+| startup_mc | offset_x12_mc, offset_x12_mc_target | as powerup |
+| powerup | powerup_ready, powerup_offset | vos_res_mv, t_ready_us, t_bias_en_us, code, sat, vout_dark |
 | mismatch | offset_untrimmed | vos_out_mv |
 | power | power, power_vddd, col_dark | p_active_uw, p_vdda_uw, p_vddd_uw, col_dark_v |
 | ghost | ghost_x12 | ghost_mv, vsig_v |
@@ -191,9 +192,21 @@ startup_run (below). The core's worst mismatch sample is inserted as vcm - vdark
 0.001 mV before the RST change): mean -0.394 mV, worst sample seed 14 at +3.729 mV, so vins =
 +4.124 mV (the other extreme, seed 49, lies 4.062 mV below the mean).
 
-**startup_mc** (R3, R7) is the same run with nothing inserted (vins = 0): the sign-off's
-fixed-seed samples at tt put mismatch on every device, the comparator's included, so each
-sample's residual shows whether the swapped searches remove the comparator's offset.
+**powerup** runs the channel up from zero: vdda, vddd, the references, the row driver's levels
+and ibias ramp linearly in 10 us (powerup_run, the bench part); the clock starts at the ramp's
+end, rst_n releases 0.3 us later, the timing generator's AZ (gain 11) runs from 0.2 to 0.8 us
+after the ramp, en rises 2 us after ibias is full (the least the bias rule allows), and the dark
+row starts 25.2 us after en. The core's worst sample is inserted as in startup. The deck prints
+no figure unless ready rises after en, before the row, and holds to the sample. d_cosim's bridges
+drive at the corner's vddd from the start, so in reset the shifters' inputs sit above the ramping
+vddd until the ramp ends.
+
+**startup_mc** (R3, R7) is the powerup run with nothing inserted (vins = 0): the sign-off's
+fixed-seed samples at tt, ss_hot and ff_hot_chigh put mismatch on every device, the comparator's
+included, so each sample's residual shows whether the swapped searches remove the comparator's
+offset. It runs the power-up order, not startup's operating-point start: from an operating point
+with x floating, out sits at a rail, and the AZ loop's slow return from there (0.2 to 0.3 V/us at
+ff_hot_chigh) left one first search of 36 at code 0 (doc/failures.md, item 75).
 
 **mismatch** (offset_untrimmed, R2) reads one dark readout row in the timing of R1 with the trim
 held at the reference code: the output offset out - vcm at the ADC's sample (t0 + 2.6 us) is what
