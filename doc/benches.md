@@ -92,9 +92,9 @@ the row's run: a 0 V source between vcm and the OTA's + input (vinp) and 0 A int
 mirror gate (inb); with `ngspice -D noise_tran` the deck also writes its three spectra (binary
 rawfiles) and the transfers from vcolac, vinp and inb for the transient check.
 
-At the five corners (`signoff sim signoff/coltrimamp.toml noise --corner C -j 2`, 2026-12-23;
-build/sim_noise5 for this form, build/sim_noise_old for the first cut's deck), uV rms at the
-input:
+At the five corners (`signoff sim signoff/coltrimamp.toml noise --corner
+tt,ss_hot,ss_cold,ff_hot,ff_hot_chigh -j 2`, 2026-12-23, the core extracted; the first cut's
+figures from the same command on the deck before this form), uV rms at the input:
 
 | corner | vn_cds | vn_az | vn_smp | vn_ktc | vn_in | first cut: amplify, AZ, kT/C, vn_in |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ input:
 **noise_tran** (R17) checks the estimate once at tt against a transient run with seeded noise
 sources; scripts/noise_tran.py (a command bench, cell core, csink, comp) runs it through the
 sign-off's header and netlist: `signoff sim signoff/coltrimamp.toml noise_tran --corner tt -j 2`.
-No row reads it, so `signoff run` and CI leave it out: its 800 rows took 36 minutes on two cores,
+No row reads it, so `signoff run` and CI leave it out: its 800 rows took 28 minutes on two cores,
 far over the two minutes a CI bench may take at one corner. The script
 
 - runs noise.sp with `-D noise_tran` and groups every device's contribution by where its noise
@@ -142,17 +142,17 @@ vn_sampled_uv = sqrt(vn_cds^2 + vn_az^2 + vn_smp^2) is what it must match; vn_ba
 estimate from the three equivalent sources within the generated band. The uncertainty of the
 transient figure is that of an rms from N independent Gaussian pairs, sigma/sqrt(2 (N - 1)).
 
-The run (`signoff sim signoff/coltrimamp.toml noise_tran --corner tt -j 2 --out
-build/sim_noise_tran`, 2026-12-23, 36 minutes on two cores, the core extracted): 794 pairs give
-vn_tran_uv = 100.5 uV rms, plus or minus 2.5 uV (one sigma, 2.5 %), against 101.7 uV for the
-estimate's sampled terms (vn_band_uv 101.8): 1.2 % low, half a sigma. The two runs gave
-97.8 +- 3.5 and 103.2 +- 3.7 uV; successive pairs correlate by -0.012 and pass a normality test
-(p = 0.43); without noise the dark level moved 0.28 uV from row to row. With the computed kT/C
-the transient's row is 107.0 uV against vn_in_uv 108.2. R17's failing case (the AZ term with
-col free from 1 Hz and S_out at both samples) gives 130.5 uV sampled, 135.6 with kT/C: 12 sigma
-above the transient. The first cut's form, 102.9 uV sampled at tt, also lies within one sigma:
-its two errors cancel at tt to 1 %, so the run cannot tell it from this form. What the run
-shows is that this form, whose terms follow from the split above, is right within 2.5 % at tt.
+The run (`signoff sim signoff/coltrimamp.toml noise_tran --corner tt -j 2`, 2026-12-23, 28 minutes
+on two cores, the core extracted): 794 pairs give vn_tran_uv = 100.5 uV rms, plus or minus 2.5 uV
+(one sigma, 2.5 %), against 101.7 uV for the estimate's sampled terms (vn_band_uv 101.8): 1.2 %
+low, half a sigma. The two runs gave 97.8 +- 3.5 and 103.2 +- 3.7 uV; successive pairs correlate by
+-0.012 and pass a normality test (p = 0.43); without noise the dark level moved 0.28 uV from row to
+row. With the computed kT/C the transient's row is 107.0 uV against vn_in_uv 108.2. R17's failing
+case (the AZ term with col free from 1 Hz and S_out at both samples) gives 130.5 uV sampled, 135.6
+with kT/C: 12 sigma above the transient. The first cut's form, 102.9 uV sampled at tt, also lies
+within one sigma: its two errors cancel at tt to 1 %, so the run cannot tell it from this form.
+What the run shows is that this form, whose terms follow from the split above, agrees with the time
+domain within one sigma (2.5 %) at tt.
 
 Numerical settings: with the sources rolled off above 50 MHz, out at the samples of a four-row
 scratch run moved by at most 9 uV (0.7 uV at the input) between reltol 1e-3, 1e-4, 1e-5 and
