@@ -1,4 +1,4 @@
-* ngspice start-up for decks run by hand from the project's root: the sign-off's mode
+* ngspice start-up for decks run by hand (from the root, or with SPICE_USERINIT_DIR set to it)
 set ngbehavior=hsa
 set num_threads=1
 set ng_nomodcheck

@@ -455,10 +455,11 @@ def fit(run, header, netlist):
     # ---- noise: the frozen and amplify terms
     log = ngspice(run, "noise", from_bench(ROOT / "benches/noise.sp", header, netlist))
     n = mf.figures(log, ["vn_amp_uv", "vn_az_uv", "vn_ktc_uv", "g_x12"])
-    # output-referred: the frozen sample (AZ term and kT/C) and one amplify sample (half the
-    # CDS-weighted power of the two samples that the noise row counts)
+    # output-referred: the frozen sample (AZ term and kT/C) and the amplify sample (vn_amp_uv:
+    # the CDS-weighted part below the split and the ADC's sample above it, each counted once,
+    # R17), so that sig_az^2 + sig_amp^2 is G^2 vn_in^2
     p["sig_az"] = n["g_x12"] * math.hypot(n["vn_az_uv"], n["vn_ktc_uv"]) * 1e-6
-    p["sig_amp"] = n["g_x12"] * n["vn_amp_uv"] / math.sqrt(2) * 1e-6
+    p["sig_amp"] = n["g_x12"] * n["vn_amp_uv"] * 1e-6
     # ---- comparator
     log = ngspice(run, "comp", from_bench(ROOT / "benches/comp.sp", header, netlist))
     c = mf.figures(log, ["offset_signed_mv", "noise_uv", "t_dec_ns"])

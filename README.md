@@ -99,12 +99,21 @@ The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 <!-- results:end -->
 
 Open items stand in signoff/pending, which CI prints; the verdict's line says which rows are
-open. The two stretch rows are missed and stay printed above; the review table's sections on
-them record three attempts each, with the best figures of those scratch runs (87.66 uV at tt, at
-the cost of settling and area; 0.79 mV for the inserted mismatch sample with az 50 ns later,
-outside the specification's timing) and why neither was adopted. The design review table, with the run that covers each finding, is doc/design_review.rst
+open. The two stretch rows of the specification are missed and stay printed above; the review
+table's sections on them record three attempts each, with the best figures of those scratch runs
+(87.66 uV at tt, at the cost of settling and area; 0.79 mV for the inserted mismatch sample with az
+50 ns later, outside the specification's timing) and why neither was adopted. The two target rows
+of the residual (offset_x12_target, 1.5 mV; offset_x12_mc_target, 2.5 mV on every mismatch
+sample) are printed the same way; doc/failures.md (items 79 to 81) records the three attempts on
+them. The design review table, with the run that covers each finding, is doc/design_review.rst
 (written by `make results` from its template); design failures and their fixes are in
 doc/failures.md.
+
+You can run a deck by hand: `signoff sim` leaves each run's deck (run.sp, with the corner's
+models, temperature and supplies) in its run folder; `cd <run folder> && SPICE_USERINIT_DIR=<the
+project's root> ngspice -b run.sp` reads the project's .spiceinit, which sets the sign-off's
+ngspice mode (ngbehavior=hsa), and gives the sign-off's figure. ngspice run from the root (make
+tables) reads it by itself; every deck loads the kit through $PDK_ROOT.
 
 ## Set-up
 
