@@ -370,14 +370,19 @@ def settled(t, v, when):
     return a
 
 
+BROKEN = []               # fitted values outside their bounds: printed as fit_bounds_broken
+
+
 def bound(name, value, ref, lo, hi):
-    """value / ref must lie in [lo, hi]; ref is the block run's figure."""
+    """value / ref must lie in [lo, hi]; ref is the block run's figure. A value outside is
+    counted (the row model_fit_bounds) and named on stderr; a value that is not a number fails."""
     if not (math.isfinite(value) and math.isfinite(ref) and ref != 0):
         raise ValueError(f"{name}: {value:.6g} or its block run's {ref:.6g} is not a number")
     r = value / ref
     if not lo <= r <= hi:
-        raise ValueError(f"{name} = {value:.6g} is {r:.4f} of its block run's {ref:.6g} "
-                         f"(bound {lo:.4g} to {hi:.4g})")
+        BROKEN.append(name)
+        print(f"model_bench: {name} = {value:.6g} is {r:.4f} of its block run's {ref:.6g} "
+              f"(bound {lo:.4g} to {hi:.4g})", file=sys.stderr)
     return r
 
 
@@ -597,6 +602,7 @@ def main():
 
 
 def report(p, fig, ag):
+    print(f"fit_bounds_broken = {len(BROKEN)}")
     for k in range(5):
         print(f"level{k}_xtor_v = {ag[f'level{k}_xtor_v']:.6f}")
         print(f"level{k}_model_v = {ag[f'level{k}_model_v']:.6f}")

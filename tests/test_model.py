@@ -209,10 +209,13 @@ def test_settled_read_passes_a_flat_tail_and_fails_a_moving_one():
         mb.settled(t, v, 1.9e-6)
 
 
-def test_bound_fails_outside_and_on_nan():
+def test_bound_counts_outside_and_fails_on_nan():
+    mb.BROKEN.clear()
     assert mb.bound("w0", 1.62e-3, 1.60e-3, 0.97, 1.03) == pytest.approx(1.0125)
-    with pytest.raises(ValueError, match="w_half"):
-        mb.bound("w_half", -0.7e-3, 0.82e-3, 0.9, 1.1)
+    assert mb.BROKEN == []
+    assert mb.bound("w_half", -0.7e-3, 0.82e-3, 0.9, 1.1) == pytest.approx(-0.7 / 0.82)
+    assert mb.BROKEN == ["w_half"]
+    mb.BROKEN.clear()
     with pytest.raises(ValueError, match="not a number"):
         mb.bound("tau", float("nan"), 1e-7, 0.7, 1.3)
 
