@@ -360,22 +360,24 @@ wrdata agree_{gain}.txt v(out) v(col)
 
 # ---- reads
 def settled(t, v, when):
-    """v at `when`, which must be settled: it moved at most SETTLE_DV in SETTLE_DT before."""
+    """v at `when`, which must be settled: it moved at most SETTLE_DV in SETTLE_DT before; a read
+    that moved more is counted (the row model_fit_broken) and named on stderr."""
     a = mf.at(t, v, when)
     moved = abs(a - mf.at(t, v, when - SETTLE_DT))
     if moved > SETTLE_DV:
-        raise ValueError(f"the read at {when / US:.3f} us is not settled: out moved "
-                         f"{moved * 1e6:.2f} uV in the {SETTLE_DT / US:.1f} us before it "
-                         f"(at most {SETTLE_DV * 1e6:.0f})")
+        BROKEN.append(f"read at {when / US:.3f} us")
+        print(f"model_bench: the read at {when / US:.3f} us is not settled: out moved "
+              f"{moved * 1e6:.2f} uV in the {SETTLE_DT / US:.1f} us before it "
+              f"(at most {SETTLE_DV * 1e6:.0f})", file=sys.stderr)
     return a
 
 
-BROKEN = []               # fitted values outside their bounds: printed as fit_bounds_broken
+BROKEN = []               # fitted values outside their bounds and unsettled reads: fit_broken
 
 
 def bound(name, value, ref, lo, hi):
     """value / ref must lie in [lo, hi]; ref is the block run's figure. A value outside is
-    counted (the row model_fit_bounds) and named on stderr; a value that is not a number fails."""
+    counted (the row model_fit_broken) and named on stderr; a value that is not a number fails."""
     if not (math.isfinite(value) and math.isfinite(ref) and ref != 0):
         raise ValueError(f"{name}: {value:.6g} or its block run's {ref:.6g} is not a number")
     r = value / ref
@@ -602,7 +604,7 @@ def main():
 
 
 def report(p, fig, ag):
-    print(f"fit_bounds_broken = {len(BROKEN)}")
+    print(f"fit_broken = {len(BROKEN)}")
     for k in range(5):
         print(f"level{k}_xtor_v = {ag[f'level{k}_xtor_v']:.6f}")
         print(f"level{k}_model_v = {ag[f'level{k}_model_v']:.6f}")

@@ -205,8 +205,10 @@ def test_settled_read_passes_a_flat_tail_and_fails_a_moving_one():
     t = np.arange(0, 4e-6, 1e-9)
     v = mf.settle(t - 1e-6, 0.9, 0.926, 1e9, 100e-9)
     assert mb.settled(t, v, 3.99e-6) == pytest.approx(0.926, abs=1e-7)
-    with pytest.raises(ValueError, match="not settled"):
-        mb.settled(t, v, 1.9e-6)
+    mb.BROKEN.clear()
+    mb.settled(t, v, 1.9e-6)
+    assert len(mb.BROKEN) == 1 and mb.BROKEN[0].startswith("read at")
+    mb.BROKEN.clear()
 
 
 def test_bound_counts_outside_and_fails_on_nan():
