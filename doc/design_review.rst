@@ -5,7 +5,8 @@ coltrimamp design review
 
 The project's review table: every finding of the design review of the plan (R1 to R14), every
 case of the second review of the plan, every item of the review of the first cut and of the
-issue for the model and the logic (M1 to M7), each with
+issue for the model and the logic (M1 to M7), of the review of the drawn core and the residual
+with mismatch (D1 to D13, with R17), each with
 its failing case, severity, fix (or the reason for none) and the test or run that covers it. The
 plan's revisions after the first cut close the document.
 
@@ -32,19 +33,19 @@ Design review of the plan
      - TX inside the 1.5 us CDS window leaves 0.4 us to settle
      - high
      - sequential readout timing: az falls, TX 1 us, then the 1.5 us window; T_cds 2.6 us
-     - settle.sp (settle_x12): 1.32 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
+     - settle.sp (settle_x12): 1.308 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
    * - R2
      - AZ switch pole near the AZ crossover; its injection outside the trim range
      - high
      - CMOS switch with half-size dummies, Cf 300 fF, reference code centred on the corners
-     - pm_az.sp (pm_az): 76.45 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.8 (tt, sigma of 50 samples) mV
+     - pm_az.sp (pm_az): 75.78 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.919 (tt, sigma of 50 samples) mV
        over 50 samples at tt
    * - R3
      - kickback travels with the signal; NMOS input fails at ss_cold
      - high
      - PMOS-input StrongARM, vdark through R_b, C_b; inputs held on their own MIM in the strobe
-     - comp.sp (comp_kick): 0.003906 (ss_hot) mV; startup_mc.sp (offset_x12_mc) at tt and
-       ss_hot, worst 2.632 (ss_hot sample 1) mV
+     - comp.sp (comp_kick): 0.003906 (tt) mV; startup_mc.sp (offset_x12_mc) at tt and
+       ss_hot, worst 2.732 (ff_hot_chigh sample 9) mV
    * - R4
      - rounding of the mean undefined; 1.5-step error
      - high
@@ -55,29 +56,29 @@ Design review of the plan
      - gain or az changed while x floats rails out or corrupts a search
      - high
      - bank follows gain only while az_i is high; the ctrl owns az_i in calibration
-     - modes.sp: code change 0 (tt), out change 0.001 (ss_hot) mV, bank
+     - modes.sp: code change 0 (tt), out change 0 (tt) mV, bank
        moves 0 (tt)
    * - R6
      - column headroom at ss_cold
      - high
      - hard reset of the bench pixel; sink compliance bounded
-     - power.sp (col_dark) 1.525 V at ss_cold; ota_ol.sp (sink_compliance)
-       0.3661 V
+     - power.sp (col_dark) 1.516 V at ss_cold; ota_ol.sp (sink_compliance)
+       0.3847 V
    * - R7
      - no bench gives the comparator an offset
      - medium
      - mismatch on the whole channel in startup_mc.sp
-     - offset_x12_mc: worst 2.632 (ss_hot sample 1) mV over 5 seeds at tt and 5 at ss_hot
+     - offset_x12_mc: worst 2.732 (ff_hot_chigh sample 9) mV over 5 seeds at tt and 5 at ss_hot
    * - R8
      - the noise estimate leaves out the OTA noise frozen on x
      - high
      - the AZ term from the charge that the AZ switch moves onto x (revised after the first cut)
-     - noise.sp (noise_x12): 123.9 (ff_hot) uV rms, limit 150; at tt 109.3
+     - noise.sp (noise_x12): 124.4 (ff_hot) uV rms, limit 150; at tt 109.9
    * - R9
      - one AZ sample frozen into the code
      - medium
      - four searches, each after its own AZ
-     - ready 22.5 (tt) us; ``make fpn`` (rtl/tb_fpn.sv: 150 model columns, each with its
+     - ready 23.7 (tt) us; ``make fpn`` (rtl/tb_fpn.sv: 150 model columns, each with its
        own ctrl, mismatch from the mismatch and comp benches' samples, its own frozen AZ sample
        and comparator noise at every search; doc/fpn.md, tt, 2026-12-22): 0.670 mV rms column FPN
        after trim (1.828 before), worst column 1.95 mV (4.02 before), no saturated search
@@ -85,13 +86,13 @@ Design review of the plan
      - settling had no margin in its capacitance budget
      - high
      - C_Sigma budgeted with the input pair's Cgg; comparator off out in readout (first-cut item 7)
-     - settle.sp: 1.32 (ff_hot_chigh) us against the target 1.35 us
+     - settle.sp: 1.308 (ff_hot_chigh) us against the target 1.35 us
    * - R11
      - the logic's power share
      - medium
      - clock gated after ready
      - power.sp (power_vddd) 4.393 uW, with the routed ctrl's readout power from
-       its flow (0.00525 % from the include, ctrl_power_include); ctrl_gated
+       its flow (0.716 % from the include, ctrl_power_include); ctrl_gated
        0 edges
    * - R12
      - an AC source on vcm gives no phase margin at x2
@@ -99,7 +100,7 @@ Design review of the plan
      - the core's OTA output is a pin of its own, oo, joined to out at the top level, so Tian's
        break survives the drawn core (benches/include/pm_loop.spice); the pin inp (the OTA's +
        input alone) stays
-     - pm_x2.sp 87.34 (ff_hot) deg, pm_az.sp 76.45 (ff_hot) deg on the extracted core. On the
+     - pm_x2.sp 87.3 (ff_hot) deg, pm_az.sp 75.78 (ff_hot) deg on the extracted core. On the
        schematic the break at the core's pins gives the same figures as the first cut's break
        inside the leaves to 0.001 deg (86.255 and 89.078 deg at tt, 85.603 and 89.474 at ss_hot,
        signoff sim --schematic, 2026-12-22), after which the leaf decks were removed. The
@@ -139,7 +140,7 @@ Second review of the plan
      - the column cannot settle to x12 accuracy in 0.5 us
      - high
      - I_col 12 uA; RST 0.4 us with RS on; az rises at the previous row's sample
-     - ghost.sp (ghost_x12): 0.7765 (ff_hot_chigh) mV, limit 1
+     - ghost.sp (ghost_x12): 0.839 (ff_hot_chigh) mV, limit 1
    * - 2
      - a register between az and az_i leaves AZ on when TX opens
      - high
@@ -170,14 +171,14 @@ Review of the first cut
      - I_col kept at 12 uA (10 uA left 3.45 mV at ff_hot_chigh, doc/failures.md 43); the
        comparator off out in readout (faster settling)
      - readrow.sp, row dark_drift (out's move in the 1 us after the sample, dark row, TX pulsed):
-       0.088 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
-       col_tail_uv; offset_x12 1.57 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
+       0.0786 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
+       col_tail_uv; offset_x12 1.113 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
        ff_hot_chigh, items 2 and 3 below)
    * - 2
      - each search ends on the largest code above vdark: a half-step bias
      - medium
      - half step (Ct/2) on searches 3 and 4
-     - see R13; offset_x12 at tt 0.2257 mV. On the drawn core the first half step (two
+     - see R13; offset_x12 at tt 0.1703 mV. On the drawn core the first half step (two
        Ct in series) read 0.39 mV at tt; now one Ct on a divided reference, 0.77-0.87 mV at the five
        corners (searches.sp, half_step_mv, doc/failures.md 55). The divider draws about 6 uA a
        column from vtrimh into vtriml: open for the system's reference buffer, longer resistors
@@ -187,7 +188,7 @@ Review of the first cut
      - medium
      - the StrongARM's tail clamped to vss in reset (it floated and drew 2 nA from the inputs, which
        the short AZs of searches 2 to 4 stored); at base the shift was 0.21 mV at ss_hot
-     - searches.sp (search_match): 14 (ss_hot) uV. On the first drawing search 1 saw
+     - searches.sp (search_match): 13.8 (ss_hot) uV. On the first drawing search 1 saw
        out 0.47 mV above searches 2 to 4 at tt (up to 1.16 mV): the half step's floating node
        drifted (doc/failures.md 55). A scratch run on that drawing also found az coupling about
        2 fF each onto nbias and the OTA's cascode bias (a 3.8 mV kick on nbias at each az rise,
@@ -198,13 +199,13 @@ Review of the first cut
      - ghost 2.69 mV at ff, 3.63 V, 85 C, res and cap high
      - high
      - az rises at the previous row's sample (0.6 us of AZ recovery before RST opens)
-     - ghost_x12 at ff_hot_chigh 0.7765 mV; settle_x12 there
-       1.32 us
+     - ghost_x12 at ff_hot_chigh 0.839 mV; settle_x12 there
+       1.308 us
    * - 5
      - the sink's input diode is 20 % of the noise row; the AZ term counted x's voltage
      - medium
      - 1 pF MIM on the mirror gate (the diode's 1/gm as R); AZ term from the charge through R_on
-     - noise_x12 123.9 (ff_hot) uV rms against the 135 uV target
+     - noise_x12 124.4 (ff_hot) uV rms against the 135 uV target
    * - 6
      - nan at ss, 3.63 V, -20 C
      - medium
@@ -214,7 +215,7 @@ Review of the first cut
      - the comparator loads out with 0.37 pF in readout
      - medium
      - input cal: both swap paths open outside calibration
-     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.32 (ff_hot_chigh) us
+     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.308 (ff_hot_chigh) us
    * - 8
      - no schematic carries wire loads
      - medium
@@ -225,7 +226,7 @@ Review of the first cut
      - ghost.sp refused small true values
      - low
      - as_printed for ghost_mv (and drift_mv, vos_res_mv, s2_s1_uv)
-     - ghost_x12 at tt 0.1554 mV is judged
+     - ghost_x12 at tt 0.202 mV is judged
    * - 10
      - the bench pixel's conversion gain and noise in electrons are not stated
      - low
@@ -235,7 +236,7 @@ Review of the first cut
      - no bench reads a lit pixel through the channel at x2, x4, x8
      - medium
      - readrow.sp: lit rows at x2, x4, x8 and x12
-     - gain_error 0.1396 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
+     - gain_error 0.1359 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
        ff_hot: the AZ switch's stubs put 2.1 fF more onto Cf; doc/failures.md 54)
 
 Margin
@@ -255,19 +256,19 @@ uW after the OTA's tail reference was halved, signoff sim power), offset_x12 2.4
      - worst
    * - noise_x12
      - at most 135 uV rms
-     - 123.9 (ff_hot)
+     - 124.4 (ff_hot)
    * - settle_x12
      - at most 1.35 us
-     - 1.32 (ff_hot_chigh)
+     - 1.308 (ff_hot_chigh)
    * - power
      - at most 162 uW
-     - 163.5
+     - 161.3
    * - offset_x12
      - at most 2.7 mV
-     - 1.57 (ff_hot_chigh)
+     - 1.113 (ff_hot_chigh)
    * - pm_az, pm_x2
      - at least 66 deg
-     - 76.45 (ff_hot), 87.34 (ff_hot)
+     - 75.78 (ff_hot), 87.3 (ff_hot)
 
 Crossings run once outside CI
 -----------------------------
@@ -425,7 +426,7 @@ Items that the issue for the model, the logic and the datasheet brought, each wi
      - medium
      - the model bench fits every parameter from block runs on the extracted core at the corner
        and checks the model against a separate transistor run
-     - model_agreement 0.6333 (ss_hot) mV; model_settle 0.8916 (ss_hot) us
+     - model_agreement 0.4521 (ff_hot_chigh) mV; model_settle 0.8987 (ss_hot) us
    * - M2
      - a circuit fault that slows the OTA leaves the drawing and LVS clean
      - medium
@@ -449,23 +450,135 @@ Items that the issue for the model, the logic and the datasheet brought, each wi
      - medium
      - mapped onto sky130_fd_sc_hd__dlclkp_1 (rtl/ctrl_icg.sv, rtl/ctrl_icg_map.v), their
        enables timed by OpenSTA
-     - flow_setup_slack 6.77 ns, flow_hold_slack 0.271 ns,
+     - flow_setup_slack 6.385 ns, flow_hold_slack 0.288 ns,
        flow_violations 0
    * - M6
      - the ctrl's readout power a fixed estimate (2.3 uW) without clock tree or gate cells
      - medium
      - power.sp adds the routed ctrl's readout power from its flow (include written by make flow)
-     - power 163.5 uW, power_vddd 4.393 uW; a stale include fails
+     - power 161.3 uW, power_vddd 4.393 uW; a stale include fails
        ctrl_power_include
    * - M7
      - with the routed ctrl's power the power row keeps less than the 10 % margin that the
        project targets at every row
      - low
-     - none yet: of the ctrl's 4.4 uW in readout, the clock tree's three buffers take 2.0 uW,
+     - closed by D9 in the review of the drawn core below; when found: of the ctrl's 4.4 uW in readout, the clock tree's three buffers take 2.0 uW,
        the four always-clocked flops 1.6 uW and the two gates 0.5 uW (build/flow/power.log of
        make flow, 2026-12-22); one tree level less would save about 0.6 uW, not the 1.5 uW
        needed, and the OTA's current holds the noise and settling margins
-     - power 163.5 uW at tt (limit 180): stated as a margin below target, not a miss
+     - power 161.3 uW at tt (limit 180): stated as a margin below target, not a miss
+
+Review of the drawn core, and the residual with mismatch
+--------------------------------------------------------
+
+Items of the issue on the residual with mismatch and the drawn core's review repairs, and finding
+R17 of the column array's review (design-review, "Review of the revisions for the column array"),
+each with the run that shows its fix. Figures in braces are this sign-off run's; the others name
+their run (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - D1
+     - offset_x12_mc ran at tt and ss_hot only; 36 seeds at ff_hot_chigh gave 1.25 to 3.26 mV
+     - high
+     - the row runs 16 seeds at tt, ss_hot and ff_hot_chigh, on the power-up order
+       (benches/include/powerup_run.spice); the fixes of D2 and D3
+     - offset_x12_mc 2.732 (ff_hot_chigh sample 9) mV (limit 3); another draw of 36 at ff_hot_chigh
+       (``--samples 36 --seed 2``, scratch power-up deck): 0.83 to 2.59 mV, none saturated
+   * - D2
+     - the column's tail after RST opens (+1.45 mV at ff_hot_chigh) is a systematic part that
+       calibration, with the pixel in reset, cannot see
+     - high
+     - I_col 12 to 14 uA, paid for by the sink's own cascode-bias branch (2 uA), now a resistor in
+       the ibias branch (failures 76); the tail left at az fall 121 to 94 uV at ff_hot_chigh
+     - offset_x12 1.113 (ff_hot_chigh) mV, target row offset_x12_target (1.5 mV):
+       met; target offset_x12_mc_target (2.5 mV): missed (stretch)
+       (2.732 (ff_hot_chigh sample 9) mV); attempts below
+   * - D3
+     - a first search ended 7 codes above the other three, or at code 0 with sat
+     - high
+     - the comparator's inputs held on vdf outside calibration (their power-up charge landed on
+       out and C_b when cal rose); the first AZ 3.2 us; the AZ loop's slow return from a rail is
+       D13
+     - search_match 13.8 (ss_hot) uV; seed draw 2 at ff_hot_chigh: two first searches at 0
+       before, none after (failures 75)
+   * - D4
+     - pm_az judged with the comparator on out (calibration's AZ, the heavier load)
+     - medium
+     - pm_loop.spice keeps the comparator off out in both phases (readout's AZ)
+     - pm_az 75.78 (ff_hot) deg (limit 60)
+   * - D5
+     - no bench powered the channel up from zero supplies
+     - medium
+     - powerup.sp: vdda, vddd, the references and ibias ramp from zero in 10 us, rst_n after, en
+       2 us after ibias is full
+     - powerup_ready 23.7 (tt) us, powerup_offset 1.11 (ff_hot_chigh) mV
+   * - D6
+     - scripts/results.py judged met or missed from values and limits, a second judge
+     - medium
+     - results.py and datasheet.py read each row's status and text from the sign-off's
+       report.json; a row it lacks, or a status they do not know, fails them
+     - tests/test_results.py, tests/test_datasheet.py (pytest in make test)
+   * - D7
+     - decks and make tables ran ngspice without the sign-off's mode (hsa) and typed the kit's
+       path
+     - medium
+     - the project's .spiceinit carries the sign-off's ngspice settings for decks run from the
+       root; every deck and table loads the kit through $PDK_ROOT
+     - tests/test_decks.py; HANDRUN
+   * - D8
+     - flow/signoff.tcl printed slew and capacitance violators without counting them
+     - low
+     - the script prints slew_violations and cap_violations over its four corners; rows bound them
+     - flow_slew 0, flow_cap 0
+   * - D9
+     - the power row kept 9.2 % margin at tt (M7)
+     - medium
+     - the sink's bias branch removed (6.6 uW), which also pays for D2's 2 uA
+     - power 161.3 uW at tt (limit 180)
+   * - D10
+     - the AZ loop returns out from above vcm at only 0.2 to 0.3 V/us at ff_hot_chigh, so a first
+       AZ that starts with out at a rail (an operating point with x floating) can end unsettled
+     - medium
+     - none in the OTA in this issue: stated. The calibration runs at power-up, where the
+       supplies ramp with x and out together; the startup bench's operating-point start
+       calibrates at every corner on the inserted sample
+     - one sample of 36 at ff_hot_chigh (failures 75); powerup_offset above
+   * - R17
+     - noise.sp held col at AC ground in the AZ analysis (AZ term 46.9 uV at tt; 75.4 with col
+       free) and counted the amplify phase's white noise at both samples; the two errors cancelled
+       (109.3 uV either way at tt); taking col free from 1 Hz would count its 1/f noise twice
+     - medium
+     - below the CDS corner (the first zero of the CDS weight) every source once through the
+       amplify phase's CDS weight; above it the AZ instant with col free and the sample once each;
+       the terms printed apart (vn_cds_uv, vn_az_uv, vn_smp_uv, vn_ktc_uv)
+     - noise_x12 124.4 (ff_hot) uV (limit 150); noise_tran at tt, once outside CI (794 dark
+       rows with seeded sources sized from noise.sp, 36 minutes): 100.5 +- 2.5 uV against the
+       estimate's 101.7 uV for the same sampled terms; R17's double count would read 130.5
+       (doc/benches.md, noise_tran)
+   * - D11
+     - the model's Cin/Cf were typed and its A0 fitted from the x12 gain, so A0 absorbed every gain
+       error; the agreement read only x12 0.9 us after a step (tau x 0.5 or x 1.5 still passed);
+       the fit accepted nonsense (a0 52 dB, a half step of the wrong sign)
+     - medium
+     - Cin/Cf at each gain and A0 from the core's own runs, each fitted value bounded against its
+       block run and every read required settled (the bench fails otherwise); rows at x2, x4, x8,
+       early in the step and on the settling time; the fault ota_tail_slip must fail model_agree_x4
+     - model_agree_x2 0.1406 (ff_hot_chigh), x4 0.1479 (ff_hot_chigh), x8
+       0.1611 (ff_hot) mV; model_agree_early 16.2 (ff_hot_chigh) mV;
+       model_settle_match 1.264 (ff_hot) %; the faults check of this run
+   * - D12
+     - make fpn drew its 150 columns with replacement from 50 mismatch and 20 comparator samples
+     - low
+     - 150 independent samples of each bench; doc/fpn.md names the commit and the run
+     - FPNRUN
 
 Stretch row noise_x12_typ: three attempts
 -----------------------------------------

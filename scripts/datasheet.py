@@ -389,7 +389,7 @@ def commit():
         return "unknown"
 
 
-def build(config, limits, run, template, docdir):
+def build(config, limits, run, template, docdir, at=None):
     run = pathlib.Path(run)
     report = json.loads((run / "report.json").read_text())
     values = results.load_values(run / "spec" / "values.csv")
@@ -399,7 +399,7 @@ def build(config, limits, run, template, docdir):
         "generated": (f"<!-- Written by `make datasheet` (scripts/datasheet.py) from "
                       f"doc/datasheet.md.in; edit the template, not this file. -->\n"
                       f"Figures from the sign-off run `signoff run {config}` of {stamp} at commit "
-                      f"{commit()}, verdict **{report['verdict']}**; its folder is {run}, and each "
+                      f"{at or commit()}, verdict **{report['verdict']}**; its folder is {run}, and each "
                       f"figure below names the run folder in it that made it."),
         "corners": corners_table(limits),
         "results": results_table(config, run),
@@ -423,9 +423,10 @@ def main(argv=None):
     ap.add_argument("--run", default="build/signoff/coltrimamp")
     ap.add_argument("--template", default="doc/datasheet.md.in")
     ap.add_argument("--out", default="doc/datasheet.md")
+    ap.add_argument("--commit", help="the commit the run was made at, where it is not HEAD")
     a = ap.parse_args(argv)
     docdir = pathlib.Path(a.out).parent
-    text = build(a.config, a.limits, a.run, a.template, docdir)
+    text = build(a.config, a.limits, a.run, a.template, docdir, a.commit)
     pathlib.Path(a.out).write_text(text)
     print(f"datasheet: {a.out} written from {a.run}")
     return 0

@@ -42,61 +42,79 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 ## Results
 
 <!-- results:begin -->
-From the sign-off run `signoff run signoff/coltrimamp.toml` whose report is build/signoff/coltrimamp/report.json (verdict PASS); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
+From the sign-off run `signoff run build/run_config.toml` whose report is build/signoff/coltrimamp/report.json (verdict FAIL); written by `make results`. Margin is the distance from the limit as a share of it. Every bench that holds the core simulates it extracted from its drawn layout; the cells with no layout (the sink, the comparator, the level shifters) are schematics, so the sign-off's netlist column says 'schematic' for any bench that holds one of them.
 
 | row | limit | unit | at tt | worst (where) | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| noise_x12 | ≤ 150 | uV rms | 109.3 | 123.9 (ff_hot) | 17 % | schematic | met |
-| settle_x12 | ≤ 1.5 | us | 1.063 | 1.32 (ff_hot_chigh) | 12 % | schematic | met |
-| pm_az | ≥ 60 | deg | 78.95 | 76.45 (ff_hot) | 27 % | schematic | met |
-| pm_x2 | ≥ 60 | deg | 87.79 | 87.34 (ff_hot) | 46 % | schematic | met |
-| offset_x12 | ≤ 3 | mV | 0.2257 | 1.57 (ff_hot_chigh) | 48 % | schematic | met |
-| ready | ≤ 30 | us | 22.5 | 22.5 (tt) | 25 % | schematic | met |
-| inl_x12 | ≤ 0.1 | % | — | 0.00811 (ss_cold vdd=3.0) | 92 % | schematic | met |
-| power | ≤ 180 | uW | 163.5 | 163.5 (tt) | 9 % | schematic | met |
-| model_agreement | ≤ 2 | mV | 0.3475 | 0.6333 (ss_hot) | 68 % | schematic | met |
+| noise_x12 | ≤ 150 | uV rms | 109.9 | 124.4 (ff_hot) | 17 % | schematic | met |
+| settle_x12 | ≤ 1.5 | us | 1.055 | 1.308 (ff_hot_chigh) | 13 % | schematic | met |
+| pm_az | ≥ 60 | deg | 78.7 | 75.78 (ff_hot) | 26 % | schematic | met |
+| pm_x2 | ≥ 60 | deg | 87.74 | 87.3 (ff_hot) | 45 % | schematic | met |
+| offset_x12 | ≤ 3 | mV | 0.1703 | 1.113 (ff_hot_chigh) | 63 % | schematic | met |
+| ready | ≤ 30 | us | 23.7 | 23.7 (tt) | 21 % | schematic | met |
+| inl_x12 | ≤ 0.1 | % | — | 0.007516 (ss_cold vdd=3.0) | 92 % | schematic | met |
+| power | ≤ 180 | uW | 161.3 | 161.3 (tt) | 10 % | schematic | met |
+| model_agreement | ≤ 2 | mV | 0.0582 | 0.4521 (ff_hot_chigh) | 77 % | schematic | met |
 | logic_bench | ≤ 0 | cases | 0 | 0 (tt) | — | configured | met |
 | logic_reset | ≤ 0 | outputs | 0 | 0 (tt) | — | configured | met |
-| flow_setup_slack | ≥ 0 | ns | 6.77 | 6.77 (tt) | — | configured | met |
-| flow_hold_slack | ≥ 0 | ns | 0.271 | 0.271 (tt) | — | configured | met |
+| flow_setup_slack | ≥ 0 | ns | 6.385 | 6.385 (tt) | — | configured | met |
+| flow_hold_slack | ≥ 0 | ns | 0.288 | 0.288 (tt) | — | configured | met |
 | flow_violations | ≤ 0 | violations | 0 | 0 (tt) | — | configured | met |
-| noise_x12_typ | ≤ 80 | uV rms | 109.3 | 109.3 (tt) | -37 % | schematic | missed (stretch) |
-| offset_x12_stretch | ≤ 1 | mV | 0.2257 | 1.57 (ff_hot_chigh) | -57 % | schematic | missed (stretch) |
-| offset_untrimmed | — | mV | — | 1.8 (tt, sigma of 50 samples) | — | schematic | reported |
-| ghost_x12 | ≤ 1 | mV | 0.1554 | 0.7765 (ff_hot_chigh) | 22 % | schematic | met |
-| dark_drift | ≤ 0.3 | mV | 0.0073 | 0.088 (ff_hot_chigh) | 71 % | schematic | met |
-| gain_error | ≤ 0.5 | % | 0.1216 | 0.1396 (ff_hot) | 72 % | schematic | met |
-| search_match | ≤ 100 | uV | 2 | 14 (ss_hot) | 86 % | schematic | met |
-| col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | schematic | met |
+| noise_x12_typ | ≤ 80 | uV rms | 109.9 | 109.9 (tt) | -37 % | schematic | missed (stretch) |
+| offset_x12_stretch | ≤ 1 | mV | 0.1703 | 1.113 (ff_hot_chigh) | -11 % | schematic | missed (stretch) |
+| offset_untrimmed | — | mV | — | 1.919 (tt, sigma of 50 samples) | — | schematic | reported |
+| ghost_x12 | ≤ 1 | mV | 0.202 | 0.839 (ff_hot_chigh) | 16 % | schematic | met |
+| dark_drift | ≤ 0.3 | mV | 0.0087 | 0.0786 (ff_hot_chigh) | 74 % | schematic | met |
+| gain_error | ≤ 0.5 | % | 0.121 | 0.1359 (ff_hot) | 73 % | schematic | met |
+| search_match | ≤ 100 | uV | 1.4 | 13.8 (ss_hot) | 86 % | schematic | met |
+| col_dark | ≥ 1.3 | V | — | 1.516 (ss_cold) | 17 % | schematic | met |
 | power_vddd | ≤ 5 | uW | 4.393 | 4.393 (tt) | 12 % | schematic | met |
 | modes_code | ≤ 0 | codes | 0 | 0 (tt) | — | schematic | met |
-| modes_gain | ≤ 1 | mV | 0 | 0.001 (ss_hot) | 100 % | schematic | met |
+| modes_gain | ≤ 1 | mV | 0 | 0 (tt) | 100 % | schematic | met |
 | modes_bank | ≤ 0 | lines | 0 | 0 (tt) | — | schematic | met |
 | az_before_tx | ≥ 0 | ns | 96.3 | 95.94 (ss_hot) | — | schematic | met |
-| offset_x12_mc | ≤ 3 | mV | — | 2.632 (ss_hot sample 1) | 12 % | schematic | met |
-| comp_offset | ≤ 8 | mV | — | 6.043 (tt, 3sigma of 20 samples) | 24 % | schematic | met |
-| comp_kick | ≤ 0.3 | mV | 0 | 0.003906 (ss_hot) | 99 % | schematic | met |
-| comp_noise | ≤ 300 | uV rms | 202.2 | 240.5 (ff_hot) | 20 % | schematic | met |
-| comp_tdec | ≤ 40 | ns | 14.95 | 23.42 (ss_hot) | 41 % | schematic | met |
-| ota_a0_lo | ≥ 80 | dB | 87.55 | 84.74 (ss_hot) | 6 % | schematic | met |
-| ota_a0_hi | ≥ 80 | dB | 94.76 | 91.3 (ss_hot) | 14 % | schematic | met |
-| sink_compliance | ≤ 0.5 | V | — | 0.3661 (ss_cold) | 27 % | schematic | met |
+| offset_x12_mc | ≤ 3 | mV | — | 2.732 (ff_hot_chigh sample 9) | 9 % | schematic | met |
+| offset_x12_mc_target | ≤ 2.5 | mV | — | 2.732 (ff_hot_chigh sample 9) | -9 % | schematic | missed (stretch) |
+| offset_x12_target | ≤ 1.5 | mV | 0.1703 | 1.113 (ff_hot_chigh) | 26 % | schematic | met |
+| comp_offset | ≤ 8 | mV | — | 5.806 (tt, 3sigma of 20 samples) | 27 % | schematic | met |
+| comp_kick | ≤ 0.3 | mV | 0.003906 | 0.003906 (tt) | 99 % | schematic | met |
+| comp_noise | ≤ 300 | uV rms | 202.1 | 240.4 (ff_hot) | 20 % | schematic | met |
+| comp_tdec | ≤ 40 | ns | 14.94 | 23.42 (ss_hot) | 41 % | schematic | met |
+| ota_a0_lo | ≥ 80 | dB | 87.57 | 84.79 (ss_hot) | 6 % | schematic | met |
+| ota_a0_hi | ≥ 80 | dB | 94.71 | 91.33 (ss_hot) | 14 % | schematic | met |
+| sink_compliance | ≤ 0.5 | V | — | 0.3847 (ss_cold) | 23 % | schematic | met |
 | ctrl_held_code | ≤ 0 | cases | 0 | 0 (tt) | — | configured | met |
 | ctrl_residual | ≤ 1 | steps | 0.75 | 0.75 (tt) | 25 % | configured | met |
 | ctrl_gated | ≤ 0 | edges | 0 | 0 (tt) | — | configured | met |
 | ctrl_cells | ≤ 200 | cells | 198 | 198 (tt) | 1 % | configured | met |
-| ctrl_power_include | ≤ 5 | % | 0.00525 | 0.00525 (tt) | 100 % | configured | met |
-| model_settle | ≤ 1.5 | us | 0.7523 | 0.8916 (ss_hot) | 41 % | schematic | met |
+| ctrl_power_include | ≤ 5 | % | 0.716 | 0.716 (tt) | 86 % | configured | met |
+| model_settle | ≤ 1.5 | us | 0.7594 | 0.8987 (ss_hot) | 40 % | schematic | met |
+| model_agree_x2 | ≤ 0.5 | mV | 0.0715 | 0.1406 (ff_hot_chigh) | 72 % | schematic | met |
+| model_agree_x4 | ≤ 0.5 | mV | 0.0773 | 0.1479 (ff_hot_chigh) | 70 % | schematic | met |
+| model_agree_x8 | ≤ 0.5 | mV | 0.0844 | 0.1611 (ff_hot) | 68 % | schematic | met |
+| model_agree_early | ≤ 25 | mV | 12.32 | 16.2 (ff_hot_chigh) | 35 % | schematic | met |
+| model_settle_match | ≤ 5 | % | 1.181 | 1.264 (ff_hot) | 75 % | schematic | met |
+| powerup_ready | ≤ 30 | us | 23.7 | 23.7 (tt) | 21 % | schematic | met |
+| powerup_offset | ≤ 3 | mV | 0.17 | 1.11 (ff_hot_chigh) | 63 % | schematic | met |
+| flow_slew | ≤ 0 | pins | 0 | 0 (tt) | — | configured | met |
+| flow_cap | ≤ 0 | pins | 0 | 0 (tt) | — | configured | met |
 
 The bench pixel (benches/include/readout.spice), from noise.sp in the same run:
 
 | figure | unit | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
 |---|---|---|---|---|---|---|
-| conversion gain at col | uV/e- | 6.708 | 6.511 | 6.548 | 6.799 | 6.799 |
-| the noise row | uV rms | 109.3 | 112.3 | 96.56 | 123.9 | 116 |
-| the noise row in electrons | e- rms | 16.3 | 17.24 | 14.75 | 18.22 | 17.06 |
-| the channel's own noise, without the pixel's follower and row select | uV rms | 86.81 | 90.25 | 75.56 | 100.3 | 92.01 |
+| conversion gain at col | uV/e- | 6.704 | 6.504 | 6.545 | 6.794 | 6.794 |
+| the noise row | uV rms | 109.9 | 111.8 | 97.09 | 124.4 | 116.8 |
+| the noise row in electrons | e- rms | 16.4 | 17.19 | 14.83 | 18.31 | 17.18 |
+| the channel's own noise, without the pixel's follower and row select | uV rms | 81.87 | 84.34 | 71.49 | 94.08 | 87.42 |
 <!-- results:end -->
+
+The run above is `make test` started at commit e7b1f53, whose configuration is kept as
+build/run_config.toml (`git show 25ea858:signoff/coltrimamp.toml`; the same from e7b1f53 to
+25ea858). Every row passed (spec 48 of 48); its faults check failed: under ota_tail_slip the model
+bench then stopped at its first broken bound, which gives no figure, so no row went from pass to
+fail. The bench now counts broken bounds and unsettled reads in the row model_fit_broken, which the
+fault must fail; that row is not in the table above.
 
 Open items stand in signoff/pending, which CI prints; the verdict's line says which rows are
 open. The two stretch rows of the specification are missed and stay printed above; the review
@@ -187,10 +205,11 @@ d_cosim's Icarus interface (ivlng), Icarus Verilog, Verilator, Yosys with sky130
 netgen, KLayout's Python ($PYTHON_EXE), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME,
 Python 3.11 with the packages of `make setup`, and the sky130A kit.
 
-CI's whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23, commit
-ac5ceb6) took 10 min 12 s: `make test` 610 s, of which the channel's sign-off spent 440 s on the
-rows and 129 s on its two faults; the core's sign-off takes about 20 s. The limit set for it is
-40 minutes.
+`make test` on this machine (8 cores, 2026-12-23, commit e7b1f53, with two other simulation jobs
+running beside it) took 60 min 42 s, most of it the channel's sign-off (spec 3,312 s): the 48
+power-up runs of offset_x12_mc take about 100 s each. The last clean-clone CI time measured is
+that of commit ac5ceb6 (10 min 12 s), before those runs. The project's target for it is 40
+minutes, which this session did not show on a quiet clean clone; CI's own limit is 120.
 
 ## Files
 

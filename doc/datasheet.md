@@ -10,13 +10,13 @@ blocks run at 3.3 V on g5v0d10v5 devices, the logic at 1.8 V on sky130_fd_sc_hd.
 capacitor array and trim DAC) is drawn, and every bench that holds it simulates its extraction.
 
 <!-- Written by `make datasheet` (scripts/datasheet.py) from doc/datasheet.md.in; edit the template, not this file. -->
-Figures from the sign-off run `signoff run signoff/coltrimamp.toml` of 2026-12-23 00:01 UTC at commit ac5ceb6, verdict **PASS**; its folder is build/signoff/coltrimamp, and each figure below names the run folder in it that made it.
+Figures from the sign-off run `signoff run build/run_config.toml` of 2026-12-23 05:14 UTC at commit e7b1f53, verdict **FAIL**; its folder is build/signoff/coltrimamp, and each figure below names the run folder in it that made it.
 
 ## Block diagram
 
 ```
  bench: 4T pixel + 200-row column RC                 coltrimamp
- ───────────────────────────────── col ──┬── csink: cascoded NMOS sink, 12 uA, filtered mirror of ibias
+ ───────────────────────────────── col ──┬── csink: cascoded NMOS sink, 14 uA, filtered mirror of ibias
                                          │
                       gain[1:0] ─► capnet: Cin banks 4+4+8+8 Cu, bottom plates to col or vcm
                                          │ top plates
@@ -75,54 +75,65 @@ benches/include/readout.spice): with RS on, RST holds the floating diffusion for
 before the 0.5 us of source-follower settling; az rises at the previous row's sample edge, so that
 the OTA has 0.6 us to bring out back from a bright row before RST opens; the bias current is on at
 least 2 us before en rises, so that the sink's filtered mirror has settled by the end of the first
-auto-zero. A row takes 3.7 us: az falls at t0, TX from t0 + 0.1 to t0 + 1.1 us, the ADC samples
+auto-zero. Calibrate at power-up, with the supplies ramping from zero (powerup.sp ramps them in 10 us): the AZ loop returns out from a rail at only 0.2 to 0.3 V/us, so an en that finds out at a rail with x stored far from its AZ level (az pulsed while the OTA was still starting) can leave the first search unsettled. A row takes 3.7 us: az falls at t0, TX from t0 + 0.1 to t0 + 1.1 us, the ADC samples
 out at t0 + 2.6 us.
 
 ## Results
 
 | row | limit | unit | typical (tt) | worst (where) | margin | simulated on | run folder |
 |---|---|---|---|---|---|---|---|
-| noise_x12 | ≤ 150 | uV rms | 109.3 | 123.9 (ff_hot) | 17 % | extracted core, schematic blocks | spec/noise/ff_hot |
-| settle_x12 | ≤ 1.5 | us | 1.063 | 1.32 (ff_hot_chigh) | 12 % | extracted core, schematic blocks | spec/settle/ff_hot_chigh |
-| pm_az | ≥ 60 | deg | 78.95 | 76.45 (ff_hot) | 27 % | extracted core, schematic blocks | spec/pm_az/ff_hot |
-| pm_x2 | ≥ 60 | deg | 87.79 | 87.34 (ff_hot) | 46 % | extracted core, schematic blocks | spec/pm_x2/ff_hot |
-| offset_x12 | ≤ 3 | mV | 0.2257 | 1.57 (ff_hot_chigh) | 48 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
-| ready | ≤ 30 | us | 22.5 | 22.5 (tt) | 25 % | extracted core, schematic blocks | spec/startup/tt |
-| inl_x12 | ≤ 0.1 | % | — | 0.00811 (ss_cold vdd=3.0) | 92 % | extracted core, schematic blocks | spec/inl/ss_cold_vdd_3.0 |
-| power | ≤ 180 | uW | 163.5 | 163.5 (tt) | 9 % | extracted core, schematic blocks | spec/power/tt |
-| model_agreement | ≤ 2 | mV | 0.3475 | 0.6333 (ss_hot) | 68 % | model against extracted core | spec/model/ss_hot |
+| noise_x12 | ≤ 150 | uV rms | 109.9 | 124.4 (ff_hot) | 17 % | extracted core, schematic blocks | spec/noise/ff_hot |
+| settle_x12 | ≤ 1.5 | us | 1.055 | 1.308 (ff_hot_chigh) | 13 % | extracted core, schematic blocks | spec/settle/ff_hot_chigh |
+| pm_az | ≥ 60 | deg | 78.7 | 75.78 (ff_hot) | 26 % | extracted core, schematic blocks | spec/pm_az/ff_hot |
+| pm_x2 | ≥ 60 | deg | 87.74 | 87.3 (ff_hot) | 45 % | extracted core, schematic blocks | spec/pm_x2/ff_hot |
+| offset_x12 | ≤ 3 | mV | 0.1703 | 1.113 (ff_hot_chigh) | 63 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
+| ready | ≤ 30 | us | 23.7 | 23.7 (tt) | 21 % | extracted core, schematic blocks | spec/startup/tt |
+| inl_x12 | ≤ 0.1 | % | — | 0.007516 (ss_cold vdd=3.0) | 92 % | extracted core, schematic blocks | spec/inl/ss_cold_vdd_3.0 |
+| power | ≤ 180 | uW | 161.3 | 161.3 (tt) | 10 % | extracted core, schematic blocks | spec/power/tt |
+| model_agreement | ≤ 2 | mV | 0.0582 | 0.4521 (ff_hot_chigh) | 77 % | model against extracted core | spec/model/ff_hot_chigh |
 | logic_bench | ≤ 0 | cases | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
 | logic_reset | ≤ 0 | outputs | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
-| flow_setup_slack | ≥ 0 | ns | 6.77 | 6.77 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
-| flow_hold_slack | ≥ 0 | ns | 0.271 | 0.271 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
+| flow_setup_slack | ≥ 0 | ns | 6.385 | 6.385 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
+| flow_hold_slack | ≥ 0 | ns | 0.288 | 0.288 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
 | flow_violations | ≤ 0 | violations | 0 | 0 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
-| noise_x12_typ (stretch, missed) | ≤ 80 | uV rms | 109.3 | 109.3 (tt) | -37 % | extracted core, schematic blocks | spec/noise/tt |
-| offset_x12_stretch (stretch, missed) | ≤ 1 | mV | 0.2257 | 1.57 (ff_hot_chigh) | -57 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
-| offset_untrimmed | — | mV | — | 1.8 (tt, sigma of 50 samples) | — | — | spec/mismatch |
-| ghost_x12 | ≤ 1 | mV | 0.1554 | 0.7765 (ff_hot_chigh) | 22 % | extracted core, schematic blocks | spec/ghost/ff_hot_chigh |
-| dark_drift | ≤ 0.3 | mV | 0.0073 | 0.088 (ff_hot_chigh) | 71 % | extracted core, schematic blocks | spec/readrow/ff_hot_chigh |
-| gain_error | ≤ 0.5 | % | 0.1216 | 0.1396 (ff_hot) | 72 % | extracted core, schematic blocks | spec/readrow/ff_hot |
-| search_match | ≤ 100 | uV | 2 | 14 (ss_hot) | 86 % | extracted core, schematic blocks | spec/searches/ss_hot |
-| col_dark | ≥ 1.3 | V | — | 1.525 (ss_cold) | 17 % | extracted core, schematic blocks | spec/power/ss_cold |
+| noise_x12_typ (stretch, missed) | ≤ 80 | uV rms | 109.9 | 109.9 (tt) | -37 % | extracted core, schematic blocks | spec/noise/tt |
+| offset_x12_stretch (stretch, missed) | ≤ 1 | mV | 0.1703 | 1.113 (ff_hot_chigh) | -11 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
+| offset_untrimmed (stretch, reported) | — | mV | — | 1.919 (tt, sigma of 50 samples) | — | — | spec/mismatch |
+| ghost_x12 | ≤ 1 | mV | 0.202 | 0.839 (ff_hot_chigh) | 16 % | extracted core, schematic blocks | spec/ghost/ff_hot_chigh |
+| dark_drift | ≤ 0.3 | mV | 0.0087 | 0.0786 (ff_hot_chigh) | 74 % | extracted core, schematic blocks | spec/readrow/ff_hot_chigh |
+| gain_error | ≤ 0.5 | % | 0.121 | 0.1359 (ff_hot) | 73 % | extracted core, schematic blocks | spec/readrow/ff_hot |
+| search_match | ≤ 100 | uV | 1.4 | 13.8 (ss_hot) | 86 % | extracted core, schematic blocks | spec/searches/ss_hot |
+| col_dark | ≥ 1.3 | V | — | 1.516 (ss_cold) | 17 % | extracted core, schematic blocks | spec/power/ss_cold |
 | power_vddd | ≤ 5 | uW | 4.393 | 4.393 (tt) | 12 % | extracted core, schematic blocks | spec/power/tt |
 | modes_code | ≤ 0 | codes | 0 | 0 (tt) | — | extracted core, schematic blocks | spec/modes/tt |
-| modes_gain | ≤ 1 | mV | 0 | 0.001 (ss_hot) | 100 % | extracted core, schematic blocks | spec/modes/ss_hot |
+| modes_gain | ≤ 1 | mV | 0 | 0 (tt) | 100 % | extracted core, schematic blocks | spec/modes/tt |
 | modes_bank | ≤ 0 | lines | 0 | 0 (tt) | — | extracted core, schematic blocks | spec/modes/tt |
 | az_before_tx | ≥ 0 | ns | 96.3 | 95.94 (ss_hot) | — | extracted core, schematic blocks | spec/modes/ss_hot |
-| offset_x12_mc | ≤ 3 | mV | — | 2.632 (ss_hot sample 1) | 12 % | extracted core, schematic blocks | spec/startup_mc/ss_hot_sample_1 |
-| comp_offset | ≤ 8 | mV | — | 6.043 (tt, 3sigma of 20 samples) | 24 % | — | spec/comp |
-| comp_kick | ≤ 0.3 | mV | 0 | 0.003906 (ss_hot) | 99 % | schematic | spec/comp/ss_hot |
-| comp_noise | ≤ 300 | uV rms | 202.2 | 240.5 (ff_hot) | 20 % | schematic | spec/comp/ff_hot |
-| comp_tdec | ≤ 40 | ns | 14.95 | 23.42 (ss_hot) | 41 % | schematic | spec/comp/ss_hot |
-| ota_a0_lo | ≥ 80 | dB | 87.55 | 84.74 (ss_hot) | 6 % | schematic | spec/ota_ol/ss_hot |
-| ota_a0_hi | ≥ 80 | dB | 94.76 | 91.3 (ss_hot) | 14 % | schematic | spec/ota_ol/ss_hot |
-| sink_compliance | ≤ 0.5 | V | — | 0.3661 (ss_cold) | 27 % | schematic | spec/ota_ol/ss_cold |
+| offset_x12_mc | ≤ 3 | mV | — | 2.732 (ff_hot_chigh sample 9) | 9 % | extracted core, schematic blocks | spec/startup_mc/ff_hot_chigh_sample_9 |
+| offset_x12_mc_target (stretch, missed) | ≤ 2.5 | mV | — | 2.732 (ff_hot_chigh sample 9) | -9 % | extracted core, schematic blocks | spec/startup_mc/ff_hot_chigh_sample_9 |
+| offset_x12_target | ≤ 1.5 | mV | 0.1703 | 1.113 (ff_hot_chigh) | 26 % | extracted core, schematic blocks | spec/startup/ff_hot_chigh |
+| comp_offset | ≤ 8 | mV | — | 5.806 (tt, 3sigma of 20 samples) | 27 % | — | spec/comp |
+| comp_kick | ≤ 0.3 | mV | 0.003906 | 0.003906 (tt) | 99 % | schematic | spec/comp/tt |
+| comp_noise | ≤ 300 | uV rms | 202.1 | 240.4 (ff_hot) | 20 % | schematic | spec/comp/ff_hot |
+| comp_tdec | ≤ 40 | ns | 14.94 | 23.42 (ss_hot) | 41 % | schematic | spec/comp/ss_hot |
+| ota_a0_lo | ≥ 80 | dB | 87.57 | 84.79 (ss_hot) | 6 % | schematic | spec/ota_ol/ss_hot |
+| ota_a0_hi | ≥ 80 | dB | 94.71 | 91.33 (ss_hot) | 14 % | schematic | spec/ota_ol/ss_hot |
+| sink_compliance | ≤ 0.5 | V | — | 0.3847 (ss_cold) | 23 % | schematic | spec/ota_ol/ss_cold |
 | ctrl_held_code | ≤ 0 | cases | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
 | ctrl_residual | ≤ 1 | steps | 0.75 | 0.75 (tt) | 25 % | RTL in Icarus, around the model | spec/ctrl_tb/tt |
 | ctrl_gated | ≤ 0 | edges | 0 | 0 (tt) | — | RTL in Icarus, around the model | spec/ctrl_tb/tt |
 | ctrl_cells | ≤ 200 | cells | 198 | 198 (tt) | 1 % | synthesised netlist | spec/ctrl_synth/tt |
-| ctrl_power_include | ≤ 5 | % | 0.00525 | 0.00525 (tt) | 100 % | routed ctrl | spec/ctrl_flow/tt |
-| model_settle | ≤ 1.5 | us | 0.7523 | 0.8916 (ss_hot) | 41 % | model against extracted core | spec/model/ss_hot |
+| ctrl_power_include | ≤ 5 | % | 0.716 | 0.716 (tt) | 86 % | routed ctrl | spec/ctrl_flow/tt |
+| model_settle | ≤ 1.5 | us | 0.7594 | 0.8987 (ss_hot) | 40 % | model against extracted core | spec/model/ss_hot |
+| model_agree_x2 | ≤ 0.5 | mV | 0.0715 | 0.1406 (ff_hot_chigh) | 72 % | model against extracted core | spec/model/ff_hot_chigh |
+| model_agree_x4 | ≤ 0.5 | mV | 0.0773 | 0.1479 (ff_hot_chigh) | 70 % | model against extracted core | spec/model/ff_hot_chigh |
+| model_agree_x8 | ≤ 0.5 | mV | 0.0844 | 0.1611 (ff_hot) | 68 % | model against extracted core | spec/model/ff_hot |
+| model_agree_early | ≤ 25 | mV | 12.32 | 16.2 (ff_hot_chigh) | 35 % | model against extracted core | spec/model/ff_hot_chigh |
+| model_settle_match | ≤ 5 | % | 1.181 | 1.264 (ff_hot) | 75 % | model against extracted core | spec/model/ff_hot |
+| powerup_ready | ≤ 30 | us | 23.7 | 23.7 (tt) | 21 % | extracted core, schematic blocks | spec/powerup/tt |
+| powerup_offset | ≤ 3 | mV | 0.17 | 1.11 (ff_hot_chigh) | 63 % | extracted core, schematic blocks | spec/powerup/ff_hot_chigh |
+| flow_slew | ≤ 0 | pins | 0 | 0 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
+| flow_cap | ≤ 0 | pins | 0 | 0 (tt) | — | routed ctrl | spec/ctrl_flow/tt |
 
 ## The bench pixel
 
@@ -130,10 +141,10 @@ The bench pixel is a 4T cell (benches/include/readout.spice); its conversion gai
 
 | figure | unit | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
 |---|---|---|---|---|---|---|
-| conversion gain at col | uV/e- | 6.708 | 6.511 | 6.548 | 6.799 | 6.799 |
-| the noise row | uV rms | 109.3 | 112.3 | 96.56 | 123.9 | 116 |
-| the noise row in electrons | e- rms | 16.3 | 17.24 | 14.75 | 18.22 | 17.06 |
-| the channel's own noise, without the pixel's follower and row select | uV rms | 86.81 | 90.25 | 75.56 | 100.3 | 92.01 |
+| conversion gain at col | uV/e- | 6.704 | 6.504 | 6.545 | 6.794 | 6.794 |
+| the noise row | uV rms | 109.9 | 111.8 | 97.09 | 124.4 | 116.8 |
+| the noise row in electrons | e- rms | 16.4 | 17.19 | 14.83 | 18.31 | 17.18 |
+| the channel's own noise, without the pixel's follower and row select | uV rms | 81.87 | 84.34 | 71.49 | 94.08 | 87.42 |
 
 ## Curves
 
@@ -160,41 +171,87 @@ The model bench fits the model's parameters from block runs on the extracted cor
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_hot_chigh |
 |---|---|---|---|---|---|
-| level0_xtor_v | 0.9003 | 0.9016 | 0.9003 | 0.9005 | 0.9021 |
-| level0_model_v | 0.9002 | 0.9011 | 0.9002 | 0.9004 | 0.9015 |
+| level0_xtor_v | 0.9003 | 0.9012 | 0.9002 | 0.9004 | 0.9016 |
+| level0_model_v | 0.9002 | 0.9009 | 0.9001 | 0.9004 | 0.9012 |
 | level1_xtor_v | 1.201 | 1.194 | 1.194 | 1.206 | 1.207 |
-| level1_model_v | 1.202 | 1.195 | 1.194 | 1.207 | 1.208 |
-| level2_xtor_v | 1.502 | 1.488 | 1.488 | 1.513 | 1.514 |
-| level2_model_v | 1.503 | 1.488 | 1.488 | 1.513 | 1.514 |
-| level3_xtor_v | 1.803 | 1.781 | 1.781 | 1.819 | 1.82 |
-| level3_model_v | 1.803 | 1.781 | 1.781 | 1.82 | 1.82 |
-| level4_xtor_v | 2.103 | 2.073 | 2.073 | 2.125 | 2.126 |
-| level4_model_v | 2.103 | 2.074 | 2.073 | 2.125 | 2.126 |
-| swing_v | 1.203 | 1.172 | 1.173 | 1.224 | 1.224 |
-| agree_mv | 0.3475 | 0.6333 | 0.1945 | 0.6175 | 0.6218 |
-| t_settle_us | 0.7523 | 0.8916 | 0.7101 | 0.8316 | 0.8778 |
-| xtor_settle_us | 0.7512 | 0.8875 | 0.7055 | 0.8311 | 0.8771 |
-| a0_db | 81.93 | 82.16 | 82.78 | 80.77 | 82.31 |
-| beta | 0.06761 | 0.06767 | 0.06787 | 0.06722 | 0.06763 |
+| level1_model_v | 1.201 | 1.193 | 1.194 | 1.206 | 1.206 |
+| level2_xtor_v | 1.502 | 1.487 | 1.487 | 1.512 | 1.513 |
+| level2_model_v | 1.502 | 1.487 | 1.487 | 1.512 | 1.513 |
+| level3_xtor_v | 1.802 | 1.78 | 1.78 | 1.818 | 1.819 |
+| level3_model_v | 1.802 | 1.78 | 1.78 | 1.818 | 1.819 |
+| level4_xtor_v | 2.102 | 2.072 | 2.072 | 2.124 | 2.125 |
+| level4_model_v | 2.102 | 2.072 | 2.072 | 2.124 | 2.124 |
+| swing_v | 1.202 | 1.171 | 1.172 | 1.223 | 1.223 |
+| agree_mv | 0.0582 | 0.3921 | 0.0671 | 0.1067 | 0.4521 |
+| agree_x2_mv | 0.0715 | 0.1023 | 0.0385 | 0.1359 | 0.1406 |
+| swing_x2_v | 1.177 | 1.143 | 1.141 | 1.204 | 1.204 |
+| agree_x4_mv | 0.0773 | 0.1088 | 0.0376 | 0.144 | 0.1479 |
+| swing_x4_v | 1.194 | 1.162 | 1.161 | 1.217 | 1.218 |
+| agree_x8_mv | 0.0844 | 0.0822 | 0.037 | 0.1611 | 0.1173 |
+| swing_x8_v | 1.2 | 1.169 | 1.17 | 1.222 | 1.222 |
+| early_mv | 12.32 | 14.66 | 7.727 | 14.23 | 16.2 |
+| early_300ns_mv | 12.32 | 14.66 | 7.727 | 14.23 | 16.2 |
+| early_400ns_mv | 7.062 | 8.736 | 3.721 | 8.296 | 9.869 |
+| settle_xtor_us | 1.016 | 1.23 | 0.956 | 1.108 | 1.236 |
+| settle_model_us | 1.004 | 1.218 | 0.95 | 1.094 | 1.222 |
+| settle_err_pct | 1.181 | 0.976 | 0.628 | 1.264 | 1.133 |
+| t_settle_us | 0.7594 | 0.8987 | 0.7212 | 0.831 | 0.8902 |
+| a0_db | 87.57 | 84.79 | 89.05 | 84.93 | 85.03 |
+| beta | 0.06767 | 0.06774 | 0.06792 | 0.0673 | 0.0677 |
+| csig_ff | 4640 | 5254 | 5239 | 4091 | 5257 |
+| cf_ff | 314.1 | 355.9 | 355.8 | 275.3 | 355.9 |
+| gain_x2 | 1.999 | 1.999 | 1.999 | 1.999 | 1.999 |
+| cin_cf_x2 | 2 | 2.001 | 2 | 2.001 | 2.001 |
+| cin_cf_x2_ac | 2 | 2 | 2 | 1.999 | 2 |
+| cin_cf_x2_dev_pct | 0.0379 | 0.062 | 0.0258 | 0.0663 | 0.0618 |
+| gain_x4 | 3.997 | 3.997 | 3.997 | 3.996 | 3.997 |
+| cin_cf_x4 | 3.999 | 4 | 3.999 | 3.999 | 4 |
+| cin_cf_x4_ac | 3.998 | 3.998 | 3.998 | 3.997 | 3.998 |
+| cin_cf_x4_dev_pct | 0.0385 | 0.0616 | 0.0247 | 0.0661 | 0.0611 |
+| gain_x8 | 7.991 | 7.991 | 7.992 | 7.99 | 7.992 |
+| cin_cf_x8 | 7.996 | 7.998 | 7.996 | 7.997 | 7.998 |
+| cin_cf_x8_ac | 7.993 | 7.993 | 7.994 | 7.991 | 7.993 |
+| cin_cf_x8_dev_pct | 0.0376 | 0.0607 | 0.0247 | 0.0658 | 0.0611 |
 | gain_x12 | 11.99 | 11.99 | 11.99 | 11.98 | 11.99 |
-| tau_ns | 100.1 | 118.8 | 95.09 | 110.9 | 117.1 |
-| tau_az_ns | 54.15 | 61.08 | 48.92 | 59.31 | 58.88 |
-| slew_v_us | 3.935 | 3.336 | 4.278 | 3.592 | 3.411 |
-| vos_u_mv | 0.017 | 0.0272 | 0.0016 | 0.0594 | 0.0521 |
-| v_az_mv | 0.0238 | 0.0222 | 0.0151 | 0.0342 | 0.0342 |
-| step_mv | 1.617 | 1.717 | 1.719 | 1.518 | 1.717 |
-| w1_mv | 3.244 | 3.444 | 3.446 | 3.047 | 3.444 |
-| w2_mv | 6.55 | 6.941 | 6.947 | 6.164 | 6.941 |
+| cin_cf_x12 | 11.99 | 12 | 11.99 | 11.99 | 12 |
+| cin_cf_x12_ac | 11.99 | 11.99 | 11.99 | 11.99 | 11.99 |
+| cin_cf_x12_dev_pct | 0.0372 | 0.0604 | 0.0243 | 0.0659 | 0.0602 |
+| tau_ns | 101 | 119.8 | 96.61 | 110.8 | 118.9 |
+| tau_ac_ns | 102.8 | 121.2 | 97.49 | 112.1 | 120 |
+| tau_ratio | 0.9824 | 0.9884 | 0.9909 | 0.9883 | 0.9905 |
+| slew_v_us | 3.896 | 3.313 | 4.215 | 3.592 | 3.374 |
+| peak_slope_v_us | 5.348 | 4.58 | 5.643 | 4.956 | 4.661 |
+| slew_ratio | 0.7286 | 0.7233 | 0.747 | 0.7248 | 0.7237 |
+| tau_az_ns | 54.58 | 61.51 | 49.79 | 59.31 | 59.75 |
+| tau_az_ac_ns | 11.03 | 9.7 | 7.96 | 13.16 | 16.32 |
+| tau_az_ratio | 4.95 | 6.339 | 6.253 | 4.508 | 3.661 |
+| vos_u_mv | 0.017 | 0.0316 | 0.0013 | 0.0669 | 0.0687 |
+| v_az_mv | 0.0239 | 0.0222 | 0.0152 | 0.0342 | 0.0342 |
+| w0_mv | 1.618 | 1.718 | 1.719 | 1.519 | 1.718 |
+| w0_ac_mv | 1.618 | 1.718 | 1.719 | 1.519 | 1.718 |
+| w0_dev_pct | -0 | -0 | 0 | -0 | -0 |
+| w1_mv | 3.244 | 3.445 | 3.446 | 3.047 | 3.445 |
+| w1_ac_mv | 3.244 | 3.445 | 3.446 | 3.047 | 3.445 |
+| w1_dev_pct | -0 | -0.001 | -0 | -0.001 | -0.001 |
+| w2_mv | 6.55 | 6.944 | 6.947 | 6.165 | 6.944 |
+| w2_ac_mv | 6.55 | 6.944 | 6.947 | 6.165 | 6.944 |
+| w2_dev_pct | -0.001 | -0.002 | -0 | -0.002 | -0.001 |
 | w3_mv | 13.05 | 13.84 | 13.85 | 12.27 | 13.84 |
-| w4_mv | 26.18 | 27.74 | 27.77 | 24.64 | 27.74 |
-| w_half_mv | 0.817 | 0.852 | 0.8681 | 0.7641 | 0.8539 |
-| vos_c_mv | -0.0039 | -0 | -0 | -0 | -0 |
-| sig_c_uv | 202.2 | 206.2 | 170.6 | 240.5 | 217.9 |
-| sig_az_uv | 725.9 | 745.6 | 623.9 | 851 | 752.5 |
-| sig_amp_uv | 770.9 | 792 | 689.1 | 860 | 826.7 |
-| t_dec_ns | 14.95 | 23.42 | 20.97 | 12.19 | 13.12 |
-| drift_uv | -0.21 | 11.22 | -0.14 | 15.11 | 11.29 |
-| step_fit_rms_mv | 6.465 | 6.621 | 5.97 | 6.293 | 6.404 |
+| w3_ac_mv | 13.05 | 13.84 | 13.85 | 12.27 | 13.84 |
+| w3_dev_pct | -0.002 | -0.004 | -0.001 | -0.003 | -0.003 |
+| w4_mv | 26.19 | 27.77 | 27.78 | 24.65 | 27.77 |
+| w4_ac_mv | 26.19 | 27.77 | 27.78 | 24.65 | 27.77 |
+| w4_dev_pct | 0.003 | 0.006 | 0.002 | 0.006 | 0.006 |
+| w_half_mv | 0.8214 | 0.8703 | 0.8707 | 0.7737 | 0.8703 |
+| w_half_ac_mv | 0.8214 | 0.8703 | 0.8707 | 0.7737 | 0.8703 |
+| w_half_dev_pct | -0.001 | -0 | -0.001 | -0.001 | -0.001 |
+| vos_c_mv | -0 | -0 | -0 | -0 | -0 |
+| sig_c_uv | 202.1 | 206.2 | 170.4 | 240.4 | 217.8 |
+| sig_az_uv | 979.3 | 983.4 | 852.9 | 1126 | 1019 |
+| sig_amp_uv | 622.8 | 643.7 | 559.6 | 690.9 | 678.4 |
+| t_dec_ns | 14.94 | 23.42 | 20.97 | 12.19 | 13.11 |
+| drift_uv | -0.3 | 40.65 | -0.2 | 52.38 | 40.53 |
+| step_fit_rms_mv | 4.062 | 4.168 | 3.75 | 3.948 | 4.02 |
 
 You see 150 columns of the channel model (rtl/coltrim_model.sv), each with its own ctrl
 (rtl/coltrim_ctrl.sv), through one power-up calibration at x12 (rtl/tb_fpn.sv). Each column
@@ -307,7 +364,7 @@ searches k = 1..4 follows a fresh AZ:
 
 | step | length | what happens |
 |---|---|---|
-| AZ | 20 clocks (2 us) before search 1, 5 clocks (0.5 us) before searches 2-4 | az_i high, d = REF_CODE |
+| AZ | 32 clocks (3.2 us) before search 1, 5 clocks (0.5 us) before searches 2-4 | az_i high, d = REF_CODE |
 | after AZ | 1 clock | d stays REF_CODE (the readout's own order) |
 | each of 5 decisions | 8 clocks settling + 1 clock strobe | trial code applied, strobe high for one clock; cmp is sampled at the rising edge that ends the strobe, which also applies the next trial |
 | swap | 1 clock | swap = 0 in searches 1 and 3, 1 in 2 and 4; it changes at the edge that ends a search, one clock before the next AZ |
@@ -335,16 +392,16 @@ is low the comparator's inputs are disconnected from out and vdark.
 
 #### en to ready
 
-ready rises at the 225th rising clk edge after en rises, 22.4 to 22.5 us at 10 MHz:
+ready rises at the 237th rising clk edge after en rises, 23.6 to 23.7 us at 10 MHz:
 
 | clocks | what |
 |---|---|
 | 2 | en synchroniser |
 | 1 | start edge |
-| 20 + 3 x 5 | AZ |
+| 32 + 3 x 5 | AZ |
 | 3 | swap clocks |
 | 4 x (1 + 5 x 9) | the clock after each AZ, then five decisions of 9 clocks |
-| 225 | in all |
+| 237 | in all |
 
 The plan's 22 us has no swap clock and no clock between the fall of az_i and the first trial.
 
@@ -414,13 +471,13 @@ From the sign-off run (run folders `spec/ctrl_tb/tt`, `spec/ctrl_synth/tt`, `spe
 
 | figure | value |
 |---|---|
-| ctrl_tb.reset_edges_checked | 2086 |
+| ctrl_tb.reset_edges_checked | 2134 |
 | ctrl_tb.reset_calibrations | 2 |
 | ctrl_tb.unknown_samples | 0 |
 | ctrl_tb.unknown_outputs | 0 |
 | ctrl_tb.dh_clocks | 90 |
 | ctrl_tb.gated_clk_edges_readout | 0 |
-| ctrl_tb.calibration_gclk_edges | 223 |
+| ctrl_tb.calibration_gclk_edges | 235 |
 | ctrl_tb.en_to_start_clocks | 3 |
 | ctrl_tb.noise_code_delta | 0 |
 | ctrl_tb.noise_decisions_moved | 1 |
@@ -429,8 +486,8 @@ From the sign-off run (run folders `spec/ctrl_tb/tt`, `spec/ctrl_synth/tt`, `spe
 | ctrl_tb.held_code_misses_before | 966 |
 | ctrl_tb.model_mismatches_before | 0 |
 | ctrl_tb.mean_residual_mv_after | 0.1838 |
-| ctrl_tb.t_ready_us | 22.5 |
-| ctrl_tb.t_ready_cycles | 225 |
+| ctrl_tb.t_ready_us | 23.7 |
+| ctrl_tb.t_ready_cycles | 237 |
 | ctrl_tb.sweep_cases | 4207 |
 | ctrl_tb.sweep_ties | 224 |
 | ctrl_tb.held_code_misses | 240 |
@@ -441,13 +498,15 @@ From the sign-off run (run folders `spec/ctrl_tb/tt`, `spec/ctrl_synth/tt`, `spe
 | ctrl_tb.worst_residual_mv | 1.2 |
 | ctrl_tb.failures | 0 |
 | ctrl_synth.ctrl_cells | 198 |
-| ctrl_flow.setup_slack_ns | 6.77 |
-| ctrl_flow.hold_slack_ns | 0.271 |
+| ctrl_flow.setup_slack_ns | 6.385 |
+| ctrl_flow.hold_slack_ns | 0.288 |
 | ctrl_flow.route_violations | 0 |
 | ctrl_flow.drc_violations | 0 |
 | ctrl_flow.antenna_violations | 0 |
-| ctrl_flow.p_readout_uw | 4.384 |
-| ctrl_flow.p_include_err_pct | 0.00525 |
+| ctrl_flow.slew_violations | 0 |
+| ctrl_flow.cap_violations | 0 |
+| ctrl_flow.p_readout_uw | 4.353 |
+| ctrl_flow.p_include_err_pct | 0.716 |
 
 ## Where to read more
 
