@@ -99,7 +99,7 @@ flow:
 model: layout
 	$(SIGNOFF) sim -j 2 $(CONFIG) model --corner tt
 
-# 150 columns: the model bench's fit, the mismatch (50) and comp (20) samples, then rtl/tb_fpn.sv
+# 150 columns: the model bench's fit, 150 mismatch and 150 comp samples (one each a column), then rtl/tb_fpn.sv
 fpn: layout
 	$(PYTHON) scripts/fpn.py
 

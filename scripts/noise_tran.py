@@ -9,6 +9,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_bench  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SEED = 20261223          # the sources' draw
 ROWS = 800               # readout rows in all, in PARTS transients run side by side
@@ -195,13 +198,7 @@ def rms_err(y):
 
 def deck(path, header, netlist):
     """A bench deck with the corner's header and netlist in place of its own kit and cells."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for ln in lines[1:]:
-        if re.match(r"\s*\.lib\s", ln, re.I) or re.match(r"\s*\.include\s+cells/", ln, re.I):
-            continue
-        out.append(re.sub(r"^(\s*\.include\s+)(benches/)", rf"\g<1>{ROOT}/\g<2>", ln))
-    return "\n".join(out) + "\n"
+    return model_bench.from_bench(pathlib.Path(path), header, netlist)
 
 
 def ngspice(run, name, text, defines=()):

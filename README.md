@@ -152,7 +152,7 @@ from that run, and `make datasheet` writes doc/datasheet.md with its curves.
 | `make sim CORNER=ss TEMP=85` | every bench at one locked corner (or `CORNER=ff_hot_chigh`; an unknown corner is an error) |
 | `make startup` | the whole channel with its ctrl through d_cosim at tt: calibration, then a dark row |
 | `make model` | the model bench at tt: the fit, the model against the transistors, the model's settling |
-| `make fpn` | 150 columns through the model before and after the power-up trim: doc/fpn.md and its plot (about 12 minutes) |
+| `make fpn` | 150 columns through the model before and after the power-up trim: doc/fpn.md and its plot (about 1.5 hours on a quiet 8-core machine, estimated from a partial run) |
 | `make datasheet` | doc/datasheet.md and its curves, from the last sign-off run and the fpn record |
 | `make layout`, `make extract` | the drawn core (build/layout/core.gds, doc/core_layout.png); its extraction and LVS |
 | `make flow` | the ctrl placed and routed; renews benches/include/ctrl_power.spice and doc/ctrl_layout.png |

@@ -411,22 +411,28 @@ It prints each output found unknown with its count and `unknown_outputs = N`, th
 outputs ever unknown; it prints no figure unless both calibrations reached ready, and the make
 target fails without that line.
 
-**model** (model_agreement, model_settle; scripts/model_bench.py, a command bench) simulates the
-extracted core at the corner through the sign-off's header and netlist in four runs, fits the
-channel model's parameters from the first three, runs rtl/coltrim_model.sv in Icarus with them,
-and compares it with the fourth, a separate transistor run. The fit run drives col directly and
-gives the untrimmed offset, the AZ level, the five trim weights, the half step, the x12 gain, tau
-and slew, and the AZ time constant; noise.sp gives beta from C_Sigma and Cin, and the frozen AZ
-and amplify noise from its terms; comp.sp gives the comparator's systematic offset, its noise and
-its decision time. The agreement run drives the bench pixel as inl.sp does, five settled levels
-of out from 0.9 to 2.1 V at x12; agree_mv is the largest difference. t_settle_us is the model's
-own settling of a 1 V step at x12 to 0.1 % with the fitted tau and slew. It writes
-model_params.txt in its run folder, which make fpn reads, and exits non-zero when a simulation,
-a figure or a fit fails.
+**model** (model_agreement, model_settle, model_agree_x2, _x4, _x8, model_agree_early,
+model_settle_match, model_fit_broken; scripts/model_bench.py, a command bench) simulates the
+extracted core at the corner through the sign-off's header and netlist. Block runs: the OTA's
+open-loop gain A0 with the loop broken between oo and out, an AC run of the capacitances on x (Cin
+at each gain, Cf, C_Sigma, each trim unit) and the bandwidths of the x12 loop and the AZ loop.
+Fit runs: trim codes held 3 us each and a 1 V step held 5 us at x12, and a col-driven run at x2,
+x4 and x8; every read must have moved at most 5 uV in the 0.3 us before it. Each fitted value is
+bounded against its block run (Cin/Cf within 0.3 % of the capacitance ratio, the trim weights 1 %,
+the half step 2 % with its sign, tau 0.9 to 1.1 of the closed loop's, slew 0.6 to 0.9 of the
+step's steepest 10 ns slope, the AZ tau 0.5 to 10); a broken bound or an unsettled read is named
+on stderr and counted in fit_broken, which the row model_fit_broken bounds at 0. noise.sp gives
+the frozen AZ and amplify noise from its terms, comp.sp the comparator's offset, noise and
+decision time. The agreement runs drive the bench pixel at each gain and the model with the
+transistors' own col; at x12 a second AZ is followed by a packet of about 1 V at out, read 0.3 and
+0.4 us into the step (model_agree_early) and to its 0.1 % settling (model_settle_match).
+`python3 scripts/model_bench.py --rescore RUN tau=1.5` scores a finished run again with one fitted
+value scaled. It writes model_params.txt in its run folder, which make fpn reads, and exits
+non-zero when a simulation or a figure fails.
 
-**fpn** (`make fpn`, scripts/fpn.py and rtl/tb_fpn.sv) takes the model bench's fit at tt, the
-mismatch bench's 50 samples (untrimmed offsets and gains) and the comp bench's 20 samples
-(comparator offsets); each of 150 columns draws its own from those samples with a fixed seed, and
+**fpn** (`make fpn`, scripts/fpn.py and rtl/tb_fpn.sv) takes the model bench's fit at tt, 150
+mismatch bench samples (untrimmed offsets and gains, seeds 1 to 150) and 150 comp bench samples
+of another draw (comparator offsets, seeds 20001 to 20150); column k takes sample k of each, and
 150 ctrls run one calibration each, with each column's frozen AZ samples and comparator noise.
 tb_fpn prints a line a column (col k, its offsets, gain error, gain, out - vdark before, the held
 code, sat, out - vdark after); `+noise=0` runs the same columns without temporal noise.

@@ -293,3 +293,39 @@ named scratch run, on 2026-12-23.
     against col, for about 75 uW more. Not adopted. What is left is a shift of the calibration's
     target by a fraction of a step (a plate smaller than Ct moved only while the comparator
     decides): new hardware in the drawn core, left to the next drawing.
+82. **The noise check's sources drove the wrong nodes.** scripts/noise_tran.py wrote its source
+    columns in one order (col, mirror gate, OTA) and the deck read them in another (col, OTA
+    input, mirror gate): the OTA's volts went into nbias as amperes, and a 10-row run had not
+    ended after 10 minutes. Fix: one ordered source table, and a test that each source sits on
+    the nodes of the noise.sp element whose transfer sized it.
+83. **The noise check's out moved 0.17 mV between reltol settings.** The OTA's input-referred
+    source reached 200 MHz, which 2.5 ns steps not landing on the samples follow poorly. Fix: the
+    sources roll off above 50 MHz and the estimate in the same band is printed beside the result;
+    out then agrees within 9 uV from reltol 1e-3 to 1e-6.
+84. **ngspice's noise plot lists MOSFETs only.** The resistors (the 600 Ohm column line above all)
+    are in the total but not listed, so the device sum came up short. Fix: the remainder goes to
+    the column's source, and the check fails unless the groups add up to the deck's own terms
+    within 0.2 %.
+85. **The model's fit read unsettled outputs.** Trim codes were read 0.9 us after each change and
+    the step's final value 2 us after it; under ota_tail_slip (tail tau 315 ns) out still moved
+    up to 0.96 mV per 100 ns there, which gave a0 = 52 dB and a half step of the wrong sign. Fix:
+    every read moves at most 5 uV in the 0.3 us before it; codes held 3 us, the step 5 us.
+86. **A0 absorbed the capacitor ratio's error** (fitted from the x12 gain: 81.9 dB against the
+    OTA's 87.6). Fix: A0 from the OTA's open loop inside the core, beta and Cin/Cf from an AC run
+    of the capacitances on x.
+87. **The model's beta changed with gain.** beta_at() counted only the enabled banks, but a
+    disabled bank's plates sit on vcm and still load x. Fix: one measured beta.
+88. **The capacitance holds were shorted by the loop break's servo** (out = sx + vac with sx on
+    1 F: Cf read 0.08 fF, C_Sigma 7 pF). Fix: the servo's capacitor drops to 1 aF after the
+    open-loop run, and oo is tied to out for the holds.
+89. **The agreement's input was read inside the AZ switch's kick on col** (col 1 ns after az
+    fell), which put the model 3.9 mV low at every level. Fix: col where az's edge starts.
+90. **make fpn would have found no comparator samples:** the second draw (--seed 2) names its runs
+    tt_sample_20001 and on. Fix: the runs are found in seed order and counted.
+91. **ota_tail_slip crashed the model bench instead of failing a row.** The bench exited at its
+    first broken bound or unsettled read, so every model row had no figure and the faults check
+    counted no catch (make test at e7b1f53). Fix: broken bounds and unsettled reads are counted
+    and printed as fit_broken (row model_fit_broken, at most 0); under the fault it reads 2 to 7
+    at the five corners and model_agree_x4 1.6 to 4.0 mV (faults-only run, 2026-12-23).
+92. **The power-up deck's check printed no figure.** `<` and `>` in a `let` line of `.control` are
+    redirections, so its `ok` was never set. Fix: `gt` and `lt`, and a product for the logical and.
