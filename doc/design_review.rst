@@ -432,8 +432,8 @@ Items that the issue for the model, the logic and the datasheet brought, each wi
      - medium
      - the model's settling is a row at every corner; the fault ota_tail_slip (tail at 4 of 14
        units, drawn) must fail it
-     - the faults check of this run (1.64 us at tt under the fault, the model helper's run on a
-       patched copy, 2026-12-22)
+     - the faults check (1.64 us at tt under the fault, a run on a patched copy, 2026-12-22); the
+       fault now targets model_fit_broken (D11)
    * - M3
      - the swap's inversion of the decision dropped in the ctrl
      - high
@@ -532,7 +532,9 @@ their run (2026-12-23).
      - medium
      - the project's .spiceinit carries the sign-off's ngspice settings for decks run from the
        root; every deck and table loads the kit through $PDK_ROOT
-     - tests/test_decks.py; HANDRUN
+     - tests/test_decks.py; startup's deck at ss_hot from this run's folder, run by hand with
+       SPICE_USERINIT_DIR at the project's root: 0.5466 mV, the sign-off's 0.5466; with no
+       start-up file 0.4950 mV (2026-12-23)
    * - D8
      - flow/signoff.tcl printed slew and capacitance violators without counting them
      - low
@@ -578,7 +580,8 @@ their run (2026-12-23).
      - make fpn drew its 150 columns with replacement from 50 mismatch and 20 comparator samples
      - low
      - 150 independent samples of each bench; doc/fpn.md names the commit and the run
-     - FPNRUN
+     - not shown: make fpn (150 mismatch and 150 comparator samples) did not finish in this
+       session; doc/fpn.md is still the record of the draw with replacement (commit 9cb8512)
 
 Stretch row noise_x12_typ: three attempts
 -----------------------------------------
