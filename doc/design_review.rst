@@ -5,7 +5,7 @@ coltrimamp design review
 
 The project's review table: every finding of the design review of the plan (R1 to R14), every
 case of the second review of the plan, every item of the review of the first cut and of the
-issue for the model and the logic (M1 to M7), of the review of the drawn core and the residual
+model and the logic (M1 to M7), of the review of the drawn core and the residual
 with mismatch (D1 to D13, with R17), each with
 its failing case, severity, fix (or the reason for none) and the test or run that covers it. The
 plan's revisions after the first cut close the document.
@@ -410,7 +410,7 @@ item 3). The other rows were not run again after those changes.
 The model, the logic's verification and its place and route
 -----------------------------------------------------------
 
-Items that the issue for the model, the logic and the datasheet brought, each with its run.
+Items on the model, the logic and the datasheet, each with its run.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,7 @@ Items that the issue for the model, the logic and the datasheet brought, each wi
 Review of the drawn core, and the residual with mismatch
 --------------------------------------------------------
 
-Items of the issue on the residual with mismatch and the drawn core's review repairs, and finding
+Items on the residual with mismatch and the drawn core's review repairs, and finding
 R17 of the column array's review (design-review, "Review of the revisions for the column array"),
 each with the run that shows its fix. Figures in braces are this sign-off run's; the others name
 their run (2026-12-23).
@@ -549,7 +549,7 @@ their run (2026-12-23).
      - the AZ loop returns out from above vcm at only 0.2 to 0.3 V/us at ff_hot_chigh, so a first
        AZ that starts with out at a rail (an operating point with x floating) can end unsettled
      - medium
-     - none in the OTA in this issue: stated. The calibration runs at power-up, where the
+     - none in the OTA: stated. The calibration runs at power-up, where the
        supplies ramp with x and out together; the startup bench's operating-point start
        calibrates at every corner on the inserted sample
      - one sample of 36 at ff_hot_chigh (failures 75); powerup_offset above
@@ -580,8 +580,7 @@ their run (2026-12-23).
      - make fpn drew its 150 columns with replacement from 50 mismatch and 20 comparator samples
      - low
      - 150 independent samples of each bench; doc/fpn.md names the commit and the run
-     - not shown: make fpn (150 mismatch and 150 comparator samples) did not finish in this
-       session; doc/fpn.md is still the record of the draw with replacement (commit 9cb8512)
+     - not shown: make fpn (150 mismatch and 150 comparator samples) has not been run to its end; doc/fpn.md is still the record of the draw with replacement (commit 9cb8512)
 
 Stretch row noise_x12_typ: three attempts
 -----------------------------------------
