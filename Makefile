@@ -79,9 +79,11 @@ test: $(VVP) pytest layout
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# the README's results table and doc/design_review.rst, from the last sign-off run (make test)
+# the README's results table, doc/design_review.rst and each bench's seconds in doc/benches.md,
+# from the last sign-off run (make test)
 results:
 	$(PYTHON) scripts/results.py
+	$(PYTHON) scripts/bench_time.py --run $(RUN) --run build/signoff/core --write doc/benches.md
 
 # the drawn core: gdstk over the kit's Magic generators, then its plot (KLayout's Python)
 layout:

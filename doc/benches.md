@@ -436,3 +436,15 @@ of another draw (comparator offsets, seeds 20001 to 20150); column k takes sampl
 150 ctrls run one calibration each, with each column's frozen AZ samples and comparator noise.
 tb_fpn prints a line a column (col k, its offsets, gain error, gain, out - vdark before, the held
 code, sat, out - vdark after); `+noise=0` runs the same columns without temporal noise.
+
+## What each bench costs
+
+`make results` writes the table below from the last sign-off run (scripts/bench_time.py): each
+run folder's span, from its deck, written when the run starts, to its log, closed when it ends.
+One ngspice run is one thread, so on a machine that runs one run a core the span is the run's
+core-seconds; on a loaded machine it is more. `.ci/run` prints make test's own wall time and its
+CPU time (bash's `times` over everything that make test waited for), the figure that the
+project bounds at 3 core-hours, so that a 2-core machine finishes within CI's 120 minutes.
+
+<!-- bench-time:begin -->
+<!-- bench-time:end -->
