@@ -12,14 +12,14 @@
 
 * power-up times: supplies, references and bias ramp from zero, timing generator after them
 .param tramp = 10u
-* rst_n releases, the timing generator's AZ (gain 11 loads the bank), as startup_run after its clock
-.param trel = {tramp+300n}
+* the timing generator's AZ (gain 11 loads the bank), as startup_run after its clock
 .param taz0 = {tramp+200n}
 .param taz1 = {tramp+800n}
-* en 2 us after ibias reaches 2 uA: the least the timing generator's rule allows (bias on 2 us
-* before en)
-.param ten = {tramp+2u}
-* the dark row after ready (ready about 23.7 us after en)
+* the deck sets trel_d (rst_n's release after the ramps), ten_d (from when ready is timed: en's
+* edge or the release, the later) and the source ven; the dark row after ready (ready about
+* 23.7 us after ten)
+.param trel = {tramp+trel_d}
+.param ten = {tramp+ten_d}
 .param trd = {ten+25.2u}
 
 * ---- the channel of channel.spice, its supplies and references ramped. The ctrl's bridges
@@ -43,8 +43,7 @@ xdut vdda vddd 0 col out ibias vcm vdark vtrimh vtriml clk rst_n en az gain1 gai
 + ready code4 code3 code2 code1 code0 sat coltrimamp
 cadc out 0 1p
 
-* ---- timing generator: AZ, en, then one dark row at x12 (TX pulsed, no charge)
-ven en 0 pwl(0 0 {ten+1n} 0 {ten+2n} {vddd})
+* ---- timing generator: AZ, then one dark row at x12 (TX pulsed, no charge); en is the deck's
 vaz az 0 pwl(0 0 {taz0+1n} 0 {taz0+2n} {vddd} {taz1+1n} {vddd} {taz1+2n} 0
 + {trd+1n} 0 {trd+2n} {vddd} {trd+t0row+1n} {vddd} {trd+t0row+2n} 0)
 vg1 gain1 0 {vddd}
@@ -66,7 +65,7 @@ save v(out) v(vdark) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(sat
 run
 let trow0 = v(p_trd)[0]
 let tsm = trow0 + v(p_tsmp)[0]
-* en crosses vddd/2 1.5 ns after ten
+* en (or rst_n) crosses vddd/2 1.5 ns after ten
 let tenx = v(p_ten)[0] + 1.5e-9
 meas tran vdf find v(vddd) at=$&tsm
 let vh = vdf/2
@@ -99,6 +98,6 @@ if ok
   echo "sat = $&sat"
   echo "vout_dark = $&vout_dark"
 else
-  echo "error: ready rose at $&tr s, not between en and the row, or fell before the sample"
+  echo "error: ready rose at $&tr s, not between ten and the row, or fell before the sample"
 end
 .endc
