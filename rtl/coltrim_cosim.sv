@@ -5,10 +5,10 @@ module coltrim_cosim #(
     parameter logic [4:0] REF_CODE = 5'd16  // AZ reference code
 ) (
     input  logic [6:0]  i,
-    output logic [19:0] o
+    output logic [20:0] o
 );
 
-    logic       az_i, swap, strobe, ready, sat, dh, cal;
+    logic       az_i, swap, strobe, ready, codeh, sat, dh, cal;
     logic [4:0] d, code;
     logic [2:0] bank;
 
@@ -19,10 +19,10 @@ module coltrim_cosim #(
         .az    (i[3]),
         .gain  (i[5:4]),
         .cmp   (i[6]),
-        .az_i, .d, .bank, .swap, .strobe, .ready, .code, .sat, .dh, .cal
+        .az_i, .d, .bank, .swap, .strobe, .ready, .code, .codeh, .sat, .dh, .cal
     );
 
-    assign o = {cal, dh, sat, code, ready, strobe, swap, bank, d, az_i};   // MSB first
+    assign o = {codeh, cal, dh, sat, code, ready, strobe, swap, bank, d, az_i};   // MSB first
 
     // simulation only: each search's code, c1..c4, for the startup bench
     always @(posedge i[0])
