@@ -9,13 +9,13 @@ module tb_ctrl_reset;
 
     logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, az = 1'b0;
     logic [1:0] gain = 2'b11;
-    logic       az_i, swap, strobe, ready, sat, dh, cal, cmp;
+    logic       az_i, swap, strobe, ready, codeh, sat, dh, cal, cmp;
     logic [4:0] d, code;
     logic [2:0] bank;
 
     coltrim_ctrl #(.REF_CODE(5'(REF))) dut (
         .clk, .rst_n, .en, .az, .gain, .cmp,
-        .az_i, .d, .bank, .swap, .strobe, .ready, .code, .sat, .dh, .cal
+        .az_i, .d, .bank, .swap, .strobe, .ready, .code, .codeh, .sat, .dh, .cal
     );
 
     real vin = 0.0, vcm = 0.9, vdark = 0.9, out;
@@ -27,8 +27,9 @@ module tb_ctrl_reset;
 
     // ---------------- x and z at every clock edge after the first release ----------------
 
-    localparam int NOUT = 10;
-    string names[NOUT] = '{"az_i", "d", "bank", "swap", "strobe", "ready", "code", "sat", "dh", "cal"};
+    localparam int NOUT = 11;
+    string names[NOUT] = '{"az_i", "d", "bank", "swap", "strobe", "ready", "code", "sat", "dh", "cal",
+                            "codeh"};
     int    bad[NOUT];
     int    n_edges = 0, n_bad = 0;
     bit    armed = 1'b0;
@@ -48,6 +49,7 @@ module tb_ctrl_reset;
         if ($isunknown(sat))    bad[7]++;
         if ($isunknown(dh))     bad[8]++;
         if ($isunknown(cal))    bad[9]++;
+        if ($isunknown(codeh))  bad[10]++;
     end
 
     // ---------------- the run ----------------
