@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module tb_fpn;
-    localparam int N = 150;
+    parameter int N = 150;          // columns (make fpn: 150; fewer for a smoke run)
     localparam real VCM = 0.9;      // vcm = vdark, as the benches hold them
 
     logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
@@ -21,7 +21,7 @@ module tb_fpn;
     end
 
     for (genvar k = 0; k < N; k++) begin : col
-        logic       az_i, dh, swap, strobe, cal, cmp, sat;
+        logic       az_i, dh, swap, strobe, cal, cmp, sat, codeh;
         logic [4:0] d, code;
         logic [2:0] bank;
         real        out;
@@ -29,7 +29,7 @@ module tb_fpn;
 
         coltrim_ctrl #(.REF_CODE(5'd16)) ctrl (
             .clk, .rst_n, .en, .az(1'b0), .gain(2'b11), .cmp, .az_i, .d, .bank, .swap, .strobe,
-            .ready(ready[k]), .code, .sat, .dh, .cal);
+            .ready(ready[k]), .code, .codeh, .sat, .dh, .cal);
         coltrim_chan #(.REF_CODE(16)) chan (
             .az_i, .d, .dh, .bank, .swap, .strobe, .cal, .vin(0.0), .vcm(VCM), .vdark(VCM),
             .out, .cmp);
@@ -56,9 +56,9 @@ module tb_fpn;
         initial begin : report
             wait (&ready);
             #(1000 + k);
-            v_after = chan.out_static(code, 1'b0, 0.0) - VCM;
-            $display("col %0d %.9e %.9e %.9e %.9e %.9e %0d %0d %.9e", k, vos_mm, vosc_mm, gerr,
-                     chan.gain(7), v_before, code, sat, v_after);
+            v_after = chan.out_static(code, codeh, 0.0) - VCM;   // the held value, code - codeh/2
+            $display("col %0d %.9e %.9e %.9e %.9e %.9e %0d %0d %0d %.9e", k, vos_mm, vosc_mm, gerr,
+                     chan.gain(7), v_before, code, codeh, sat, v_after);
         end
     end
 

@@ -101,7 +101,7 @@ def parse_columns(text, n_col):
         if k in rows:
             raise ValueError(f"column {k} printed twice")
         vals = [float(x) for x in m.group(2).split()]
-        if len(vals) != 8 or not np.all(np.isfinite(vals)):
+        if len(vals) != 9 or not np.all(np.isfinite(vals)):
             raise ValueError(f"column {k}: bad line")
         rows[k] = vals
     if sorted(rows) != list(range(n_col)):
@@ -109,9 +109,16 @@ def parse_columns(text, n_col):
     return np.array([rows[k] for k in range(n_col)])
 
 
+def held(a):
+    """Each column's held value in steps, code - codeh/2 (the half-step plate on vtriml)."""
+    return a[:, 5] - a[:, 6] / 2
+
+
 def stats(a):
-    """FPN figures of one run: columns as parse_columns gives them."""
-    before, code, sat, after, gain = a[:, 4], a[:, 5], a[:, 6], a[:, 7], a[:, 3]
+    """FPN figures of one run: columns as parse_columns gives them (vos_u, vos_c, gain_err, gain,
+    before, code, codeh, sat, after)."""
+    before, sat, after, gain = a[:, 4], a[:, 7], a[:, 8], a[:, 3]
+    h = held(a)
     return {
         "fpn_before_mv": float(np.std(before) * 1e3),
         "fpn_after_mv": float(np.std(after) * 1e3),
@@ -120,8 +127,9 @@ def stats(a):
         "worst_before_mv": float(np.max(np.abs(before)) * 1e3),
         "worst_after_mv": float(np.max(np.abs(after)) * 1e3),
         "worst_col": int(np.argmax(np.abs(after))),
-        "code_min": int(code.min()), "code_max": int(code.max()),
-        "code_sd": float(np.std(code)),
+        "held_min": float(h.min()), "held_max": float(h.max()),
+        "held_sd": float(np.std(h)),
+        "codeh": int(a[:, 6].sum()),
         "sat": int(sat.sum()),
         "gain_sd_pct": float(np.std(gain) / np.mean(gain) * 100),
         "gain_span_pct": float((gain.max() - gain.min()) / np.mean(gain) * 100),
@@ -146,7 +154,7 @@ def plot(a, path):
     k = np.arange(a.shape[0])
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=100)
     ax.plot(k, a[:, 4] * 1e3, "o", ms=3, label="before trim (reference code)")
-    ax.plot(k, a[:, 7] * 1e3, "s", ms=3, label="after trim (held code)")
+    ax.plot(k, a[:, 8] * 1e3, "s", ms=3, label="after trim (held code and half step)")
     ax.axhline(3, color="gray", lw=0.8, ls="--", label="3 mV (residual budget, fpn)")
     ax.axhline(-3, color="gray", lw=0.8, ls="--")
     ax.set_xlabel("column")
@@ -186,8 +194,9 @@ def main():
     except (ValueError, OSError, subprocess.CalledProcessError) as e:
         die(str(e))
     s, s0 = stats(a), stats(a0)
-    hdr = "col,vos_u_mm_v,vos_c_mm_v,gain_err,gain,before_v,code,sat,after_v,after_no_noise_v"
-    np.savetxt(OUT / "columns.csv", np.column_stack([np.arange(N_COL), a, a0[:, 7]]),
+    hdr = ("col,vos_u_mm_v,vos_c_mm_v,gain_err,gain,before_v,code,codeh,sat,after_v,"
+           "after_no_noise_v")
+    np.savetxt(OUT / "columns.csv", np.column_stack([np.arange(N_COL), a, a0[:, 8]]),
                delimiter=",", header=hdr, comments="", fmt="%.9g")
     has_png = plot(a, ROOT / "doc/fpn_offsets.png")
     p = {k: float(v) for k, v in (ln.split() for ln in params.read_text().splitlines())}
@@ -219,7 +228,8 @@ the mismatch bench's), as deviations about the samples' means: 150 independent c
 used twice. Each has its own frozen AZ sample at every AZ and its own comparator and amplify
 noise at every decision (seeds {NOISE_SEED} + column), design review R9.
 The model's other parameters are the model bench's fit at {CORNER}. Offsets are out - vdark
-without temporal noise, at the reference code (before) and at the held code (after).
+without temporal noise, at the reference code (before) and at the held value (after): the held
+code with the half-step plate as codeh holds it, code - codeh/2 steps (design review R20).
 
 {png}
 | figure | before trim | after trim | after, no temporal noise |
@@ -227,7 +237,8 @@ without temporal noise, at the reference code (before) and at the held code (aft
 | column FPN, mV rms | {s['fpn_before_mv']:.3f} | {s['fpn_after_mv']:.3f} | {s0['fpn_after_mv']:.3f} |
 | column FPN, % of the {SWING} V swing | {s['fpn_before_pct']:.4f} | {s['fpn_after_pct']:.4f} | {s0['fpn_after_pct']:.4f} |
 | worst column, mV | {s['worst_before_mv']:.3f} | {s['worst_after_mv']:.3f} (column {s['worst_col']}) | {s0['worst_after_mv']:.3f} |
-| held codes | 16 | {s['code_min']} to {s['code_max']}, {s['code_sd']:.2f} rms | {s0['code_min']} to {s0['code_max']}, {s0['code_sd']:.2f} rms |
+| held value (code - codeh/2), steps | 16 | {s['held_min']:.1f} to {s['held_max']:.1f}, {s['held_sd']:.2f} rms | {s0['held_min']:.1f} to {s0['held_max']:.1f}, {s0['held_sd']:.2f} rms |
+| columns held with the half step (codeh) | — | {s['codeh']} | {s0['codeh']} |
 | saturated searches (sat) | — | {s['sat']} | {s0['sat']} |
 | column gain spread, % rms | {s['gain_sd_pct']:.4f} | {s['gain_sd_pct']:.4f} | {s0['gain_sd_pct']:.4f} |
 | column gain span, % | {s['gain_span_pct']:.4f} | {s['gain_span_pct']:.4f} | {s0['gain_span_pct']:.4f} |

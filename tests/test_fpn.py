@@ -21,7 +21,9 @@ def test_columns_sorted_and_stats():
     # after: -0.4, -0.6, 1.0 mV: the worst is column 2 with +1.0 mV, not the most negative
     assert s["worst_after_mv"] == pytest.approx(1.0)
     assert s["worst_col"] == 2
-    assert (s["code_min"], s["code_max"], s["sat"]) == (15, 17, 1)
+    # held values: column 0 holds 17 with the half step (16.5), columns 1 and 2 hold 15
+    assert list(fpn.held(a)) == [16.5, 15.0, 15.0]
+    assert (s["held_min"], s["held_max"], s["codeh"], s["sat"]) == (15.0, 16.5, 1, 1)
     assert s["fpn_before_pct"] == pytest.approx(np.sqrt(2.0) / 1200 * 100)
     assert s["gain_span_pct"] == pytest.approx(0.012 / 12.004 * 100)
 
@@ -29,6 +31,13 @@ def test_columns_sorted_and_stats():
 def test_columns_missing_fails():
     with pytest.raises(ValueError, match="2 columns"):
         fpn.parse_columns((CASES / "model_fpn_cols_missing.txt").read_text(), 3)
+
+
+def test_columns_without_codeh_fail():
+    # a line of the old layout, code without codeh, is one value short
+    text = "col 0 -2.0e-03 0 0 12.0 -2.0e-03 17 0 -0.4e-03\n"
+    with pytest.raises(ValueError, match="column 0: bad line"):
+        fpn.parse_columns(text, 1)
 
 
 def test_columns_nan_fails():
