@@ -25,7 +25,7 @@ set_false_path -from [get_ports {en rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {az gain[*] cmp en rst_n}]
 
 # outputs settle within 20 ns of the clk edge that moves them, rising or falling (own, cal, dh
-# and az_i change on the falling edge)
+# and az_i change on the falling edge; the held code[4:0], codeh, sat and ready on the rising)
 set out_settle 20.0
 set_output_delay [expr {$period / 2 - $out_settle}] -clock clk [all_outputs]
 set_output_delay [expr {$period / 2 - $out_settle}] -clock clk -clock_fall -add_delay [all_outputs]

@@ -10,12 +10,12 @@ module tb_power;
 
     logic clk = 1'b1, rst_n = 1'b0, en = 1'b0, az = 1'b0, cmp = 1'b0;
     logic [1:0] gain = 2'b11;
-    logic az_i, swap, strobe, ready, sat, dh, cal;
+    logic az_i, swap, strobe, ready, codeh, sat, dh, cal;
     logic [4:0] d, code;
     logic [2:0] bank;
 
     coltrim_ctrl dut (.clk, .rst_n, .en, .az, .gain, .cmp, .az_i, .d, .bank, .swap, .strobe,
-                      .ready, .code, .sat, .dh, .cal);
+                      .ready, .code, .codeh, .sat, .dh, .cal);
 
     always #(TCLK / 2) clk = ~clk;                   // rising edges at whole 100 ns
     // comparator stand-in: the decision alternates with each strobe
