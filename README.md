@@ -36,7 +36,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 | ls_up, ls_dn | cells/ls_up.spice, cells/ls_dn.spice | level shifters 1.8 to 3.3 V (with complement) and 3.3 to 1.8 V, no static current |
 | core | cells/core.spice, layout/core.py | ota + capnet + trimdac, drawn; the OTA's + input (inp) and output (oo) on pins of their own |
 | coltrimamp | cells/coltrimamp.spice | the top with the ports of the architecture; ctrl through d_cosim |
-| ctrl | rtl/coltrim_ctrl.sv, rtl/ctrl_icg.sv, flow/ | four 5-bit searches (3 and 4 half a step shifted), swap, rounded mean, phase control, two clock gates on the kit's dlclkp; placed and routed by flow/ |
+| ctrl | rtl/coltrim_ctrl.sv, rtl/ctrl_icg.sv, flow/ | four 5-bit searches (3 and 4 half a step shifted), swap, the held value in half steps (code and codeh), the start rule, phase control, two clock gates on the kit's dlclkp; placed and routed by flow/ |
 | model | rtl/coltrim_model.sv | the channel as real-number equations, its parameters fitted per corner by the model bench |
 
 ## Results

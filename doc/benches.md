@@ -381,27 +381,40 @@ input state. ls_up is driven by a 1.8 V edge of 0.2 ns (a sky130_fd_sc_hd driver
 **ctrl_tb** (`make -s -C rtl tb`, rtl/tb_coltrim_ctrl.sv) runs the ctrl's RTL around the
 channel's real-number model (rtl/coltrim_model.sv, module coltrim_chan) in Icarus: the ctrl's
 az_i, d, dh, bank, swap, strobe and cal drive the model, and the model's cmp closes the
-calibration loop. The bench sets each case's channel offset at the reference code (vos_ch, the
-model's set_column vos_u, with vdark = vcm = 0.9 V) and comparator offset (vos_cmp); the model's
-noise is off except in one case. The reference is the four searches and their rounded mean
-computed in the bench from the model's own settled output, out_static (R4, R13); a decision
-whose comparator input lies within 20 uV of zero, an exact tie of the 0.1 mV sweep grid with the
-1.6 mV step, may go either way (the model decides it on the 8-tau settling tail, 4.3 uV at most),
-and the reference takes both; sweep_ties counts the cases with such a tie. A case fails when the
-ctrl's held code or sat is not one the reference allows. The nearest code is the one whose
-settled |out - vdark| is least (the lower where two tie); a held code whose residual is larger is
-a miss, the quantisation of the four-search mean where the comparator's offset is not a whole
-number of half steps: misses are counted and listed, not failed, and those with sat high (the
-range does not cover vos_ch plus vos_cmp) are counted apart. The sweep runs vos_ch from -30 to
-+30 mV in 0.1 mV steps against vos_cmp = 0, +-2, +-5, +-8 mV, twice: before (the half-step plate
-not wired, judged against the reference only) and after (the cases). The directed cases follow
-the design review (R4, R5, R11, R13) and the second review's cases 2 and 3: protocol, zero-latency
-az_i, d one clock after az falls, bank loading, clock gating in readout, en low, az ignored in
-calibration, aborts in searches 2 and 4, the start latency, reset mid-search, and one calibration
-with the model's noise on (seed 20261222, sigmas the README's tt comp_noise and noise_x12, 202 and
-109 uV rms) whose held code must lie within one code of the noiseless one with at least one
-decision moved by the noise. It prints `name = number` figures, `failures = N` and, last,
-`N passed, N failed`; a run without that line fails the make target.
+calibration loop. The bench sets each case's ideal code t (out = vdark at code t with the
+half-step plate on vtrimm; the model's set_column vos_u = (t - 16) steps, with vdark = vcm =
+0.9 V) and comparator offset o (steps); the model's noise is off except in one case. The
+reference is the four searches computed in the bench from the model's own settled output,
+out_static, and the hold rule on their sum S: h = (S + 2) >> 1, code = (h + 1) >> 1 at most 31,
+codeh = h odd below the clamp (R4, R13, R20); a decision whose comparator input lies within
+10 uV of zero may go either way (the settling tail at a strobe is below 4.3 uV), and the
+reference takes both; sweep_ties counts the cases with such a tie. A case fails when the ctrl's
+code, codeh or sat is not one the reference allows (model_mismatches). After each calibration a
+readout row (AZ of 5 clocks, then 12 clocks of amplify) gives out - vdark in steps through the
+model with the plate as the ctrl holds it; it must match the model's static out at the held code
+and half step within 0.001 step (readout_plate_errors), and over the cases with sat low its
+largest, most negative and largest-magnitude values are worst_residual_pos_steps,
+worst_residual_neg_steps (a magnitude) and worst_residual_steps (the plan's bound: -1/2 to +1/4
+step). The sweep runs t from -1 to 33 (past both rails) at 1/40 step against o from -1/2 to +1/2
+step at 1/40 step (the held value repeats in o every half step), then o out to 4 steps of either
+sign at 1/40 step over one step of t: 66,960 cases. t sits half a grid step off the grid of o,
+so every decision is at least 1/80 step (20 uV) from its tie and none ties; the worst residuals
+are then 1/80 step inside the bounds' edges. The start-rule cases (R23, start_rule_fails): en
+rising at each clock from 8 before to 8 after rst_n's release; en held high through resets
+released at ten points of a clock; a rst_n pulse (4 ns to 3 clocks, at a seeded point of the
+clock) at every clock of a calibration, with en kept high and with en dropped while rst_n is
+low; pulses in readout after ready with az high and low, en high and low. With en high after the
+release exactly one calibration must begin and complete, with the model's held value, and none
+follow it in 300 clocks; with en low none may begin in 300 clocks, and one must complete once en
+rises; az_i must be high from 1 ps after rst_n falls until it rises. The directed cases follow
+the design review (R4, R5, R11, R13, R20) and the second review's cases 2 and 3: protocol,
+zero-latency az_i, d and dh one clock after az falls, the held half step in a readout row, bank
+loading, clock gating in readout, en low, az ignored in calibration, aborts in searches 2 and 4,
+the start latency, and one calibration with the model's noise on (seed 20261222, sigmas the
+README's tt comp_noise and noise_x12, 202 and 109 uV rms) whose held value must lie within a
+step of the noiseless one with at least one decision moved by the noise. It prints `name =
+number` figures, `failures = N` and, last, `N passed, N failed`; a run without that line fails
+the make target. It takes about 3.5 minutes.
 
 **reset test** (`make -s -C rtl tb`, rtl/tb_ctrl_reset.sv) runs the ctrl around the same model
 from reset through a full calibration, readout rows with gain changes, an abort in search 2, a
