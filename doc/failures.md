@@ -329,3 +329,10 @@ named scratch run, on 2026-12-23.
     at the five corners and model_agree_x4 1.6 to 4.0 mV (faults-only run, 2026-12-23).
 92. **The power-up deck's check printed no figure.** `<` and `>` in a `let` line of `.control` are
     redirections, so its `ok` was never set. Fix: `gt` and `lt`, and a product for the logical and.
+93. **The held half step as first written broke the ctrl's cell budget.** With the sum register
+    holding S + 2 as the plan words it, code = (h + 1) >> 1 needs an incrementer and a clamp after
+    the adder: `make -C rtl synth` gave 207 cells (205 with the 2 added after the adder), against
+    200 (R24). Fix: the register starts at 4, so after search 4 it holds S + 4 and code =
+    (S + 4) >> 2 with codeh the inverse of its bit 1; the adder's carry out of 7 bits (S = 124
+    only) clamps code at 31. 186 cells, the same held value (the ctrl bench's model_mismatches 0
+    over 66,960 cases).
