@@ -72,9 +72,10 @@ rtl:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: pytest, the ctrl's benches, the core's layout, both sign-offs
+# what CI runs: pytest, the ctrl's lint, the core's layout, both sign-offs (the channel's runs the
+# ctrl's benches as its bench ctrl_tb)
 test: $(VVP) pytest layout
-	$(MAKE) -C rtl lint tb
+	$(MAKE) -C rtl lint
 	@echo "Open items, signoff/pending (not built or not met yet):"; sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
