@@ -7,6 +7,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/coltrimamp.toml
 VVP     := build/rtl/coltrim_cosim.vvp
 RUN     := build/signoff/coltrimamp
+# the sign-off's runs at once: one a core, so that each run's span is its core-seconds
+JOBS    ?= $(shell nproc)
 
 # schematic benches that `make sim` runs (startup has its own target)
 BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol
@@ -77,8 +79,8 @@ pytest:
 test: $(VVP) pytest layout
 	$(MAKE) -C rtl lint
 	@echo "Open items, signoff/pending (not built or not met yet):"; sed 's/^/  /' signoff/pending
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) signoff/core.toml
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # the README's results table, doc/design_review.rst and each bench's seconds in doc/benches.md,
 # from the last sign-off run (make test)

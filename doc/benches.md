@@ -454,8 +454,9 @@ code, sat, out - vdark after); `+noise=0` runs the same columns without temporal
 
 `make results` writes the table below from the last sign-off run (scripts/bench_time.py): each
 run folder's span, from its deck, written when the run starts, to its log, closed when it ends.
-One ngspice run is one thread, so on a machine that runs one run a core the span is the run's
-core-seconds; on a loaded machine it is more. `.ci/run` prints make test's own wall time and its
+One ngspice run is one thread, and make test runs the sign-off with one run a core (`-j` of
+nproc), so on an otherwise quiet machine the span is the run's core-seconds; on a loaded machine
+it is more. (Without `-j` the sign-off starts every run at once, and spans say nothing.) `.ci/run` prints make test's own wall time and its
 CPU time (bash's `times` over everything that make test waited for), the figure that the
 project bounds at 3 core-hours, so that a 2-core machine finishes within CI's 120 minutes.
 
