@@ -1,19 +1,15 @@
 * Capacitor trim DAC
 * junctions: ad = as = W x 0.29, pd = ps = 2 (W + 0.29)
 
-.subckt trimdac x vtrimh vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
-* ---- half step: one Ct on bh, bh on vmid or vtriml
+.subckt trimdac x vtrimh vtrimm vtriml d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb az vss
+* ---- half step: one Ct on bh, bh on vtrimm or vtriml
 * Ct 9.2 fF: W = L = 2 um, (2.15 um)^2 x 2 fF/um^2; 52 mV of references: 0.48 fC / 299 fF = 1.6 mV
 * a step; 31 units, 287 fF on x; one instance a unit
 XCH x bh sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* half-step switches: minimum size, as every bit
-XHH bh dh  vmid   vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* half-step switches: minimum size, as every bit; vtrimm, the array's midpoint reference, draws
+* no static current in the column
+XHH bh dh  vtrimm vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XLH bh dhb vtriml vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* vmid divider: two equal high-po units, same size and orientation, so vmid is the midpoint to their
-* matching; L = 4 um (about 4 kOhm each): 6 uA from vtrimh to vtriml, the longest the core's area
-* budget holds; vmid's 2 kOhm settles the unit's 0.25 fC kick in nanoseconds
-XRM1 vtrimh vmid vss sky130_fd_pr__res_high_po_0p35 L=4
-XRM2 vmid vtriml vss sky130_fd_pr__res_high_po_0p35 L=4
 * ---- bit 0: 1 Ct on node b0
 XC0_1 x b0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * bit 0 switches: minimum size, 2.9 V of drive on the low references; the MSB's 147 fF charges in

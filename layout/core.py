@@ -122,8 +122,7 @@ def plan(m, pair_nf):
          ["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
          ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]],
         [nunits_a] + [[d] for d in ["XHH", "XLH", "XH0", "XL0", "XH1"]],
-        # the half step's vmid divider: its two units side by side, at the row's end
-        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4", "XRM1", "XRM2"]],
+        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]],
     ]
     return rows, [pair, punits, nunits_a, nunits_b], {id(pair), id(punits)}
 
