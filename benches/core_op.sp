@@ -15,13 +15,14 @@ xcs col ibias nbias vdda_cs 0 csink
 vcm vcm 0 0.9
 vinp inp 0 0.9
 vth vtrimh 0 0.352
+vtm vtrimm 0 0.326
 vtl vtriml 0 0.30
 * 3.3 V logic levels: az on, banks and trim bits off
 vaz az 0 pwl(0 0 1u {vdd})
 vazb azb 0 0
 vhi hi 0 pwl(0 0 1u {vdd})
 xcore col out out vcm inp nbias az azb 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi
-+ vtrimh vtriml vdda 0 core
++ vtrimh vtrimm vtriml vdda 0 core
 cl out 0 1p
 
 .control

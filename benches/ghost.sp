@@ -27,7 +27,7 @@ vpha pha 0 pwl(0 0 {ttxon+tedge} 0 {ttxon+tedge+1n} {qn*1e-15/(1e-6*tq)} {ttxon+
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0 {tsmp+1n} 0 {tsmp+1n+tedge} {vdd} {trow+t0row} {vdd} {trow+t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd} {tsmp+1n} {vdd} {tsmp+1n+tedge} 0 {trow+t0row} 0 {trow+t0row+tedge} {vdd})
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 vp_t2 p_t2 0 {trow+tsmp}

@@ -27,7 +27,7 @@ vph ph 0 pulse(0 {vph} 2u 1n 1n {tq-2n} 1u 12)
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 .tran 2n 14u 0 5n

@@ -21,7 +21,7 @@ vtx tx 0 pwl(0 0 {ttxon} 0 {ttxon+tedge} {vdd} {ttxoff} {vdd} {ttxoff+tedge} 0)
 vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the comparator as in calibration: cal high, out on its input
 xcomp out vdark boff bon boff boff dec vdda 0 comp
 .tran 1n {tsmp+1.6u} 0 5n

@@ -33,7 +33,7 @@ vcolac col coll dc 0 ac 0
 vaz  az  0 {vdd}
 vazb azb 0 0
 xcore col out out vcm inp nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the OTA's + input behind a 0 V source, and 0 A into the sink's mirror gate: where the
 * transient check puts its equivalent sources (with vcolac)
 vinp inp vcm dc 0 ac 0

@@ -24,7 +24,7 @@ vrst rst 0 pulse(0 {vdd+vboost} 0 {tedge} {tedge} {trst-tedge} {trow})
 vaz  az  0 pulse({vdd} 0 {t0row} {tedge} {tedge} {tsmp+1n-t0row-tedge} {trow})
 vazb azb 0 pulse(0 {vdd} {t0row} {tedge} {tedge} {tsmp+1n-t0row-tedge} {trow})
 xcore col out out vcm inp nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 * the equivalent sources where noise.sp's transfers were taken: in series with col (vcolac),
 * in series with the OTA's + input (vinp), into the sink's mirror gate (inb)

@@ -34,7 +34,7 @@ vb1b bk1b 0 {(1-e1)*vdd}
 vb2  bk2  0 {e2*vdd}
 vb2b bk2b 0 {(1-e2)*vdd}
 xcore col out out vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 vp_t2 p_t2 0 {tsmp + 1u}

@@ -28,7 +28,7 @@ vaz  az  0 pwl(0 {vdd} {t0row} {vdd} {t0row+tedge} 0)
 vazb azb 0 pwl(0 0 {t0row} 0 {t0row+tedge} {vdd})
 * x12: all banks on; trim at the reference code 16 in both phases (no trim step in this row)
 xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 

@@ -143,7 +143,7 @@ def fit_deck(header, netlist):
 .include {ROOT}/benches/include/core_bench.spice
 vcol col 0 {col}
 {src}xcore col out out vcm vcm nbias az azb bon boff bon boff bon boff
-+ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb vtrimh vtriml vdda 0 core
++ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb vtrimh vtrimm vtriml vdda 0 core
 * the comparator as in readout: cal low, both swap paths open
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 .tran 1n {T_END:.4e} 0 2n
@@ -172,7 +172,7 @@ def gains_deck(header, netlist):
 .include {ROOT}/benches/include/core_bench.spice
 vcol col 0 {col_pwl(col)}
 {src}xcore col out out vcm vcm nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 .tran 1n {len(gains) * T_GAIN:.4e} 0 2n
 .control
@@ -202,17 +202,20 @@ alter vcol acmag=0
     code = []
     for name, c, h in [("c0", 0, 0), ("b0", 1, 0), ("b1", 2, 0), ("b2", 4, 0), ("b3", 8, 0),
                        ("b4", 16, 0), ("h", 0, 1)]:
-        code.append(f"* ---- vtrimh to x, code {c}, dh {h}\n" + "".join(
+        # vtrimm moves by half of vtrimh (its midpoint), so the half step's plate counts half
+        code.append(f"* ---- vtrimh (and vtrimm by half) to x, code {c}, dh {h}\n" + "".join(
             f"alter vd{b} dc={'$s_vdd' if (c >> b) & 1 else 0}\n"
             f"alter vd{b}b dc={'0' if (c >> b) & 1 else '$s_vdd'}\n" for b in range(5))
             + f"""alter vdh dc={'$s_vdd' if h else 0}
 alter vdhb dc={'0' if h else '$s_vdd'}
 alter vtrh acmag=1
+alter vtrm acmag=0.5
 ac lin 1 10k 10k
 let c = imag(vxf#branch)/(2*pi*frequency)
 let ct_{name}_ff = c*1e15
 echo "ct_{name}_ff = $&ct_{name}_ff"
 alter vtrh acmag=0
+alter vtrm acmag=0
 """)
     return head(header, netlist, "model ac: the OTA in the core, the capacitances on x") + f"""\
 .include {ROOT}/benches/include/core_bench.spice
@@ -240,7 +243,7 @@ vdhb dhb 0 dc {{vdd}}
 * the OTA's + input on its own source, for the AZ loop's response
 vinp inp vcm dc 0 ac 0
 xcore col out oo vcm inp nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b
-+ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb vtrimh vtriml vdda 0 core
++ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb vtrimh vtrimm vtriml vdda 0 core
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 * the loop broken between oo and out: closed at DC through 1 GH, out = sx + vac (ota_ol's
 * servo); rlink closes it, and a 1 aF csx lets go of sx, for the other runs
@@ -345,7 +348,7 @@ vrst rst 0 pwl(0 {{vdd+vboost}} {{trst}} {{vdd+vboost}} {{trst+tedge}} 0)
 vtx tx 0 0
 vph ph 0 pwl({' '.join(ph)})
 {logic("az", az)}xcore col out out vcm vcm nbias az azb {bk}
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 xcomp out vdark boff bon boff bon dec vdda 0 comp
 .tran 2n {t_end:.4e} 0 2n
 .control

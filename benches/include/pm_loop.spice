@@ -23,7 +23,7 @@ vb2b bk2b 0 {(1-e2)*vdd}
 vinj out oo dc 0 ac 0
 iinj 0 out dc 0 ac 0
 xcore col out oo vcm vcm nbias az azb bk0 bk0b bk1 bk1b bk2 bk2b
-+ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtriml vdda 0 core
++ boff bon boff bon boff bon boff bon bon boff boff bon vtrimh vtrimm vtriml vdda 0 core
 * the comparator off out in both phases: readout's AZ is the lighter load, the lower margin for a
 * one-stage OTA (calibration's AZ, with the comparator on out, reads about 2 deg higher)
 vcalb calb 0 {vdd}

@@ -33,14 +33,15 @@ ibias vdda ibias pwl(0 0 {tramp} 2u)
 vdark vdark 0 pwl(0 0 {tramp} 0.9)
 vcm vcm 0 pwl(0 0 {tramp} {0.9 + vins})
 vtrh vtrimh 0 pwl(0 0 {tramp} 0.352)
+vtrm vtrimm 0 pwl(0 0 {tramp} 0.326)
 vtrl vtriml 0 pwl(0 0 {tramp} 0.3)
 vrst_n rst_n 0 pwl(0 0 {trel+1n} 0 {trel+2n} {vddd})
 * 10 MHz clock from the end of the ramps, rising edges on the 100 ns grid
 vclk clk 0 pulse(0 {vddd} {tramp} 0.5n 0.5n 49.5n 100n)
 xpix colfar rs rst tx ph vdda 0 benchpix
 xline colfar col colrc
-xdut vdda vddd 0 col out ibias vcm vdark vtrimh vtriml clk rst_n en az gain1 gain0
-+ ready code4 code3 code2 code1 code0 sat coltrimamp
+xdut vdda vddd 0 col out ibias vcm vdark vtrimh vtrimm vtriml clk rst_n en az gain1 gain0
++ ready code4 code3 code2 code1 code0 codeh sat coltrimamp
 cadc out 0 1p
 
 * ---- timing generator: AZ, en, then one dark row at x12 (TX pulsed, no charge)
