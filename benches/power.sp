@@ -35,6 +35,7 @@ vp_pc p_pc 0 {p_ctrl}
 .control
 set num_threads=1
 save v(vdda) v(vddd) i(vdda) i(vddd) v(col) v(p_trd) v(p_trow) v(p_tsmp) v(p_ttxon) v(p_pc)
++ i(vtrh) i(vtrm) i(vtrl) i(vcm) i(vdark)
 run
 let ta = v(p_trd)[0]
 let tb = ta + 2*v(p_trow)[0]
@@ -50,5 +51,17 @@ echo "p_active_uw = $&p_active_uw"
 echo "p_vdda_uw = $&p_vdda_uw"
 echo "p_vddd_uw = $&p_vddd_uw"
 echo "col_dark_v = $&col_dark_v"
+* each reference's mean current over the two rows: no column draws static current from them
+let iref = vector(5)
+let k = 0
+foreach src vtrh vtrm vtrl vcm vdark
+  meas tran ir avg i($src) from=$&ta to=$&tb
+  let ir_na = abs(ir)*1e9
+  echo "i_{$src}_na = $&ir_na"
+  let iref[k] = ir_na
+  let k = k + 1
+end
+let i_refs_na = vecmax(iref)
+echo "i_refs_na = $&i_refs_na"
 .endc
 .end
