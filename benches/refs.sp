@@ -57,6 +57,12 @@ vivtrimm lm vtrimm 0
 vivtriml ll vtriml 0
 vivcm lc vcm 0
 vivdark ld vdark 0
+* the stiff twin's own sources
+vshs shs 0 0.352
+vsms sms 0 0.326
+vsls sls 0 0.3
+vscs scs 0 0.9
+vsds sds 0 0.9
 
 * ---- timing: a lead-in of tpre, then rows 1 and 2 of the readout timing. The row before them
 * held the same code, and its sample (az rise, plates back to 16) falls at tpre - trow + tsmp
@@ -110,9 +116,9 @@ xpixs colfars rs rst tx ph vdda 0 benchpix
 xlines colfars cols colrc
 ibiass vdda ibiass 2u
 xsinks cols ibiass nbiass vdda 0 csink
-xcores cols outs outs sc sc nbiass az azb bon boff bon boff bon boff
-+ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb sh sm sl vdda 0 core
-xcomps outs sd boff bon boff bon decs vdda 0 comp
+xcores cols outs outs scs scs nbiass az azb bon boff bon boff bon boff
++ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b dh dhb shs sms sls vdda 0 core
+xcomps outs sds boff bon boff bon decs vdda 0 comp
 
 * the run's times as nodes for the control section
 vp_s1 p_s1 0 {ta1+tsmp}
@@ -126,6 +132,7 @@ vp_a1 p_a1 0 {ta1+t0row}
 set num_threads=1
 save v(out) v(outs) v(p_s1) v(p_s2) v(p_c1) v(p_r1) v(p_a1) v(lh) v(ll) v(lc)
 + vivtrimh#branch vivtrimm#branch vivtriml#branch vivcm#branch vivdark#branch
++ vsh#branch vsm#branch vsl#branch
 * ---- three code runs: 0, 31, 31 with the half step held
 let idc = vector(15)
 let k = 0
@@ -164,6 +171,13 @@ foreach run 1 2 3
     meas tran q integ i(vi$ln) from=$&tc to=$&tce
     let qf = q*1e15
     echo "q_{$nm}_{$ln}_fc = $&qf"
+  end
+  * the lump's evidence: the trim sources' charge over the transistor column's, in columns
+  foreach ln h m l
+    meas tran qs integ i(vs$ln) from=$&tc to=$&tce
+    meas tran q integ i(vivtrim$ln) from=$&tc to=$&tce
+    let ncol = -qs/q
+    echo "ncol_{$nm}_vtrim{$ln} = $&ncol"
   end
   * the trim lines' error at the column when az falls
   let ta = v(p_a1)[0]

@@ -19,7 +19,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
                                          x ── summing node ─────────────(−)┐
                             Cf = 2 Cu fixed, x ── out                       │ ota: folded cascode,
                             AZ switch (CMOS, dummies), x ── out (az_i)      │ PMOS input, 32 uA
-                            trimdac: 1,2,4,8,16 Ct on vtrimh/vtriml, a half-step Ct (dh) on vmid
+                            trimdac: 1,2,4,8,16 Ct on vtrimh/vtriml, a half-step Ct (dh) on vtrimm
                                                           vcm ──────────(+)┘── out ──► ADC, 1 pF
   out ───────────────┐ swap ┌─► comp: swap, PMOS-input StrongARM, SR latch ─► ls_dn ─┐
  vdark ── R_b, C_b ──┘      └                                                      ▼
@@ -31,7 +31,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 | csink | cells/csink.spice | cascoded NMOS column sink, I_col = 7 x ibias = 14 uA, cascoded input diode, cascode gate on the ibias pin through R_c, 1 pF on the mirror gate |
 | ota | cells/ota.spice | single-ended folded cascode, 100 um PMOS input pair, 32 uA |
 | capnet | cells/capnet.spice | Cin 24 Cu (4+4+8+8), Cf 2 Cu, Cu = 150 fF MIM; CMOS AZ switch with half-size dummies |
-| trimdac | cells/trimdac.spice | 31 Ct of 9.2 fF, NMOS bottom-plate switches to vtrimh / vtriml: 1.6 mV a step; a half step, one Ct switched between vtriml and a poly-divider midpoint, for searches 3 and 4 |
+| trimdac | cells/trimdac.spice | 31 Ct of 9.2 fF, NMOS bottom-plate switches to vtrimh / vtriml: 1.6 mV a step; a half step, one Ct switched between vtriml and the midpoint reference vtrimm, for searches 3 and 4 |
 | comp | cells/comp.spice | input swap (both paths open outside calibration), PMOS-input StrongARM with its tail clamped in reset, SR latch; vdark through R_b, C_b |
 | ls_up, ls_dn | cells/ls_up.spice, cells/ls_dn.spice | level shifters 1.8 to 3.3 V (with complement) and 3.3 to 1.8 V, no static current |
 | core | cells/core.spice, layout/core.py | ota + capnet + trimdac, drawn; the OTA's + input (inp) and output (oo) on pins of their own |

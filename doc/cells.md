@@ -20,9 +20,14 @@ deck knows the project's path.
 | col | column line (the sink's drain, Cin's input) |
 | out | output to the ADC |
 | ibias | bias current in, 2 uA |
-| vcm, vdark, vtrimh, vtriml | references |
+| vcm, vdark, vtrimh, vtrimm, vtriml | references, the array's: no static current a column |
 | clk, rst_n, en, az, gain1, gain0 | ctrl inputs |
-| ready, code4 .. code0, sat | ctrl outputs |
+| ready, code4 .. code0, codeh, sat | ctrl outputs (codeh: the held half step) |
+
+Port order: vdda vddd vss col out ibias vcm vdark vtrimh vtrimm vtriml clk rst_n en az gain1
+gain0 ready code4 code3 code2 code1 code0 codeh sat. The ctrl's output vector (rtl/coltrim_cosim.sv)
+is 21 bits, MSB first: codeh, cal, dh, sat, code[4:0], ready, strobe, swap, bank[2:0], d[4:0],
+az_i; the bridge out takes codeh to its pin.
 
 The logic's edges are set on purpose (XSPICE defaults to 1 ns): into the ctrl an adc_bridge at
 vddd/2 with 0.1 ns, an input buffer's delay at tt; out of the ctrl dac_bridge edges of 1 ns from
@@ -41,7 +46,7 @@ oo; out holds Cf's bottom plates and the AZ switch, and the top level joins them
 can break the loop between them by Tian's method (R12).
 
 Ports: col out oo vcm inp nbias az azb bank0 bank0b bank1 bank1b bank2 bank2b d0 d0b .. d4 d4b
-dh dhb vtrimh vtriml vdda vss.
+dh dhb vtrimh vtrimm vtriml vdda vss.
 
 ## capnet (cells/capnet.spice)
 
@@ -82,16 +87,23 @@ vtrimh 0.352 V), so NMOS switches with about 2.9 V of gate drive suffice: minimu
 0.42 um, L = 0.5 um for every bit; even the MSB's 147 fF charges through a few kOhm in about
 1 ns, and the channel charge lands on the reference side, not on x.
 
-Half step (architecture: revisions, rounding; R13): one Ct whose plate bh is switched between
-vtriml and vmid, the midpoint of a poly divider from vtrimh to vtriml, puts Ct (vtrimh -
-vtriml)/2 on x. Every plate is driven, so wiring on bh adds no error; the first cut's two Ct in
-series left a floating node whose wiring (about 30 fF to vss, vtriml and b0) and, when hot,
-whose junction leakage took half the step or more on the extracted core. dh high puts bh on
-vmid, half a step down at out. The top level drives dh with the complement of the ctrl's
-half-step bit, so bh rests on vmid and drops to vtriml only while searches 3 and 4 compare: they
-see out half a step higher, and the mean of four resolves half steps. az is no longer used here.
+Half step (architecture: revisions, rounding and trim references; R13, R19): one Ct whose plate
+bh is switched between vtriml and vtrimm, the array's midpoint reference of vtrimh and vtriml
+(0.326 V in the benches), puts Ct (vtrimh - vtriml)/2 on x. Every plate is driven, so wiring on
+bh adds no error; the first cut's two Ct in series left a floating node whose wiring (about 30 fF
+to vss, vtriml and b0) and, when hot, whose junction leakage took half the step or more on the
+extracted core. The poly divider that made the midpoint in each column (two 4 um high-po units,
+6 uA from vtrimh to vtriml a column, 0.9 mA for 150 columns) is gone: no column draws static
+current from a reference now (the refs bench reads at most 0.05 nA a line at the five corners),
+and the core is 18,546 um2 (19,817 with the divider). dh high puts bh on vtrimm, half a step down
+at out. The top level drives dh with the complement of the ctrl's half-step bit, so bh rests on
+vtrimm and drops to vtriml while searches 3 and 4 compare and, with codeh, in readout: they see
+out half a step higher, and the mean of four resolves half steps. az is no longer used here. The
+half step on the extracted core (model bench, tt): 0.8214 mV, its capacitance run 0.8214 mV; with
+the divider 0.8170 mV.
 
-Ports: x vtrimh vtriml d0 d0b .. d4 d4b dh dhb az vss (d_k, d_kb, dh, dhb, az: 3.3 V from ls_up).
+Ports: x vtrimh vtrimm vtriml d0 d0b .. d4 d4b dh dhb az vss (d_k, d_kb, dh, dhb, az: 3.3 V from
+ls_up).
 
 ## ota (cells/ota.spice)
 

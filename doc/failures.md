@@ -329,3 +329,19 @@ named scratch run, on 2026-12-23.
     at the five corners and model_agree_x4 1.6 to 4.0 mV (faults-only run, 2026-12-23).
 92. **The power-up deck's check printed no figure.** `<` and `>` in a `let` line of `.control` are
     redirections, so its `ok` was never set. Fix: `gt` and `lt`, and a product for the logical and.
+93. **vcm from a source of 200 Ohm with 1 nF moved the dark level 2.5 mV.** The first form of the
+    reference-line bench (refs.sp, tt) drove all five lines from 200 Ohm with 1 nF at the array's
+    edge: ref_code read 0.008 mV, but ref_vcm 2.49 mV in the second full-scale row. When az rises
+    after a bright row, out falls 1.2 V with x on out and every OTA's input pair draws its tail's
+    charge from vcm; with 150 columns the line dipped 8 mV and was still 0.2 mV off when az fell
+    1.1 us later, which the noise gain of 14 put on out. A larger decoupling made it worse
+    (50 Ohm with 10 nF: 1.3 mV, the slower tau). Fix: rout cdec = 50 ns, 50 Ohm with 1 nF, which
+    the datasheet states as the sources' requirement: ref_vcm 0.027 mV at tt, 0.067 mV at
+    ff_hot_chigh (`signoff sim signoff/coltrimamp.toml refs --corner C`, each corner).
+94. **Two runs' outputs differed by the simulator's own error.** The loaded line against a stiff
+    source in a second run gave ref_vcm 0.067, 0.127 and 0.049 mV at ff_hot_chigh with reltol
+    1e-3, 1e-4 and 1e-5: the two runs take their own time steps, and 1.2 V at out carries tens of
+    microvolts of integration error. Fix: the column on the lines and a stiff twin (its own
+    pixel, line, sink, core and comparator on ideal sources) in one run, read as v(out) - v(outs)
+    at the same instants: 0.0674, 0.0671 and 0.0671 mV at the three tolerances (hand runs of the
+    sign-off's deck).
