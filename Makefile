@@ -9,7 +9,7 @@ VVP     := build/rtl/coltrim_cosim.vvp
 RUN     := build/signoff/coltrimamp
 
 # schematic benches that `make sim` runs (startup has its own target)
-BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol
+BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol refs
 
 # CORNER= TEMP= onto the corners of signoff/coltrimamp.limits.toml
 CORNER ?= tt

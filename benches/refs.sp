@@ -24,7 +24,7 @@
 
 * ---- the reference source, one a line: a buffer of output resistance rout, decoupled by cdec at
 * the array's edge. vcm sets it: when az rises after a full-scale row every OTA's input pair
-* draws its tail's charge from vcm (the line dips 6 to 7 mV), and vcm must be back within about
+* draws its tail's charge from vcm (the line dips 6 to 7.3 mV), and vcm must be back within about
 * 7 uV (0.1 mV at out through the noise gain of 14) when az falls 1.1 us later. rout cdec =
 * 50 ns; at tt 200 Ohm with 1 nF left 2.5 mV at out in row 2, 50 Ohm with 10 nF 1.3 mV, 50 Ohm with
 * 1 nF 0.03 mV, 20 Ohm with 1 nF 0.01 mV; the line's width moved it by 3 uV (84 or 21 Ohm)

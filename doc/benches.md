@@ -19,7 +19,7 @@ which the sign-off reads as BENCH.name.
 | startup_mc | offset_x12_mc, offset_x12_mc_target | as powerup |
 | powerup | powerup_ready, powerup_offset | vos_res_mv, t_ready_us, t_bias_en_us, code, sat, vout_dark |
 | mismatch | offset_untrimmed | vos_out_mv |
-| power | power, power_vddd, col_dark | p_active_uw, p_vdda_uw, p_vddd_uw, col_dark_v |
+| power | power, power_vddd, col_dark | p_active_uw, p_vdda_uw, p_vddd_uw, col_dark_v, i_vtrh_na .. i_vdark_na, i_refs_na |
 | ghost | ghost_x12 | ghost_mv, vsig_v |
 | readrow | dark_drift, gain_error | drift_mv, tx_offset_mv, col_tail_uv, gain_x2 .. gain_x12, gain_err_x2_pct .. gain_err_x12_pct, gain_err_max_pct |
 | modes | modes_code, modes_gain, modes_bank, az_before_tx | code_delta, dout_mv, out_min_v, out_max_v, az_tx_margin_ns, bank_moves, code_a, code_b |
@@ -27,6 +27,7 @@ which the sign-off reads as BENCH.name.
 | comp | comp_offset, comp_kick, comp_noise, comp_tdec | trip points, kickback, decision time, idle current, energy, noise, input capacitance |
 | ota_ol | ota_a0_lo | a0_db_lo, a0_db_hi, gbw_mhz, pm_deg, pm_az_deg, ugf_az_mhz, fnd_over_ugf_az, i_ota_ua, vos_sys_uv, cin_inn_ff, vn_az_uv, i_col_ua, vcol_min_sat |
 | core_op | | i_core_ua, vaz_mv |
+| refs | ref_code, ref_vcm | ref_code_mv, ref_vcm_mv, e_c0_row1_mv .. e_c31h_row2_mv, f_row1_mv, f_row2_mv, q_CASE_LINE_fc, ncol_CASE_vtrimX, dvh_az_CASE_uv, dvl_az_CASE_uv, idc_CASE_LINE_na, idc_max_na, q_fs_vcm_fc, dvcm_az_fs_uv, dvcm_min_fs_mv, swing_v |
 
 **noise** (design review R8, R14, R17) gives the input-referred temporal noise at x12 with each
 sampled term counted once, as the plan's revisions for the column array state it:
@@ -227,7 +228,10 @@ shifters' 3.3 V side. vddd carries the shifters' 1.8 V side, simulated, plus the
 power, which d_cosim cannot give: p_ctrl from benches/include/ctrl_power.spice, which `make flow`
 writes from OpenSTA on the routed ctrl (tt, 1.8 V, extracted parasitics, the activity of a
 gate-level readout at 10 MHz after ready); the ctrl_power_include row fails when it is stale. The column's dark level (R6) is read at
-the first row's sample.
+the first row's sample. Each reference's mean current over the same two rows (i_vtrh_na .. i_vdark_na, the largest
+i_refs_na) shows that the whole channel draws none statically: at tt (2026-12-23) at most
+0.063 nA, on vtriml, against the 6 uA that the poly divider for the half step drew from vtrimh
+before vtrimm.
 
 **ghost** (second review, case 1) reads two rows of the same column in the timing of R1: row n
 (pixel A) about 1.2 V above dark, then row n+1 (pixel B) dark. The column must climb back from
@@ -303,6 +307,61 @@ sink's diode gives nbias from the bench's 2 uA. The supplies ramp in 1 us and th
 read 20 us later, from a transient (ngspice's operating point of this loop needs its transient
 fallback): i_core_ua is the current from the core's vdda (the OTA and its bias branches), vaz_mv
 the magnitude of out - inp, the offset that auto-zero stores on x.
+
+**refs** (the plan's revisions for the column array, trim references; R19) puts the channel's
+five references on lines of the array's length with 150 columns on them. One column is on
+transistors: the bench pixel, column line, sink, the extracted core at x12 and the comparator as
+in readout (cal low). Each line (benches/include/reflines.spice) runs from a reference source, a
+buffer of output resistance rout = 50 Ohm decoupled by cdec = 1 nF at the array's edge, over
+3 mm of metal 4, 2 um wide (150 columns x 20 um; 1,500 squares at 0.056 Ohm/sq, the kit's high
+sheet resistance, at every corner: 84 Ohm; 1 pF of wire), in ten sections of 15 columns, and the
+transistor column sits at the far end. The other 149 columns are lumped: a current-controlled
+current source at each section's end draws 15 times (14 at the far end) the transistor column's
+own current on that line, read through a 0 V source at its pin, so each lumped column draws the
+transistor column's charge with its time course at every edge, the switches' charge and the
+wiring's coupling in the extracted core included. The evidence is printed: the transistor
+column's charge from each line in the 0.9 us after the code edge (q_CASE_LINE_fc: 6.4 to 9.7 fC
+on vtriml at code 0, 10.5 to 13.3 fC on vtrimh at code 31 over the five corners), and the trim
+sources' charge over it in the same window (ncol: 150.5 to 153.8 for those two, 2026-12-23),
+150 columns within the charge that stays on the line. A second column, its twin (its own pixel,
+line, sink, core and comparator), sits on stiff sources of the same levels in the same run; each
+figure is v(out) - v(outs) at one instant, so both take the same time steps (doc/failures.md,
+item 94).
+
+The timing is two rows of the readout timing after a lead-in in which the row before held the
+same code; the trim plates sit at the reference code 16 in AZ and move to the held code one clock
+after az falls, as the ctrl moves them, and return when az rises at the sample. ref_code runs
+three transients with every column holding code 0, code 31, and code 31 with the half step held
+(its plate on vtriml in readout), dark rows with TX pulsed; e_CASE_rowN_mv is the dark level on
+the lines less the twin's, and ref_code_mv the largest |e(31) - e(0)| of the two rows and both
+31 cases. ref_vcm has every column read two full-scale rows (2.45 fC, 1.19 to 1.25 V at out) at
+code 16 with vcm and vdark on their lines and the trim lines stiff; ref_vcm_mv is the larger
+|v(out) - v(outs)| at the two samples. The second row's AZ follows the first row's az rise, at
+which out falls 1.2 V with x on out and every OTA's input pair draws its tail's charge from vcm:
+the line dips 6.0 to 7.3 mV (dvcm_min_fs_mv), and whatever is left when az falls reaches out with
+the noise gain of about 14 (dvcm_az_fs_uv: vcm at the column then). The bench also prints each
+reference's mean current into the transistor column over the 0.4 us before row 2's sample, where
+nothing moves (idc_CASE_LINE_na; idc_max_na at most 0.049 nA over the five corners).
+
+At the five corners (`signoff sim signoff/coltrimamp.toml refs --corner C -j 2`, one corner at a
+time, 2026-12-23):
+
+| corner | ref_code, mV | ref_vcm, mV (row 1, row 2) | dark level less the twin's, code 0, row 1 | idc_max, nA |
+|---|---|---|---|---|
+| tt | 0.0000696 | 0.0274 (-0.0245, -0.0274) | -0.0270 mV | 0.012 |
+| ss_hot | 0.000109 | 0.0506 (-0.0506, -0.0300) | -0.0497 mV | 0.037 |
+| ss_cold | 0.0000949 | 0.0216 (-0.0198, -0.0216) | -0.0200 mV | 0.0075 |
+| ff_hot | 0.0000535 | 0.0327 (-0.0308, -0.0327) | -0.0349 mV | 0.019 |
+| ff_hot_chigh | 0.000104 | 0.0674 (-0.0674, -0.0269) | -0.0692 mV | 0.049 |
+
+The trim lines' edges are gone within the AZ at rout cdec = 50 ns, so ref_code is tenths of a
+microvolt; what the lines leave on every row is vcm's kick at az's fall, the same at every code
+and in a dark or a bright row (the dark level less the twin's above), which ref_vcm takes. The
+source was sized on vcm: at tt 200 Ohm with 1 nF gave ref_vcm 2.49 mV and ref_code 0.008 mV, and
+1 kOhm with 1 nF (R19's failing case, tau 1 us) ref_code 0.82 mV and ref_vcm 13.2 mV (hand runs
+of the sign-off's deck with rout changed). The line's width hardly matters: 84 against 21 Ohm
+moved ref_vcm by 3 uV (a scratch sweep at tt). A gain change at one AZ, which moves much more
+charge on vcm through the disabled banks' plates (R19), is not in the rows.
 
 ## Shared bench parts
 

@@ -333,8 +333,8 @@ named scratch run, on 2026-12-23.
     reference-line bench (refs.sp, tt) drove all five lines from 200 Ohm with 1 nF at the array's
     edge: ref_code read 0.008 mV, but ref_vcm 2.49 mV in the second full-scale row. When az rises
     after a bright row, out falls 1.2 V with x on out and every OTA's input pair draws its tail's
-    charge from vcm; with 150 columns the line dipped 8 mV and was still 0.2 mV off when az fell
-    1.1 us later, which the noise gain of 14 put on out. A larger decoupling made it worse
+    charge from vcm; with 150 columns the line dipped 8 mV and was still 0.1 mV off when az fell
+    1.1 us later, and the noise gain of about 14 took it to out. A larger decoupling made it worse
     (50 Ohm with 10 nF: 1.3 mV, the slower tau). Fix: rout cdec = 50 ns, 50 Ohm with 1 nF, which
     the datasheet states as the sources' requirement: ref_vcm 0.027 mV at tt, 0.067 mV at
     ff_hot_chigh (`signoff sim signoff/coltrimamp.toml refs --corner C`, each corner).
