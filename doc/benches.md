@@ -192,6 +192,12 @@ startup_run (below). The core's worst mismatch sample is inserted as vcm - vdark
 `signoff run signoff/coltrimamp.toml` (make test on a clean clone, 2026-12-22; the same to
 0.001 mV before the RST change): mean -0.394 mV, worst sample seed 14 at +3.729 mV, so vins =
 +4.124 mV (the other extreme, seed 49, lies 4.062 mV below the mean).
+Without the half step's divider the core has two mismatch devices fewer, and the same seeds draw
+other values for the rest: the mismatch bench's 50 samples at tt (`signoff sim
+signoff/coltrimamp.toml mismatch --corner tt -j 2`, 2026-12-23) give sigma 1.846 mV (1.919
+before), mean +0.152 mV, the worst sample seed 34 at +5.158 mV (5.005 mV above the mean) and the
+other extreme seed 19 3.925 mV below it; seed 14 now reads +2.238 mV. vins and the searches
+bench's -4.06 mV still hold the earlier draw's values.
 
 **powerup** runs the channel up from zero: vdda, vddd, the references, the row driver's levels
 and ibias ramp linearly in 10 us (powerup_run, the bench part); the clock starts at the ramp's
