@@ -11,7 +11,7 @@ RUN     := build/signoff/coltrimamp
 JOBS    ?= $(shell nproc)
 
 # schematic benches that `make sim` runs (startup has its own target)
-BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol
+BENCHES := noise settle pm_az pm_x2 inl mismatch ghost readrow searches comp modes power ota_ol refs
 
 # CORNER= TEMP= onto the corners of signoff/coltrimamp.limits.toml
 CORNER ?= tt

@@ -336,3 +336,19 @@ named scratch run, on 2026-12-23.
     (S + 4) >> 2 with codeh the inverse of its bit 1; the adder's carry out of 7 bits (S = 124
     only) clamps code at 31. 186 cells, the same held value (the ctrl bench's model_mismatches 0
     over 66,960 cases).
+94. **vcm from a source of 200 Ohm with 1 nF moved the dark level 2.5 mV.** The first form of the
+    reference-line bench (refs.sp, tt) drove all five lines from 200 Ohm with 1 nF at the array's
+    edge: ref_code read 0.008 mV, but ref_vcm 2.49 mV in the second full-scale row. When az rises
+    after a bright row, out falls 1.2 V with x on out and every OTA's input pair draws its tail's
+    charge from vcm; with 150 columns the line dipped 8 mV and was still 0.1 mV off when az fell
+    1.1 us later, and the noise gain of about 14 took it to out. A larger decoupling made it worse
+    (50 Ohm with 10 nF: 1.3 mV, the slower tau). Fix: rout cdec = 50 ns, 50 Ohm with 1 nF, which
+    the datasheet states as the sources' requirement: ref_vcm 0.027 mV at tt, 0.067 mV at
+    ff_hot_chigh (`signoff sim signoff/coltrimamp.toml refs --corner C`, each corner).
+95. **Two runs' outputs differed by the simulator's own error.** The loaded line against a stiff
+    source in a second run gave ref_vcm 0.067, 0.127 and 0.049 mV at ff_hot_chigh with reltol
+    1e-3, 1e-4 and 1e-5: the two runs take their own time steps, and 1.2 V at out carries tens of
+    microvolts of integration error. Fix: the column on the lines and a stiff twin (its own
+    pixel, line, sink, core and comparator on ideal sources) in one run, read as v(out) - v(outs)
+    at the same instants: 0.0674, 0.0671 and 0.0671 mV at the three tolerances (hand runs of the
+    sign-off's deck).
