@@ -61,7 +61,7 @@ vp_tramp p_tramp 0 {tramp}
 
 .control
 set num_threads=1
-save v(out) v(vdark) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(sat) v(vddd)
+save v(out) v(vdark) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(codeh) v(sat) v(vddd)
 + v(p_trd) v(p_tsmp) v(p_ten) v(p_tramp)
 run
 let trow0 = v(p_trd)[0]
@@ -86,6 +86,10 @@ foreach b code0 code1 code2 code3 code4
   end
   let k = k + 1
 end
+meas tran hk find v(codeh) at=$&tsm
+let codeh = hk gt vh
+* the held value in steps: code less half a step when the half step's plate is held on vtriml
+let held = code - codeh/2
 meas tran sk find v(sat) at=$&tsm
 let sat = sk gt vh
 let vout_dark = vo
@@ -96,6 +100,8 @@ if ok
   echo "t_ready_us = $&t_ready_us"
   echo "t_bias_en_us = $&t_bias_en_us"
   echo "code = $&code"
+  echo "codeh = $&codeh"
+  echo "held = $&held"
   echo "sat = $&sat"
   echo "vout_dark = $&vout_dark"
 else

@@ -26,7 +26,7 @@ vp_trd p_trd 0 {trd}
 
 .control
 set num_threads=1
-save v(out) v(vdark) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(sat) v(vddd) v(p_trd) v(p_tsmp)
+save v(out) v(vdark) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(codeh) v(sat) v(vddd) v(p_trd) v(p_tsmp)
 run
 let tsm = v(p_trd)[0] + v(p_tsmp)[0]
 meas tran vo find v(out) at=$&tsm
@@ -44,12 +44,18 @@ foreach b code0 code1 code2 code3 code4
   end
   let k = k + 1
 end
+meas tran hk find v(codeh) at=$&tsm
+let codeh = hk gt vh
+* the held value in steps: code less half a step when the half step's plate is held on vtriml
+let held = code - codeh/2
 meas tran sk find v(sat) at=$&tsm
 let sat = sk gt vh
 let vout_dark = vo
 echo "vos_res_mv = $&vos_res_mv"
 echo "t_ready_us = $&t_ready_us"
 echo "code = $&code"
+echo "codeh = $&codeh"
+echo "held = $&held"
 echo "sat = $&sat"
 echo "vout_dark = $&vout_dark"
 .endc

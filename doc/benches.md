@@ -196,8 +196,8 @@ Without the half step's divider the core has two mismatch devices fewer, and the
 other values for the rest: the mismatch bench's 50 samples at tt (`signoff sim
 signoff/coltrimamp.toml mismatch --corner tt -j 2`, 2026-12-23) give sigma 1.846 mV (1.919
 before), mean +0.152 mV, the worst sample seed 34 at +5.158 mV (5.005 mV above the mean) and the
-other extreme seed 19 3.925 mV below it; seed 14 now reads +2.238 mV. vins and the searches
-bench's -4.06 mV still hold the earlier draw's values.
+other extreme seed 19 3.925 mV below it; seed 14 now reads +2.238 mV. vins is now +5.005 mV,
+and the searches bench's -3.925 mV.
 
 **powerup** runs the channel up from zero: vdda, vddd, the references, the row driver's levels
 and ibias ramp linearly in 10 us (powerup_run, the bench part); the clock starts at the ramp's
@@ -270,8 +270,8 @@ against TX (rising through vdd/2) in row A. code_delta is |held code after A - a
 |out in row A - row B| at the sample, bank_moves the bank lines that move while az_i is low in
 row A.
 
-**searches** (R13) runs the whole channel of startup with vins = -4.06 mV (the other extreme of
-the mismatch bench's samples, seed 49, 4.062 mV below the mean) to the first strobe of search 4.
+**searches** (R13) runs the whole channel of startup with vins = -3.925 mV (the other extreme of
+the mismatch bench's samples, seed 19, 3.925 mV below the mean) to the first strobe of search 4.
 The first strobe of every search compares the MSB trial, code 16, so out - vdf there (vdf: the
 comparator's vdark input behind R_b, C_b) differs between searches only by what is still
 settling, by what an AZ stored, and by the half step of searches 3 and 4. msb1_mv .. msb4_mv are
