@@ -162,7 +162,11 @@ Your sensor's timing generator must meet these (the readout timing, benches/incl
 with RS on, RST holds the floating diffusion for at least 0.4 us before the 0.5 us of
 source-follower settling; az rises at the previous row's sample edge, so that the OTA has 0.6 us
 to bring out back from a bright row before RST opens; the bias current is on at least 2 us before
-en, so that the sink's filtered mirror has settled by the end of the first AZ. Calibrate at power-up, with the supplies ramping from zero (powerup.sp ramps them in 10 us): the AZ loop returns out from a rail at only 0.2 to 0.3 V/us, so an en that finds out at a rail with x stored far from its AZ level (az pulsed while the OTA was still starting) can leave the first search unsettled.
+en rises, or before rst_n's release when en is already high, so that the sink's filtered mirror
+has settled by the end of the first AZ (3.2 us, the wait after reset); the pixel stays in reset
+until ready. A calibration starts while en is high and none has completed since reset or since en
+last fell, so en may rise at any time after rst_n or stay high through reset (powerup_en_rst,
+powerup_en_ramp); while rst_n is low the AZ switch is held closed. Calibrate at power-up, with the supplies ramping from zero (powerup.sp ramps them in 10 us): the AZ loop returns out from a rail at only 0.2 to 0.3 V/us, so an en that finds out at a rail with x stored far from its AZ level (az pulsed while the OTA was still starting) can leave the first search unsettled.
 
 ## The drawn core
 
