@@ -352,3 +352,18 @@ named scratch run, on 2026-12-23.
     pixel, line, sink, core and comparator on ideal sources) in one run, read as v(out) - v(outs)
     at the same instants: 0.0674, 0.0671 and 0.0671 mV at the three tolerances (hand runs of the
     sign-off's deck).
+96. **The column sink's compliance kept 6 % margin at ff_hot_chigh.** sink_compliance was judged
+    at ss_cold only (0.385 V), but read 0.458 V at ff_hot and 0.469 V at ff_hot_chigh against
+    0.5 V: the cascodes (W 2.5 um, L 1 um, 0.8 uA/um) ran near moderate inversion when hot, and
+    the 120 um R_c set their sources higher than needed with the high resistor corner. A shorter
+    R_c alone reached 0.456 V, and L below 1 um lost output resistance (sweeps of R_c's length,
+    the cascodes' W and L at ss_cold and ff_hot_chigh, scratch deck, 2026-12-23). Fix: cascodes
+    3.5 um and R_c 60 um; the row at every corner: 0.36 to 0.44 V (ota_ol, five corners).
+97. **A wider cascode lengthened the column's tail.** The first fix (cascodes 5 um, R_c 70 um)
+    reached 0.43 V, but the power-up residual at ff_hot_chigh rose from 1.11 to 1.25 mV: the
+    cascodes' gate sits on the ibias pin, and their larger gate-drain overlap moves it with col
+    when RST opens, which the mirror's filtered gate carries into I_col for longer. W 2.5 um
+    with R_c 70 um gave 1.04 mV, 3.5 um with 60 um 1.12 mV, 4 um with 60 um 1.16 mV, 5 um with
+    120 um 1.30 mV (scratch copies of the cells, `signoff sim` of powerup at ff_hot_chigh). Fix:
+    3.5 um, the widest that keeps the tail of 2.5 um; a 0.5 pF capacitor on the cascodes' gate
+    made it worse (1.15 mV on startup against 1.09).
