@@ -109,10 +109,10 @@ fpn: layout
 	$(PYTHON) scripts/fpn.py
 
 # doc/datasheet.md and its curves from the last sign-off run (make test first where there is none)
-# and the 150-column record (make fpn where there is none)
+# and the 150-column record, doc/fpn.md (make fpn writes it)
 datasheet:
 	@[ -f $(RUN)/report.json ] || $(MAKE) test
-	@[ -f build/fpn/columns.csv ] || $(MAKE) fpn
+	@[ -f doc/fpn.md ] || { echo "datasheet: no doc/fpn.md; run make fpn" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
 clean:
