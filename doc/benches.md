@@ -15,9 +15,12 @@ which the sign-off reads as BENCH.name.
 | settle | settle_x12 | t_settle_us, step_v, t_slew_us, tau_ns |
 | pm_az, pm_x2 | pm_az, pm_x2 | pm_deg, fu_mhz, t1k_db |
 | inl | inl_x12 | inl_pct, swing_v, gain |
-| startup | offset_x12, ready | vos_res_mv, t_ready_us, code, c1 .. c4, sat, vout_dark |
+| startup | offset_x12, ready | vos_res_mv, t_ready_us, code, codeh, held, c1 .. c4, sat, vout_dark |
 | startup_mc | offset_x12_mc, offset_x12_mc_target | as powerup |
-| powerup | powerup_ready, powerup_offset | vos_res_mv, t_ready_us, t_bias_en_us, code, sat, vout_dark |
+| powerup | powerup_ready, powerup_offset | vos_res_mv, t_ready_us, t_bias_en_us, code, codeh, held, sat, vout_dark |
+| powerup_en_rst | powerup_en_rst_ready, powerup_en_rst_offset | as powerup |
+| powerup_en_ramp | powerup_en_ramp_ready, powerup_en_ramp_offset | as powerup |
+| startup_cmp | offset_x12_cmp | as startup, and dvt_shift_mv |
 | mismatch | offset_untrimmed | vos_out_mv |
 | power | power, power_vddd, col_dark | p_active_uw, p_vdda_uw, p_vddd_uw, col_dark_v, i_vtrh_na .. i_vdark_na, i_refs_na |
 | ghost | ghost_x12 | ghost_mv, vsig_v |
@@ -207,6 +210,22 @@ row starts 25.2 us after en. The core's worst sample is inserted as in startup. 
 no figure unless ready rises after en, before the row, and holds to the sample. d_cosim's bridges
 drive at the corner's vddd from the start, so in reset the shifters' inputs sit above the ramping
 vddd until the ramp ends.
+
+**powerup_en_rst** and **powerup_en_ramp** (R23) run powerup's ramp with the calibration's start
+moved: rst_n releases 2 us after the ramps (ibias on 2 us before the release, the sensor's rule
+when en is high at the release), and en rises 0.2 us after the release (within the ctrl's two-flop
+synchroniser of it), or is high from the start of the ramp through reset. Each must calibrate
+once: ready is timed from en's edge or the release, the later, and the dark row after it must
+meet the offset row. The decks set trel_d, ten_d and the source ven; benches/include/powerup_run.spice
+holds the rest.
+
+**startup_cmp** (R20) runs startup at ff_hot_chigh with the comparator's offset set by a threshold
+shift of its input device xm1, added to the corner's own delvto of that device (read first, since
+`alter` replaces it): a quarter and three quarters of a step (0.4 and 1.2 mV at out), both signs,
+with the inserted sample at four points of one step (4.525 to 5.725 mV, the worst sample 5.005 mV
+among them). The row's `at` sets dvt and vins, 16 runs. The four searches then end on other codes,
+but the held value must not move with the comparator's offset, and the residual stays within the
+hold's error (-1/2 to +1/4 step) of the readout's own shift.
 
 **startup_mc** (R3, R7) is the powerup run with nothing inserted (vins = 0): the sign-off's
 fixed-seed samples at tt, ss_hot and ff_hot_chigh put mismatch on every device, the comparator's
