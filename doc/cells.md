@@ -146,12 +146,17 @@ for. The multiplier is m = 7 on XMS against the single unit XMD, under 7 cascode
 size (so XMC's VGS is XMCI's).
 
 Cascode bias. The cascodes' gate is the ibias pin itself: ibias flows through R_c (res_high_po,
-w 0.35 um, l 60 um, about 57 kOhm) into XMCI's drain, which is the diode's gate, so the gate
+w 0.35 um, l 80 um, about 76 kOhm) into XMCI's drain, which is the diode's gate, so the gate
 sits 2 uA x R_c above nbias and puts XMS's drain near its saturation voltage at every corner.
-The cascodes are 3.5 um wide (0.57 uA/um, near weak inversion), so that their own saturation
-voltage is small: with 2.5 um and 120 um the column's compliance reached 0.469 V at ff_hot_chigh
-(6 % from the 0.5 V budget), and 5 um, which reached 0.43 V, lengthened the column's tail after
-RST opens through the cascodes' gate-drain overlap (failures 96, 97). The first cut's self-cascode stack with its PMOS mirror drew 2 uA of its own (6.6 uW):
+The column's cascodes are 3.5 um wide (0.57 uA/um, near weak inversion), so that their own
+saturation voltage is small: with 2.5 um and 120 um the column's compliance reached 0.469 V at
+ff_hot_chigh and 0.472 V at ss_hot (6 % from the 0.5 V budget), and 5 um, which reached 0.43 V,
+lengthened the column's tail after RST opens through the cascodes' gate-drain overlap (failures
+96, 97). The input cascode XMCI is 10 um, wider than XMC's unit: its lower VGS keeps XMD's drain
+near 0.37 V at tt, where the OTA's mirrors were sized on nbias, while XMS's drain sits 45 mV
+lower; matched cascodes at a shorter R_c lowered XMD's drain too and drew 1.1 uA more in the OTA
+(failures 98). The price is I_col 1.8 % under 7 x ibias (13.75 uA at tt), XMS at a lower drain
+voltage than XMD. The first cut's self-cascode stack with its PMOS mirror drew 2 uA of its own (6.6 uW):
 dropping it pays for the 2 uA more of I_col (power 161.3 uW at tt, 163.5 before). A 0.5 pF on
 the gate node changed nothing (the gate's coupling from col is not the tail).
 
@@ -179,9 +184,9 @@ first AZ (en + 2 us). The noise row with 0, 0.5, 1 and 2 pF: 110.9, 108.7, 107.1
 a larger C needs the sink settled later than the first AZ, or a bypass of the filter at power-up
 driven from the ctrl.
 
-ota_ol (2026-12-23, 14 uA, cascodes 3.5 um, R_c 60 um): I_col 14.00 uA at every corner;
-compliance (I_col 1 % below its value at col = 1.3 V) 0.392 V at tt, 0.443 V at ss_hot, 0.356 V
-at ss_cold, 0.434 V at ff_hot, 0.435 V at ff_hot_chigh (`signoff sim signoff/coltrimamp.toml
+ota_ol (2026-12-23, cascodes 3.5 um and 10 um, R_c 80 um): I_col 13.72 to 13.81 uA, the OTA
+31.20 to 31.67 uA; compliance (I_col 1 % below its value at col = 1.3 V) 0.392 V at tt, 0.443 V
+at ss_hot, 0.358 V at ss_cold, 0.432 V at ff_hot, 0.439 V at ff_hot_chigh (`signoff sim signoff/coltrimamp.toml
 ota_ol --corner C`); the earlier sink (2.5 um, 120 um) gave 0.42, 0.38 and 0.47 V at tt, ss_cold
 and ff_hot_chigh. At 12 uA (2026-12-22), XCF moved settle_x12 at ss_hot from 1.455 to 1.460 us and
 ghost_x12 from 0.575 to 0.607 mV.

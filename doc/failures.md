@@ -357,8 +357,9 @@ named scratch run, on 2026-12-23.
     0.5 V: the cascodes (W 2.5 um, L 1 um, 0.8 uA/um) ran near moderate inversion when hot, and
     the 120 um R_c set their sources higher than needed with the high resistor corner. A shorter
     R_c alone reached 0.456 V, and L below 1 um lost output resistance (sweeps of R_c's length,
-    the cascodes' W and L at ss_cold and ff_hot_chigh, scratch deck, 2026-12-23). Fix: cascodes
-    3.5 um and R_c 60 um; the row at every corner: 0.36 to 0.44 V (ota_ol, five corners).
+    the cascodes' W and L at ss_cold and ff_hot_chigh, scratch deck, 2026-12-23). Fix: the column's
+    cascodes 3.5 um, R_c 80 um and the input cascode 10 um (item 98); the row at every corner:
+    0.358 to 0.443 V (ota_ol, five corners).
 97. **A wider cascode lengthened the column's tail.** The first fix (cascodes 5 um, R_c 70 um)
     reached 0.43 V, but the power-up residual at ff_hot_chigh rose from 1.11 to 1.25 mV: the
     cascodes' gate sits on the ibias pin, and their larger gate-drain overlap moves it with col
@@ -367,3 +368,12 @@ named scratch run, on 2026-12-23.
     120 um 1.30 mV (scratch copies of the cells, `signoff sim` of powerup at ff_hot_chigh). Fix:
     3.5 um, the widest that keeps the tail of 2.5 um; a 0.5 pF capacitor on the cascodes' gate
     made it worse (1.15 mV on startup against 1.09).
+98. **Matched cascodes at R_c 60 um took the power row's margin.** With XMCI as wide as XMC's
+    unit, R_c also set XMD's drain: 0.27 V at tt against 0.36 V, and nbias rose with it, so the
+    OTA's mirrors, sized on nbias at 0.36 V, drew 32.56 uA against 31.45 (ota_ol) and power read
+    165.17 uW at tt (8.2 % margin, limit 180; power.sp). Fix: the input cascode 10 um wide, so
+    its lower VGS keeps XMD's drain at 0.37 V while XMS's drain sits 45 mV lower, with R_c 80 um:
+    the OTA 31.38 uA, power 160.44 uW (scratch copy of the cells, power at tt), compliance 0.44 V
+    at worst. I_col is 1.8 % under 7 x ibias (13.75 uA at tt), and the power-up residual at
+    ff_hot_chigh 1.199 mV against 1.080 with the first sink (`signoff sim` of powerup, scratch
+    copies of the cells, inserted sample +5.005 mV).
