@@ -132,7 +132,7 @@ Ports: inp (vcm, 0.9 V), inn (x), out, nbias, vdda (3.3 V), vss.
 
 ## csink (cells/csink.spice)
 
-A cascoded NMOS column sink. I_col = 7 x ibias = 14 uA, not the plan's 4 uA: a dark row after a
+A cascoded NMOS column sink. I_col = 7 x ibias = 14 uA (13.75 uA at tt, see Cascode bias), not the plan's 4 uA: a dark row after a
 full-scale row must settle col (the pixel's follower into Cin 3.6 pF plus about 1 pF of line) to
 about 80 uV (1 mV at out, x12) before az falls, and the column's own tail after RST opens must be
 small when az falls, since calibration (pixel in reset) never sees it. With az rising at the
