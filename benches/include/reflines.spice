@@ -47,8 +47,20 @@ vsen n10 near 0
 .subckt bitsrc d db lr=0 lc=0
 vd d 0 pwl(0 {lc*vdd} {tr0} {lc*vdd} {tr0+tedge} {lr*vdd} {tc1} {lr*vdd} {tc1+tedge} {lc*vdd}
 + {tr1} {lc*vdd} {tr1+tedge} {lr*vdd} {tc2} {lr*vdd} {tc2+tedge} {lc*vdd}
-+ {tr2} {lc*vdd} {tr2+tedge} {lr*vdd})
++ {tr2} {lc*vdd} {tr2+tedge} {lr*vdd} {tc3} {lr*vdd} {tc3+tedge} {lc*vdd}
++ {tr3} {lc*vdd} {tr3+tedge} {lr*vdd})
 vdb db 0 pwl(0 {(1-lc)*vdd} {tr0} {(1-lc)*vdd} {tr0+tedge} {(1-lr)*vdd} {tc1} {(1-lr)*vdd}
 + {tc1+tedge} {(1-lc)*vdd} {tr1} {(1-lc)*vdd} {tr1+tedge} {(1-lr)*vdd} {tc2} {(1-lr)*vdd}
-+ {tc2+tedge} {(1-lc)*vdd} {tr2} {(1-lc)*vdd} {tr2+tedge} {(1-lr)*vdd})
++ {tc2+tedge} {(1-lc)*vdd} {tr2} {(1-lc)*vdd} {tr2+tedge} {(1-lr)*vdd} {tc3} {(1-lr)*vdd}
++ {tc3+tedge} {(1-lc)*vdd} {tr3} {(1-lc)*vdd} {tr3+tedge} {(1-lr)*vdd})
 .ends bitsrc
+
+* ---- the bank lines' 3.3 V levels (1: all three banks on col, x12; 0: none, x2): lb1 in the
+* rows before and in row 1, lb2 from row 2's bank edge tb2, lb3 from row 3's tb3; the times are
+* the including deck's
+.subckt banksrc b bb lb1=1 lb2=1 lb3=1
+vb b 0 pwl(0 {lb1*vdd} {tb2} {lb1*vdd} {tb2+tedge} {lb2*vdd} {tb3} {lb2*vdd} {tb3+tedge}
++ {lb3*vdd})
+vbb bb 0 pwl(0 {(1-lb1)*vdd} {tb2} {(1-lb1)*vdd} {tb2+tedge} {(1-lb2)*vdd} {tb3}
++ {(1-lb2)*vdd} {tb3+tedge} {(1-lb3)*vdd})
+.ends banksrc

@@ -27,7 +27,7 @@ which the sign-off reads as BENCH.name.
 | comp | comp_offset, comp_kick, comp_noise, comp_tdec | trip points, kickback, decision time, idle current, energy, noise, input capacitance |
 | ota_ol | ota_a0_lo | a0_db_lo, a0_db_hi, gbw_mhz, pm_deg, pm_az_deg, ugf_az_mhz, fnd_over_ugf_az, i_ota_ua, vos_sys_uv, cin_inn_ff, vn_az_uv, i_col_ua, vcol_min_sat |
 | core_op | | i_core_ua, vaz_mv |
-| refs | ref_code, ref_vcm | ref_code_mv, ref_vcm_mv, e_c0_row1_mv .. e_c31h_row2_mv, f_row1_mv, f_row2_mv, q_CASE_LINE_fc, ncol_CASE_vtrimX, dvh_az_CASE_uv, dvl_az_CASE_uv, idc_CASE_LINE_na, idc_max_na, q_fs_vcm_fc, dvcm_az_fs_uv, dvcm_min_fs_mv, swing_v |
+| refs | ref_code, ref_vcm, ref_gain | ref_code_mv, ref_vcm_mv, ref_gain_mv, e_c0_row1_mv .. e_c31h_row2_mv, f_row1_mv, f_row2_mv, q_CASE_LINE_fc, ncol_CASE_vtrimX, dvh_az_CASE_uv, dvl_az_CASE_uv, idc_CASE_LINE_na, idc_max_na, q_fs_vcm_fc, dvcm_az_fs_uv, dvcm_min_fs_mv, swing_v, g_x12_row1_mv, g_x12x2_row2_mv, g_x2x12_row3_mv, dark_twin_x2x12_mv, q_CHANGE_vcm_fc, ncol_x12x2_vcm, dvcm_max_CHANGE_mv, dvcm_min_CHANGE_mv, dvcm_az_CHANGE_uv, dvh_az_CHANGE_uv .. dvl_az_CHANGE_uv, daz_twin_CHANGE_uv |
 
 **noise** (design review R8, R14, R17) gives the input-referred temporal noise at x12 with each
 sampled term counted once, as the plan's revisions for the column array state it:
@@ -314,25 +314,28 @@ read 20 us later, from a transient (ngspice's operating point of this loop needs
 fallback): i_core_ua is the current from the core's vdda (the OTA and its bias branches), vaz_mv
 the magnitude of out - inp, the offset that auto-zero stores on x.
 
-**refs** (the plan's revisions for the column array, trim references; R19) puts the channel's
-five references on lines of the array's length with 150 columns on them. One column is on
-transistors: the bench pixel, column line, sink, the extracted core at x12 and the comparator as
-in readout (cal low). Each line (benches/include/reflines.spice) runs from a reference source, a
-buffer of output resistance rout = 50 Ohm decoupled by cdec = 1 nF at the array's edge, over
-3 mm of metal 4, 2 um wide (150 columns x 20 um; 1,500 squares at 0.056 Ohm/sq, the kit's high
-sheet resistance, at every corner: 84 Ohm; 1 pF of wire), in ten sections of 15 columns, and the
-transistor column sits at the far end. The other 149 columns are lumped: a current-controlled
-current source at each section's end draws 15 times (14 at the far end) the transistor column's
-own current on that line, read through a 0 V source at its pin, so each lumped column draws the
-transistor column's charge with its time course at every edge, the switches' charge and the
-wiring's coupling in the extracted core included. The evidence is printed: the transistor
-column's charge from each line in the 0.9 us after the code edge (q_CASE_LINE_fc: 6.4 to 9.7 fC
-on vtriml at code 0, 10.5 to 13.3 fC on vtrimh at code 31 over the five corners), and the trim
-sources' charge over it in the same window (ncol: 150.5 to 153.8 for those two, 2026-12-23),
-150 columns within the charge that stays on the line. A second column, its twin (its own pixel,
-line, sink, core and comparator), sits on stiff sources of the same levels in the same run; each
-figure is v(out) - v(outs) at one instant, so both take the same time steps (doc/failures.md,
-item 95).
+**refs** (the plan's revisions for the column array, trim references; R19) puts the channel's five
+references on lines of the array's length with 150 columns on them. One column is on transistors:
+the bench pixel, column line, sink, the extracted core (at x12 but in the gain run) and the
+comparator as in readout (cal low). Each line (benches/include/reflines.spice) runs from a
+reference source, a buffer of output resistance rout = 50 Ohm decoupled by cdec = 1 nF at the
+array's edge, over 3 mm of metal 4, 2 um wide (150 columns x 20 um; 1,500 squares at 0.056 Ohm/sq,
+the kit's high sheet resistance, at every corner: 84 Ohm; 1 pF of wire), in ten sections of 15
+columns, and the transistor column sits at the far end. The other 149 columns are lumped: a
+current-controlled current source at each section's end draws 15 times (14 at the far end) the
+transistor column's own current on that line, read through a 0 V source at its pin, so each lumped
+column draws the transistor column's charge with its time course at every edge, the switches'
+charge and the wiring's coupling in the extracted core included. The evidence is printed: the
+transistor column's charge from each line in the 0.9 us after the code edge (q_CASE_LINE_fc: 6.3 to
+9.7 fC on vtriml at code 0, 10.5 to 13.4 fC on vtrimh at code 31 over the five corners), and the
+trim sources' charge over it in the same window (ncol: 150.5 to 153.7 for those two, 2026-12-23),
+150 columns within the charge that stays on the line. The disabled banks' switches sit on the
+core's vcm pin, behind the same 0 V source, so the copy carries their charge too: at a change from
+x12 to x2 the transistor column gives vcm 2.31 to 4.82 pC (q_x12x2_vcm_fc) and the vcm source takes
+150.10 to 150.19 times it (ncol_x12x2_vcm) from the bank edge to az's fall. A second column, its
+twin (its own pixel, line, sink, core and comparator), sits on stiff sources of the same levels in
+the same run; each figure is v(out) - v(outs) at one instant, so both take the same time steps
+(doc/failures.md, item 95).
 
 The timing is two rows of the readout timing after a lead-in in which the row before held the
 same code; the trim plates sit at the reference code 16 in AZ and move to the held code one clock
@@ -347,18 +350,37 @@ which out falls 1.2 V with x on out and every OTA's input pair draws its tail's 
 the line dips 6.0 to 7.3 mV (dvcm_min_fs_mv), and whatever is left when az falls reaches out with
 the noise gain of about 14 (dvcm_az_fs_uv: vcm at the column then). The bench also prints each
 reference's mean current into the transistor column over the 0.4 us before row 2's sample, where
-nothing moves (idc_CASE_LINE_na; idc_max_na at most 0.049 nA over the five corners).
+nothing moves (idc_CASE_LINE_na; idc_max_na at most 0.044 nA over the five corners).
+
+ref_gain (R19's gain change) runs a fifth transient of three dark rows at code 16 with all five
+lines on: x12 in row 1 and the rows before it, x2 from row 2's AZ, x12 again from row 3's AZ. The
+bank lines move as the ctrl moves them, at the first clock edge with az_i high, one clock after az
+rises at the previous row's sample, 1.0 us before az falls and 0.1 us before RST rises; every
+column changes together. g_x12_row1_mv, g_x12x2_row2_mv and g_x2x12_row3_mv are v(out) - v(outs) at
+each row's sample, and ref_gain_mv the larger magnitude of rows 2 and 3. Both directions are
+needed: they load the lines differently, and both miss at the ff corners. From x12 to x2 the 20 Cu
+of each column's disabled banks leave col (1.9 to 2.2 V in a dark row) for vcm, 2.31 to 4.82 pC a
+column, 350 to 720 pC for 150 columns (more than R19's 270 pC, which took col at about 1.5 V), and
+vcm's far end rises 420 to 900 mV (dvcm_max_x12x2_mv); from x2 to x12 the plates leave vcm and the
+column's net charge from vcm is 5 to 6 fC (q_x2x12_vcm_fc), but x is kicked up 0.5 to 0.65 V and
+the OTA must bring out back within the AZ. Row 1, a row at x12 after rows at x12, also gives the
+channel's own move, whatever its references: dark_twin_x2x12_mv is the twin's dark level in row 3
+less in row 1. daz_twin_CHANGE_uv is the twin's out when the changed row's az falls less when row
+1's az fell, what its AZ has not brought back; dvcm_az_CHANGE_uv and dvh_az .. dvl_az_CHANGE_uv are
+the lines at the column then. The run costs one transient of three rows (5.6 s of ngspice's
+analysis at tt, against 3.9 to 4.2 s for each two-row run): the run folder at tt spans 24.3 s,
+against 19.7 s without it (`signoff sim` at tt, one after the other, 2026-12-23).
 
 At the five corners (`signoff sim signoff/coltrimamp.toml refs --corner C -j 2`, one corner at a
 time, 2026-12-23):
 
-| corner | ref_code, mV | ref_vcm, mV (row 1, row 2) | dark level less the twin's, code 0, row 1 | idc_max, nA |
-|---|---|---|---|---|
-| tt | 0.0000696 | 0.0274 (-0.0245, -0.0274) | -0.0270 mV | 0.012 |
-| ss_hot | 0.000109 | 0.0506 (-0.0506, -0.0300) | -0.0497 mV | 0.037 |
-| ss_cold | 0.0000949 | 0.0216 (-0.0198, -0.0216) | -0.0200 mV | 0.0075 |
-| ff_hot | 0.0000535 | 0.0327 (-0.0308, -0.0327) | -0.0349 mV | 0.019 |
-| ff_hot_chigh | 0.000104 | 0.0674 (-0.0674, -0.0269) | -0.0692 mV | 0.049 |
+| corner | ref_code, mV | ref_vcm, mV (row 1, row 2) | ref_gain, mV (x12 to x2, x2 to x12) | the twin's own move, x2 to x12, mV | dark level less the twin's, code 0, row 1 | idc_max, nA |
+|---|---|---|---|---|---|---|
+| tt | 0.0000669 | 0.0250 (-0.0239, -0.0250) | 0.338 (0.026, 0.338) | 2.57 | -0.0264 mV | 0.0099 |
+| ss_hot | 0.000113 | 0.0489 (-0.0489, -0.0295) | 0.513 (0.012, 0.513) | 2.70 | -0.0481 mV | 0.033 |
+| ss_cold | 0.0000911 | 0.0193 (-0.0191, -0.0193) | 0.0206 (-0.0066, 0.0206) | 0.62 | -0.0193 mV | 0.0063 |
+| ff_hot | 0.0000834 | 0.0305 (-0.0303, -0.0305) | 2.95 (0.244, 2.95) | 6.53 | -0.0343 mV | 0.017 |
+| ff_hot_chigh | 0.0000939 | 0.0655 (-0.0655, -0.0290) | 37.0 (3.27, 37.0) | -69.0 | -0.0673 mV | 0.044 |
 
 The trim lines' edges are gone within the AZ at rout cdec = 50 ns, so ref_code is tenths of a
 microvolt; what the lines leave on every row is vcm's kick at az's fall, the same at every code
@@ -366,8 +388,27 @@ and in a dark or a bright row (the dark level less the twin's above), which ref_
 source was sized on vcm: at tt 200 Ohm with 1 nF gave ref_vcm 2.49 mV and ref_code 0.008 mV, and
 1 kOhm with 1 nF (R19's failing case, tau 1 us) ref_code 0.82 mV and ref_vcm 13.2 mV (hand runs
 of the sign-off's deck with rout changed). The line's width hardly matters: 84 against 21 Ohm
-moved ref_vcm by 3 uV (a scratch sweep at tt). A gain change at one AZ, which moves much more
-charge on vcm through the disabled banks' plates (R19), is not in the rows.
+moved ref_vcm by 3 uV (a scratch sweep at tt).
+
+ref_gain is missed at four corners (0.34 mV at tt, 0.51 at ss_hot, 2.95 at ff_hot, 37 at
+ff_hot_chigh; 0.021 mV at ss_cold), and the change that misses it is x2 to x12, which moves almost
+no charge on vcm (design failures, item 98). The 720 pC of the other direction are gone from vcm
+within the AZ at tt and the ss corners (vcm at most 4.4 uV off at the column when az falls); at the
+ff corners both directions miss because the channel itself is not back. After the kick the OTA
+returns out at only 0.86 V/us at tt and 0.75 V/us at ff_hot_chigh: the vcm-side input device's
+drain, the fold node, rises to the tail and the x-side device takes part of the tail's current,
+which leaves 2 I_sink - I_tail (about 5.6 uA at the nominal currents) to pull out down. For those
+0.5 to 1 us every OTA draws about 0.25 uA from vcm (the far end sits 3.5 mV low on 50 Ohm over 84
+Ohm at tt), and x's slope pulls col down through Cin (14 mV at tt); col comes back only after RST
+has released the pixel, and its tail runs on past az's fall into the sample: 2.6 mV of the twin's
+own dark level at tt, and 69 mV at ff_hot_chigh, where the return is not done when az falls. A
+source of 10 Ohm over a 21 Ohm line (8 um wide) for vcm alone brings ref_gain to 0.034 mV at tt and
+0.064 mV at ss_hot, but leaves 0.31 and 5.7 mV at the ff corners and the channel's own move as it
+was. Clamps on the OTA's fold nodes (a diode-connected NMOS, W 1 um L 1 um, on each, added to the
+extracted core in a scratch copy) gave ref_gain 0.019 to 0.039 mV and the twin's own move 0.013 to
+0.079 mV at the five corners on the present 50 Ohm source (hand runs of the sign-off's deck,
+2026-12-23). The fix proposed is the OTA's and is not made yet; the requirement on the sources
+stays as the datasheet states it.
 
 ## Shared bench parts
 

@@ -367,3 +367,34 @@ named scratch run, on 2026-12-23.
     120 um 1.30 mV (scratch copies of the cells, `signoff sim` of powerup at ff_hot_chigh). Fix:
     3.5 um, the widest that keeps the tail of 2.5 um; a 0.5 pF capacitor on the cascodes' gate
     made it worse (1.15 mV on startup against 1.09).
+98. **A gain change from x2 to x12 moved the next row's dark level 0.34 mV against the stiff twin,
+    and 2.6 mV on its own.** The refs bench's gain run (all 150 columns x12, then x2 from one AZ,
+    x12 again from the next; the bank lines one clock after az's rise, as the ctrl loads them) gave
+    ref_gain 0.338 mV at tt, 0.513 at ss_hot, 0.021 at ss_cold, 2.95 at ff_hot and 37.0 at
+    ff_hot_chigh against 0.1 mV, on the stated 50 Ohm with 1 nF source over the 84 Ohm line: 3.4,
+    5.1, 30 and 370 times the limit where it is missed (`signoff sim signoff/coltrimamp.toml refs
+    --corner C -j 2`, each corner). The twin on stiff sources moved by itself: its dark level in
+    the row after the change to x12 less in a row at x12 after rows at x12 was 2.57, 2.70, 0.62,
+    6.53 and -69.0 mV (dark_twin_x2x12_mv). The 2.3 to 4.8 pC a column that x12 to x2 puts on vcm
+    settle within the AZ at tt and the ss corners; the failing change is x2 to x12, which moves 5
+    fC. Cause: the change kicks x up 0.5 to 0.65 V, and the OTA returns out in AZ at 0.86 V/us (tt)
+    to 0.75 V/us (ff_hot_chigh): the vcm-side input device's fold node rises to the tail (2.17 V
+    against a tail of 2.18 V at ff_hot_chigh, from 0.45 V), the tail follows x and the x-side
+    device keeps conducting, so only 2 I_sink - I_tail (about 5.6 uA nominal) pulls out down. For
+    those 0.5 to 1 us each OTA draws about 0.25 uA from vcm (3.5 mV at the far end on 50 Ohm over
+    84 Ohm), and x's slope holds col 14 mV low (tt) through Cin until the return ends, after RST
+    has released the pixel; col's tail then runs past az's fall into the sample. At ff_hot_chigh
+    the return is not done when az falls (the twin's out 1.1 mV off its AZ level). Tried (hand runs
+    of the sign-off's deck): vcm alone from 10 Ohm over 21 Ohm (a line 8 um wide) gave ref_gain
+    0.034, 0.064, 0.005, 0.31 and 5.7 mV (an earlier two-row form of the run: 20 Ohm over 21 Ohm
+    0.101 mV and 10 Ohm with 4.7 nF 0.088 mV at ss_hot), and no source moves the channel's own 2.6
+    to 69 mV. Proposed fix, not made: clamp the OTA's fold nodes f1 and f2 (a diode-connected
+    nfet_g5v0d10v5, W 1 um L 1 um, from each to vss), so that the tail's excess goes to the clamp
+    and the full sink current slews out; added to the extracted core in a scratch copy it gave
+    ref_gain 0.026, 0.039, 0.019, 0.033 and 0.027 mV and the twin's own move 0.067, 0.079, 0.044,
+    0.047 and 0.013 mV at tt, ss_hot, ss_cold, ff_hot and ff_hot_chigh, with ref_code and ref_vcm
+    as before, on the present 50 Ohm source. At the operating point each clamp leaks 0.15 nA at tt,
+    2.0 nA at ss_hot and 6.3 nA at ff_hot (an .op of the same scratch copy, fold nodes at 0.39 to
+    0.47 V), against the 2.5 uA of a cascode branch. Not yet checked with the clamps: the OTA's
+    gain, noise, settling and phase margin rows, and the drawn core. The sources' requirement
+    stays; ref_gain is missed until the OTA changes.
