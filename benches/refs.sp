@@ -33,10 +33,9 @@
 * 7 uV (0.1 mV at out through the noise gain of 14) when az falls 1.1 us later. rout cdec =
 * 50 ns; at tt 200 Ohm with 1 nF left 2.5 mV at out in row 2, 50 Ohm with 10 nF 1.3 mV, 50 Ohm with
 * 1 nF 0.03 mV, 20 Ohm with 1 nF 0.01 mV; the line's width moved it by 3 uV (84 or 21 Ohm).
-* ref_gain fails on this source (design failures, item 99): after the change to x12 the OTA's
-* slow return draws about 0.25 uA a column from vcm for 0.5 us, as RST releases the pixel; vcm
-* alone from 10 Ohm over 21 Ohm (8 um wide) gave ref_gain 0.034 mV at tt and 0.064 mV at ss_hot,
-* but 0.31 and 5.7 mV at ff_hot and ff_hot_chigh, where the channel's own return fails
+* ref_gain failed on this source before the OTA's fold-node clamps (design failures, item 99):
+* after the change to x12 the OTA's slow return drew about 0.25 uA a column from vcm for 0.5 us,
+* as RST released the pixel; with the clamps the return ends within the AZ
 .param rout = 50
 .param cdec = 1n
 * ---- the line: 150 columns x 20 um = 3 mm of metal 4, 2 um wide: 1,500 squares at 0.056 Ohm/sq
@@ -314,6 +313,9 @@ meas tran os1 find v(outs) at=$&s1
 meas tran os3 find v(outs) at=$&s3
 let dtw_mv = (os3 - os1)*1e3
 echo "dark_twin_x2x12_mv = $&dtw_mv"
+* its magnitude, the row gain_return
+let gain_return_mv = abs(dtw_mv)
+echo "gain_return_mv = $&gain_return_mv"
 * for each change: the transistor column's charge from vcm from the bank edge to az's fall; at
 * x12 to x2, where the banks' plates land on vcm, the vcm source's over it in columns (the lump's
 * evidence; from x2 to x12 the column's net charge is a few fC, what the input pair draws and

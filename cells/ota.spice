@@ -45,6 +45,13 @@ XMP2 f2 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1 m=20 mult=20 ad=1.45 
 XMN1 f1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=7 mult=7 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN2 f2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=4 m=7 mult=7 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * sinks: 7 mirror units, 14.3 uA; table: nfet L=4 gm/ID=6: ID/W=1.25 uA/um (gm 0.37 x the pair's)
+* fold-node clamps: a kick of x in AZ (a gain change from x2 to x12 moves 20 Cu onto x) turns
+* one input device off and lets its partner's fold node rise to the tail, which then follows x,
+* and only 2 I_sink - I_tail (5.6 uA) pulls out down; a diode from each fold node takes the
+* tail's excess so that the whole sink current slews out. W 1 L 1: off at the fold nodes' 0.39 to
+* 0.47 V (0.15 nA at tt, 6.3 nA at ff_hot against 2.5 uA a cascode branch)
+XMK1 f1 f1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2 f2 f2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC1 m1 vnc f1 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNC2 out vnc f2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * NMOS cascodes, table: nfet L=2 gm/ID=15: ID/W=0.25 uA/um (2.5 uA in 10 um); 10 um instead of 5

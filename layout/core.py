@@ -121,8 +121,9 @@ def plan(m, pair_nf):
         [["XMPC1"], ["XMPC2"], ["XMPCB"], ["XMAZP"], ["XMDP"], ["XSBP"], ["XSCP"], ["XSDP"],
          ["XMNC1"], ["XMNC2"], ["XMNCB"], ["XMNR"], ["XMAZN"], ["XMDN"], ["XSBN"], ["XSBV"],
          ["XSCN"], ["XSCV"], ["XSDN"], ["XSDV"]],
-        [nunits_a] + [[d] for d in ["XHH", "XLH", "XH0", "XL0", "XH1"]],
-        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4"]],
+        # the fold-node clamps, one a row beside its fold node's sinks
+        [nunits_a] + [[d] for d in ["XHH", "XLH", "XH0", "XL0", "XH1", "XMK1"]],
+        [nunits_b] + [[d] for d in ["XL1", "XH2", "XL2", "XH3", "XL3", "XH4", "XL4", "XMK2"]],
     ]
     return rows, [pair, punits, nunits_a, nunits_b], {id(pair), id(punits)}
 

@@ -29,7 +29,7 @@ it simulates its extraction; the ctrl is placed and routed. The datasheet is doc
 | block | file | what it is |
 |---|---|---|
 | csink | cells/csink.spice | cascoded NMOS column sink, I_col = 7 x ibias (13.75 uA at tt: its cascode sits 45 mV below the input diode's), cascoded input diode, cascode gate on the ibias pin through R_c, 1 pF on the mirror gate |
-| ota | cells/ota.spice | single-ended folded cascode, 100 um PMOS input pair, 32 uA |
+| ota | cells/ota.spice | single-ended folded cascode, 100 um PMOS input pair, 32 uA, diode clamps on its fold nodes for a fast return from a kick of x |
 | capnet | cells/capnet.spice | Cin 24 Cu (4+4+8+8), Cf 2 Cu, Cu = 150 fF MIM; CMOS AZ switch with half-size dummies |
 | trimdac | cells/trimdac.spice | 31 Ct of 9.2 fF, NMOS bottom-plate switches to vtrimh / vtriml: 1.6 mV a step; a half step, one Ct switched between vtriml and the midpoint reference vtrimm, for searches 3 and 4 |
 | comp | cells/comp.spice | input swap (both paths open outside calibration), PMOS-input StrongARM with its tail clamped in reset, SR latch; vdark through R_b, C_b |

@@ -30,7 +30,7 @@ which the sign-off reads as BENCH.name.
 | comp | comp_offset, comp_kick, comp_noise, comp_tdec | trip points, kickback, decision time, idle current, energy, noise, input capacitance |
 | ota_ol | ota_a0_lo | a0_db_lo, a0_db_hi, gbw_mhz, pm_deg, pm_az_deg, ugf_az_mhz, fnd_over_ugf_az, i_ota_ua, vos_sys_uv, cin_inn_ff, vn_az_uv, i_col_ua, vcol_min_sat |
 | core_op | | i_core_ua, vaz_mv |
-| refs | ref_code, ref_vcm, ref_gain | ref_code_mv, ref_vcm_mv, ref_gain_mv, e_c0_row1_mv .. e_c31h_row2_mv, f_row1_mv, f_row2_mv, q_CASE_LINE_fc, ncol_CASE_vtrimX, dvh_az_CASE_uv, dvl_az_CASE_uv, idc_CASE_LINE_na, idc_max_na, q_fs_vcm_fc, dvcm_az_fs_uv, dvcm_min_fs_mv, swing_v, g_x12_row1_mv, g_x12x2_row2_mv, g_x2x12_row3_mv, dark_twin_x2x12_mv, q_CHANGE_vcm_fc, ncol_x12x2_vcm, dvcm_max_CHANGE_mv, dvcm_min_CHANGE_mv, dvcm_az_CHANGE_uv, dvh_az_CHANGE_uv .. dvl_az_CHANGE_uv, daz_twin_CHANGE_uv |
+| refs | ref_code, ref_vcm, ref_gain, gain_return | ref_code_mv, ref_vcm_mv, ref_gain_mv, e_c0_row1_mv .. e_c31h_row2_mv, f_row1_mv, f_row2_mv, q_CASE_LINE_fc, ncol_CASE_vtrimX, dvh_az_CASE_uv, dvl_az_CASE_uv, idc_CASE_LINE_na, idc_max_na, q_fs_vcm_fc, dvcm_az_fs_uv, dvcm_min_fs_mv, swing_v, g_x12_row1_mv, g_x12x2_row2_mv, g_x2x12_row3_mv, dark_twin_x2x12_mv, q_CHANGE_vcm_fc, ncol_x12x2_vcm, dvcm_max_CHANGE_mv, dvcm_min_CHANGE_mv, dvcm_az_CHANGE_uv, dvh_az_CHANGE_uv .. dvl_az_CHANGE_uv, daz_twin_CHANGE_uv |
 
 **noise** (design review R8, R14, R17) gives the input-referred temporal noise at x12 with each
 sampled term counted once, as the plan's revisions for the column array state it:
@@ -390,8 +390,9 @@ the lines at the column then. The run costs one transient of three rows (5.6 s o
 analysis at tt, against 3.9 to 4.2 s for each two-row run): the run folder at tt spans 24.3 s,
 against 19.7 s without it (`signoff sim` at tt, one after the other, 2026-12-23).
 
-At the five corners (`signoff sim signoff/coltrimamp.toml refs --corner C -j 2`, one corner at a
-time, 2026-12-23):
+At the five corners before the OTA's fold-node clamps (`signoff sim signoff/coltrimamp.toml refs
+--corner C -j 2`, one corner at a time, 2026-12-23; the figures of the design are the sign-off's,
+in the README):
 
 | corner | ref_code, mV | ref_vcm, mV (row 1, row 2) | ref_gain, mV (x12 to x2, x2 to x12) | the twin's own move, x2 to x12, mV | dark level less the twin's, code 0, row 1 | idc_max, nA |
 |---|---|---|---|---|---|---|
@@ -409,7 +410,7 @@ source was sized on vcm: at tt 200 Ohm with 1 nF gave ref_vcm 2.49 mV and ref_co
 of the sign-off's deck with rout changed). The line's width hardly matters: 84 against 21 Ohm
 moved ref_vcm by 3 uV (a scratch sweep at tt).
 
-ref_gain is missed at four corners (0.34 mV at tt, 0.51 at ss_hot, 2.95 at ff_hot, 37 at
+ref_gain was missed at four corners before the OTA's fold-node clamps (0.34 mV at tt, 0.51 at ss_hot, 2.95 at ff_hot, 37 at
 ff_hot_chigh; 0.021 mV at ss_cold), and the change that misses it is x2 to x12, which moves almost
 no charge on vcm (design failures, item 99). The 720 pC of the other direction are gone from vcm
 within the AZ at tt and the ss corners (vcm at most 4.4 uV off at the column when az falls); at the
@@ -426,8 +427,10 @@ source of 10 Ohm over a 21 Ohm line (8 um wide) for vcm alone brings ref_gain to
 was. Clamps on the OTA's fold nodes (a diode-connected NMOS, W 1 um L 1 um, on each, added to the
 extracted core in a scratch copy) gave ref_gain 0.019 to 0.039 mV and the twin's own move 0.013 to
 0.079 mV at the five corners on the present 50 Ohm source (hand runs of the sign-off's deck,
-2026-12-23). The fix proposed is the OTA's and is not made yet; the requirement on the sources
-stays as the datasheet states it.
+2026-12-23). That fix is made (cells/ota.spice, XMK1 and XMK2, drawn in the core): ref_gain 0.021 to 0.049 mV
+and the twin's own move (row gain_return) 0.061 to 0.180 mV at the five corners (`signoff sim
+signoff/coltrimamp.toml refs`, 2026-12-23, the drawn core extracted); the requirement on the
+sources stays as the datasheet states it.
 
 ## Shared bench parts
 

@@ -128,6 +128,17 @@ length (about 0.85 uA); 14 tail units of twice XMPB give the tail. ota_ol (2026-
 with mismatch (12 samples, tt) was 0.09 to 5.3 mV, 2.6 mV rms, and m without mult had left the
 20-finger input devices at one finger's mismatch (8.4 mV rms).
 
+Fold-node clamps. A step of x in AZ, where x is tied to out, turns one input device off: a gain
+change from x2 to x12 moves the 20 Cu of the disabled banks from vcm onto col and kicks x up 0.5
+to 0.65 V, and a bright row does the same when az rises. The other device's fold node then rose
+to the tail, the tail followed x, and only 2 I_sink - I_tail (about 5.6 uA) pulled out down: out
+returned at 0.75 to 0.86 V/us and at ff_hot_chigh was not back when az fell (the next row's dark
+level 69 mV off; failures 99). A diode-connected nfet (W 1 um, L 1 um) from each fold node to vss,
+XMK1 and XMK2, takes the tail's excess, so the whole sink current slews out. At the fold nodes'
+0.39 to 0.47 V it is off (0.15 nA at tt, 6.3 nA at ff_hot, against 2.5 uA a cascode branch). With
+them the row after a gain change moves 0.06 to 0.18 mV (gain_return) and ghost_x12 fell from 0.80
+to 0.07 mV at its worst corner (`signoff sim` of refs and ghost, five corners, 2026-12-23).
+
 Ports: inp (vcm, 0.9 V), inn (x), out, nbias, vdda (3.3 V), vss.
 
 ## csink (cells/csink.spice)

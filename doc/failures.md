@@ -407,4 +407,7 @@ named scratch run, on 2026-12-23.
     2.0 nA at ss_hot and 6.3 nA at ff_hot (an .op of the same scratch copy, fold nodes at 0.39 to
     0.47 V), against the 2.5 uA of a cascode branch. Not yet checked with the clamps: the OTA's
     gain, noise, settling and phase margin rows, and the drawn core. The sources' requirement
-    stays; ref_gain is missed until the OTA changes.
+    stays. Fix: the clamps as proposed, in cells/ota.spice and drawn in the core (19,449 um2,
+    core sign-off PASS): ref_gain 0.021 to 0.049 mV and the twin's own move 0.061 to 0.180 mV
+    at the five corners (refs on the extracted core), and ghost_x12 fell from 0.80 to 0.071 mV
+    at its worst corner, the same slow return after a bright row (`signoff sim`, five corners).
