@@ -1,7 +1,7 @@
 * Power-up from zero supplies, worst core sample
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-* the core's worst sample: seed 34, 5.005 mV above the mean of 50 at tt
-.param vins = 5.005m
+* the core's worst sample: seed 11, 4.447 mV above the mean of 50 at tt
+.param vins = 4.447m
 * rst_n releases 0.3 us after the ramps; en 2 us after ibias reaches 2 uA, the least the timing
 * generator's rule allows (bias on 2 us before en)
 .param trel_d = 300n

@@ -1,7 +1,7 @@
 * Power-up with en high through the ramp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-* the core's worst sample: seed 34, 5.005 mV above the mean of 50 at tt
-.param vins = 5.005m
+* the core's worst sample: seed 11, 4.447 mV above the mean of 50 at tt
+.param vins = 4.447m
 * en rises with vddd and stays high through reset; ibias on 2 us before rst_n's release, from
 * which ready is timed
 .param trel_d = 2u

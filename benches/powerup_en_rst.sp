@@ -1,7 +1,7 @@
 * Power-up with en just after reset's release
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-* the core's worst sample: seed 34, 5.005 mV above the mean of 50 at tt
-.param vins = 5.005m
+* the core's worst sample: seed 11, 4.447 mV above the mean of 50 at tt
+.param vins = 4.447m
 * ibias on 2 us before rst_n's release (the sensor's rule with en high at the release); en
 * 0.2 us after it, within the ctrl's two-flop synchroniser of the release
 .param trel_d = 2u

@@ -1,6 +1,6 @@
 * The four searches at the MSB trial
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vins = -3.925m
+.param vins = -4.391m
 .include benches/include/readout.spice
 .include cells/csink.spice
 .include cells/ota.spice

@@ -4,8 +4,8 @@
 * own delvto (a quarter step of out is 0.4 mV); the row's `at` sets dvt and vins
 .param dvt = 0.4m
 .csparam dvt_v = {dvt}
-* the inserted sample, moved over one step about the core's worst (5.005 mV at tt)
-.param vins = 4.525m
+* the inserted sample, moved over one step about the core's worst (4.447 mV at tt)
+.param vins = 3.967m
 .control
 let dvt0 = @m.xdut.xcomp.xm1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
 let dvt1 = dvt0 + dvt_v

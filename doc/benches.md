@@ -199,8 +199,11 @@ Without the half step's divider the core has two mismatch devices fewer, and the
 other values for the rest: the mismatch bench's 50 samples at tt (`signoff sim
 signoff/coltrimamp.toml mismatch --corner tt -j 2`, 2026-12-23) give sigma 1.846 mV (1.919
 before), mean +0.152 mV, the worst sample seed 34 at +5.158 mV (5.005 mV above the mean) and the
-other extreme seed 19 3.925 mV below it; seed 14 now reads +2.238 mV. vins is now +5.005 mV,
-and the searches bench's -3.925 mV.
+other extreme seed 19 3.925 mV below it; seed 14 now reads +2.238 mV. The OTA's fold-node
+clamps add two devices more, and the draw moved again: sigma 1.883 mV, mean -0.043 mV, the worst
+sample seed 11 at +4.405 mV (4.447 mV above the mean), the other extreme seed 36 at -4.434 mV
+(4.391 mV below it) (`signoff sim signoff/coltrimamp.toml mismatch --corner tt -j 8`,
+2026-12-23). vins is now +4.447 mV, and the searches bench's -4.391 mV.
 
 **powerup** runs the channel up from zero: vdda, vddd, the references, the row driver's levels
 and ibias ramp linearly in 10 us (powerup_run, the bench part); the clock starts at the ramp's
@@ -222,7 +225,7 @@ holds the rest.
 **startup_cmp** (R20) runs startup at ff_hot_chigh with the comparator's offset set by a threshold
 shift of its input device xm1, added to the corner's own delvto of that device (read first, since
 `alter` replaces it): a quarter and three quarters of a step (0.4 and 1.2 mV at out), both signs,
-with the inserted sample at four points of one step (4.525 to 5.725 mV, the worst sample 5.005 mV
+with the inserted sample at four points of one step (3.967 to 5.167 mV, the worst sample 4.447 mV
 among them). The row's `at` sets dvt and vins, 16 runs. The four searches then end on other codes,
 but the held value must not move with the comparator's offset, and the residual stays within the
 hold's error (-1/2 to +1/4 step) of the readout's own shift.
@@ -289,8 +292,8 @@ against TX (rising through vdd/2) in row A. code_delta is |held code after A - a
 |out in row A - row B| at the sample, bank_moves the bank lines that move while az_i is low in
 row A.
 
-**searches** (R13) runs the whole channel of startup with vins = -3.925 mV (the other extreme of
-the mismatch bench's samples, seed 19, 3.925 mV below the mean) to the first strobe of search 4.
+**searches** (R13) runs the whole channel of startup with vins = -4.391 mV (the other extreme of
+the mismatch bench's samples, seed 36, 4.391 mV below the mean) to the first strobe of search 4.
 The first strobe of every search compares the MSB trial, code 16, so out - vdf there (vdf: the
 comparator's vdark input behind R_b, C_b) differs between searches only by what is still
 settling, by what an AZ stored, and by the half step of searches 3 and 4. msb1_mv .. msb4_mv are
