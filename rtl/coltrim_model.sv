@@ -94,18 +94,23 @@ module coltrim_chan #(
                + (real'(dh_) - real'(dh_az)) * w_half;
     endfunction
 
-    // settling: dv/dt = clamp((vt - v)/tau, -slew, +slew), exact from t0
+    // settling: dv/dt = slew tanh((vt - v) / (slew tau)), the input pair's tanh; exact from t0:
+    // e(t) = a asinh(sinh(e0 / a) exp(-dt / tau)), a = slew tau, in logs against overflow
+    function automatic real lnsinh(input real x);           // x > 0
+        return x + $ln(1.0 - $exp(-2.0 * x)) - $ln(2.0);
+    endfunction
+    function automatic real asinh_exp(input real l);
+        if (l > 0.0) return l + $ln(1.0 + $sqrt(1.0 + $exp(-2.0 * l)));
+        return $ln($exp(l) + $sqrt($exp(2.0 * l) + 1.0));
+    endfunction
     function automatic real v_at(input real t);
-        real e, dt, ts, sgn;
+        real e, dt, a, sgn;
         e   = vt - v0;
         dt  = t - t0;
+        if (e == 0.0) return vt;
         sgn = (e < 0.0) ? -1.0 : 1.0;
-        if (sgn * e > slew * tau_s) begin
-            ts = (sgn * e - slew * tau_s) / slew;   // slewing line
-            if (dt < ts) return v0 + sgn * slew * dt;
-            return vt - sgn * slew * tau_s * $exp(-(dt - ts) / tau_s);
-        end
-        return vt - e * $exp(-dt / tau_s);          // exponential
+        a   = slew * tau_s;
+        return vt - sgn * a * asinh_exp(lnsinh(sgn * e / a) - dt / tau_s);
     endfunction
 
     function automatic real randn();

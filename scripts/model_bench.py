@@ -60,8 +60,9 @@ GRID = 2e-9                      # the model is driven and read on this grid
 # must lie near what the block run predicts. At the five corners (signoff sim model, 2026-12-23)
 # the fits lay within 0.07 % (Cin/Cf: the gain over a 1 V step against the small-signal ratio,
 # the MIM's and junctions' voltage dependence), 0.01 % (trim weights, half step), 0.984 to 0.992
-# (tau: the non-dominant poles), 0.72 to 0.75 (slew: the law's constant slew against a pair that
-# slews harder at the start of the step) and 3.7 to 6.4 (tau_az: the 1 % time of a 1 V
+# (tau: the non-dominant poles), 1.04 to 1.10 (slew: the tanh law's asymptote against the pair's
+# steepest slope, which a step of 1 V reaches below it; the hard-clamp law before it gave 0.72 to
+# 0.75, with the bound 0.6 to 0.9) and 3.7 to 6.4 (tau_az: the 1 % time of a 1 V
 # relaxation, mostly slewing, against the small-signal loop). Each bound is several times that
 # spread and far inside what a nonsense fit gives: with ota_tail_slip, Cin/Cf fell 0.4 % (A0
 # drops along the step) and tau_az 0.81 of its loop.
@@ -69,7 +70,7 @@ B_CIN = 0.3e-2            # Cin/Cf from the gain against the capacitances' ratio
 B_W = 1e-2                # trim weights against Ct (vtrimh - vtriml) / Cf
 B_WH = 2e-2               # half step against its plate, sign included
 B_TAU = (0.9, 1.1)        # tau over 1/(2 pi f_3dB) of the closed loop at x12
-B_SLEW = (0.6, 0.9)       # slew over the steepest slope (10 ns) of the same step
+B_SLEW = (0.85, 1.3)      # slew over the steepest slope (10 ns) of the same step
 B_TAU_AZ = (0.5, 10.0)    # tau_az over 1/(2 pi f_3dB) of the AZ loop
 
 

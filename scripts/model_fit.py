@@ -22,27 +22,40 @@ def figures(text, names):
     return out
 
 
+def lnsinh(x):
+    """ln(sinh(x)) for x > 0, without overflow."""
+    x = np.asarray(x, dtype=float)
+    return x + np.log1p(-np.exp(-2.0 * x)) - math.log(2.0)
+
+
+def asinh_exp(l):
+    """asinh(exp(l)), without overflow."""
+    l = np.asarray(l, dtype=float)
+    big = l > 0
+    lb = np.where(big, l, 0.0)
+    return np.where(big, lb + np.log1p(np.sqrt(1.0 + np.exp(-2.0 * lb))), np.arcsinh(np.exp(np.minimum(l, 0.0))))
+
+
 def settle(t, vs, vf, slew, tau):
-    """out after a target step vs -> vf at t = 0: dv/dt = clamp((vf - v)/tau, -slew, slew)."""
+    """out after a target step vs -> vf at t = 0: dv/dt = slew tanh((vf - v) / (slew tau)), the
+    input pair's tanh; exact: e(t) = a asinh(sinh(e0 / a) exp(-t / tau)), a = slew tau."""
     t = np.asarray(t, dtype=float)
     e = vf - vs
-    sgn = 1.0 if e >= 0 else -1.0
-    ts = max(abs(e) - slew * tau, 0.0) / slew          # slewing line
-    lin = vs + sgn * slew * t
-    tail0 = abs(e) if ts == 0.0 else slew * tau
-    exp = vf - sgn * tail0 * np.exp(-np.clip(t - ts, 0.0, None) / tau)
-    v = np.where(t < ts, lin, exp)
-    return np.where(t < 0, vs, v)
+    if e == 0.0:
+        return np.full_like(t, vf)
+    sgn = 1.0 if e > 0 else -1.0
+    a = slew * tau
+    err = a * asinh_exp(lnsinh(abs(e) / a) - np.clip(t, 0.0, None) / tau)
+    return np.where(t < 0, vs, vf - sgn * err)
 
 
 def settle_time(step, slew, tau, band):
-    """Time for a step of `step` V to stay within `band` V of its final value."""
+    """Time for a step of `step` V to stay within `band` V of its final value (the tanh law)."""
     a = abs(step)
     if a <= band:
         return 0.0
-    if a > slew * tau:
-        return (a - slew * tau) / slew + tau * math.log(slew * tau / band)
-    return tau * math.log(a / band)
+    s = slew * tau
+    return float(tau * (lnsinh(a / s) - lnsinh(band / s)))
 
 
 def fit_step(t, v, t_step, vs=None, lo=0.5e-3, hi=20e-3):

@@ -35,20 +35,38 @@ def test_figures_nan_fails():
 
 # ---- the settling law and its fit
 def test_settle_time_known_values():
-    # no slewing: tau ln(1000)
-    assert mf.settle_time(1.0, 1e7, 100e-9, 1e-3) == pytest.approx(100e-9 * math.log(1000))
-    # slewing 0.6 V at 4 V/us, then tau ln(0.4 V / 1 mV)
+    # a step far below slew tau: tau ln(step / band), the tanh near zero being linear
+    assert mf.settle_time(1e-2, 1e9, 100e-9, 1e-5) == pytest.approx(100e-9 * math.log(1000),
+                                                                     rel=1e-6)
+    # the tanh law's closed form: tau ln(sinh(1 V / a) / sinh(1 mV / a)), a = slew tau = 0.4 V
+    a = 4e6 * 100e-9
     assert mf.settle_time(1.0, 4e6, 100e-9, 1e-3) == pytest.approx(
-        0.15e-6 + 100e-9 * math.log(400))
+        100e-9 * math.log(math.sinh(1.0 / a) / math.sinh(1e-3 / a)))
+    # a large step: slewing at slew, then the tail
+    # a large step: about slewing at slew, then the tail (tanh(1 V / a) is 0.987, not 1)
+    assert mf.settle_time(10.0, 4e6, 100e-9, 1e-3) == pytest.approx(
+        (10.0 - 1.0) / 4e6 + mf.settle_time(1.0, 4e6, 100e-9, 1e-3), rel=1e-3)
     # the sign of the step does not matter
     assert mf.settle_time(-1.0, 4e6, 100e-9, 1e-3) == mf.settle_time(1.0, 4e6, 100e-9, 1e-3)
 
 
-def test_settle_is_continuous_and_slews_at_slew():
-    t = np.linspace(0, 1e-6, 100001)
+def test_settle_is_continuous_and_slews_below_slew():
+    t = np.linspace(0, 2e-6, 200001)
     v = mf.settle(t, 0.9, 1.9, 4e6, 100e-9)
-    assert np.max(np.abs(np.diff(v))) < 4e6 * 1e-11 * 1.0001
+    slope = np.diff(v) / 1e-11
+    # the steepest slope is slew tanh(1 V / (slew tau)), at the start
+    assert np.max(slope) == pytest.approx(4e6 * math.tanh(1.0 / 0.4), rel=1e-3)
     assert v[0] == 0.9 and v[-1] == pytest.approx(1.9, abs=1e-4)
+
+
+def test_settle_obeys_its_law():
+    # dv/dt = slew tanh((vf - v) / (slew tau)) at every point, either sign
+    t = np.linspace(0, 1e-6, 200001)
+    for vs, vf in [(0.9, 1.9), (1.9, 0.9), (0.9, 0.92)]:
+        v = mf.settle(t, vs, vf, 4e6, 100e-9)
+        dv = np.gradient(v, t)
+        law = 4e6 * np.tanh((vf - v) / 0.4)
+        assert np.max(np.abs(dv[10:-10] - law[10:-10])) < 1e-3 * 4e6
 
 
 @pytest.mark.parametrize("vs, vf", [(0.9, 1.9), (1.9, 0.9)])
@@ -127,12 +145,14 @@ def test_model_levels(model_run):
     assert val(model_run, "x2") == pytest.approx(0.902 + 2.0 / 12, abs=1e-5)
 
 
-def test_model_settles_first_order(model_run):
-    # from 0.8996 V to 1.902 V at slew 10 V/us and tau 100 ns: no slewing, 1/e of the step left
-    # after one tau; the port is refreshed every ns, so it may be one ns old (3.7 mV/ns there)
-    want = 1.902 - (1.902 - 0.8996) * math.exp(-1)
+def test_model_settles_by_its_law(model_run):
+    # from 0.8996 V to 1.902 V at slew 10 V/us and tau 100 ns (a = slew tau = 1 V): after one
+    # tau the tanh law leaves a asinh(sinh(e0 / a) / e); the port is refreshed every ns, so it
+    # may be one ns old (about 4 mV/ns there)
+    e0, a = 1.902 - 0.8996, 10e6 * 100e-9
+    want = 1.902 - a * math.asinh(math.sinh(e0 / a) * math.exp(-1))
     assert val(model_run, "t100x") == pytest.approx(want, abs=1e-6)
-    assert val(model_run, "t100") == pytest.approx(want, abs=4e-3)
+    assert val(model_run, "t100") == pytest.approx(want, abs=5e-3)
 
 
 def test_model_comparator_swap_and_delay(model_run):
@@ -240,7 +260,8 @@ def test_band_exit_and_peak_slope_of_a_known_step():
     v = mf.settle(t - 0.5e-6, 0.9, 1.9, 4e6, 100e-9)
     assert mf.band_exit(t, v, 0.5e-6, 1e-3) == pytest.approx(
         mf.settle_time(1.0, 4e6, 100e-9, 1e-3), abs=2e-9)
-    assert mf.peak_slope(t, v, 10e-9) == pytest.approx(4e6, rel=1e-3)
+    # the tanh law's steepest slope, at the start: slew tanh(1 V / (slew tau))
+    assert mf.peak_slope(t, v, 10e-9) == pytest.approx(4e6 * math.tanh(1.0 / 0.4), rel=2e-3)
     with pytest.raises(ValueError, match="does not settle"):
         mf.band_exit(t[:700], v[:700], 0.5e-6, 1e-3)
 

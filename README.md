@@ -139,7 +139,7 @@ You need the tools under Tools on PATH and the sky130A kit under $PDK_ROOT. Two 
 up and run all that CI runs (`.ci/run` does both):
 
     make setup     # the Python packages: pytest, gdstk, numpy, scipy, matplotlib
-    make test      # pytest, the ctrl's benches, the core's layout, then the sign-off
+    make test      # pytest, the ctrl's lint, the core's layout, then the sign-off (with the ctrl's benches)
 
 `make test` ends with `signoff run signoff/core.toml` and `signoff run signoff/coltrimamp.toml`;
 read the last line of each. Then `make results` writes the results above and the review table

@@ -563,11 +563,19 @@ at each gain, Cf, C_Sigma, each trim unit) and the bandwidths of the x12 loop an
 Fit runs: trim codes held 3 us each and a 1 V step held 5 us at x12, and a col-driven run at x2,
 x4 and x8; every read must have moved at most 5 uV in the 0.3 us before it. Each fitted value is
 bounded against its block run (Cin/Cf within 0.3 % of the capacitance ratio, the trim weights 1 %,
-the half step 2 % with its sign, tau 0.9 to 1.1 of the closed loop's, slew 0.6 to 0.9 of the
+the half step 2 % with its sign, tau 0.9 to 1.1 of the closed loop's, slew 0.85 to 1.3 of the
 step's steepest 10 ns slope, the AZ tau 0.5 to 10); a broken bound or an unsettled read is named
 on stderr and counted in fit_broken, which the row model_fit_broken bounds at 0. noise.sp gives
 the frozen AZ and amplify noise from its terms, comp.sp the comparator's offset, noise and
-decision time. The agreement runs drive the bench pixel at each gain and the model with the
+decision time. The model's settling law is the input pair's tanh, dv/dt = slew tanh((target - v) / (slew
+tau)), solved exactly from each segment's start (e = a asinh(sinh(e0 / a) exp(-t / tau)), a =
+slew tau): linear with tau for small steps, at slew for large ones, with the knee between that
+the pair gives. The hard-clamp law before it (dv/dt at most slew) read model_agree_early 26 to
+30 mV at ss_hot, ff_hot and ff_hot_chigh once the OTA's fold-node clamps let the pair slew
+harder at the start of a step; the tanh law reads 3 to 10 mV, and its slew, the asymptote, lies
+1.04 to 1.10 of the step's steepest slope, where the clamp law's lay 0.72 to 0.75 (bound 0.6 to
+0.9 then; `signoff sim signoff/coltrimamp.toml model`, five corners, 2026-12-23; failures 100).
+The agreement runs drive the bench pixel at each gain and the model with the
 transistors' own col; at x12 a second AZ is followed by a packet of about 1 V at out, read 0.3 and
 0.4 us into the step (model_agree_early) and to its 0.1 % settling (model_settle_match).
 `python3 scripts/model_bench.py --rescore RUN tau=1.5` scores a finished run again with one fitted

@@ -411,3 +411,13 @@ named scratch run, on 2026-12-23.
     core sign-off PASS): ref_gain 0.021 to 0.049 mV and the twin's own move 0.061 to 0.180 mV
     at the five corners (refs on the extracted core), and ghost_x12 fell from 0.80 to 0.071 mV
     at its worst corner, the same slow return after a bright row (`signoff sim`, five corners).
+100. **The fold-node clamps broke the model's early agreement.** With XMK1 and XMK2 the input pair
+    slews harder at the start of a step and rounds into the tail more gradually; the model's
+    hard-clamp law (dv/dt = clamp((target - v) / tau, -slew, slew)) then read model_agree_early
+    18.8, 26.2, 10.2, 26.7 and 30.1 mV at tt, ss_hot, ss_cold, ff_hot and ff_hot_chigh against
+    25 (`signoff sim signoff/coltrimamp.toml model`, five corners). Fix: the pair's own law,
+    dv/dt = slew tanh((target - v) / (slew tau)), solved exactly (rtl/coltrim_model.sv,
+    scripts/model_fit.py): 2.9 to 9.6 mV, and the x2, x4, x8 and settling rows a little closer.
+    Its slew is the tanh's asymptote, which a 1 V step's steepest slope stays below (1.04 to 1.10
+    of it at the five corners), so the slew's bound against that slope moved with the law from
+    0.6-0.9 (the clamp law's 0.72-0.75) to 0.85-1.3, about the same spread about the fits.
