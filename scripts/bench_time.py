@@ -35,7 +35,7 @@ def bench_seconds(run_dir):
 def table(secs):
     rows = sorted(secs.items(), key=lambda kv: -sum(kv[1]))
     total = sum(sum(v) for v in secs.values())
-    lines = ["| bench | runs | run-seconds | longest run (s) | share |", "|---|---|---|---|---|"]
+    lines = ["| bench | runs | span seconds | longest span (s) | share |", "|---|---|---|---|---|"]
     for name, v in rows:
         lines.append(f"| {name} | {len(v)} | {sum(v):.0f} | {max(v):.0f} | "
                      f"{100 * sum(v) / total:.1f} % |")
@@ -59,8 +59,9 @@ def main(argv=None):
     parts = []
     for run in a.run:
         body, total = table(bench_seconds(run))
-        parts.append(f"From {run} ({total / 3600:.2f} core-hours in its runs; one ngspice run is "
-                     f"one thread, so a run's span is its core-seconds):\n\n{body}")
+        parts.append(f"From {run}: {total / 3600:.2f} hours of run spans in all. The spans overlap "
+                     f"and include a run's wait behind the others, so they rank the benches and "
+                     f"overstate their core-seconds:\n\n{body}")
     body = "\n\n".join(parts)
     if a.write:
         p = pathlib.Path(a.write)

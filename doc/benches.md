@@ -592,12 +592,15 @@ code, sat, out - vdark after); `+noise=0` runs the same columns without temporal
 ## What each bench costs
 
 `make results` writes the table below from the last sign-off run (scripts/bench_time.py): each
-run folder's span, from its deck, written when the run starts, to its log, closed when it ends.
-One ngspice run is one thread, and make test runs the sign-off with one run a core (`-j` of
-nproc), so on an otherwise quiet machine the span is the run's core-seconds; on a loaded machine
-it is more. (Without `-j` the sign-off starts every run at once, and spans say nothing.) `.ci/run` prints make test's own wall time and its
-CPU time (bash's `times` over everything that make test waited for), the figure that the
-project bounds at 3 core-hours, so that a 2-core machine finishes within CI's 120 minutes.
+run folder's span, from its deck, written when the run is prepared, to its log, closed when it
+ends. make test runs the sign-off with `-j` of nproc, but the clean-clone run of 2026-12-23 (8
+cores, 1,070 s of make test) shows 12.2 hours of spans: the sign-off prepares runs ahead of
+starting them and runs a row's samples and `at` points together, so spans overlap and count a
+run's wait. They rank the benches by cost; they are not each bench's core-seconds, which are not
+measured here (ngspice on this machine prints no CPU time with `rusage`). `.ci/run` prints make
+test's own wall time and CPU time (bash's `times` over everything that make test waited for),
+the figure that the project bounds at 3 core-hours, so that a 2-core machine finishes within
+CI's 120 minutes.
 
 <!-- bench-time:begin -->
 <!-- bench-time:end -->
