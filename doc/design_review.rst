@@ -6,7 +6,8 @@ coltrimamp design review
 The project's review table: every finding of the design review of the plan (R1 to R14), every
 case of the second review of the plan, every item of the review of the first cut and of the
 model and the logic (M1 to M7), of the review of the drawn core and the residual
-with mismatch (D1 to D13, with R17), each with
+with mismatch (D1 to D13, with R17), of the review after the residual (R19, R20, R22 to R24) and of the
+landed channel's review (L1 to L5), each with
 its failing case, severity, fix (or the reason for none) and the test or run that covers it. The
 plan's revisions after the first cut close the document.
 
@@ -33,47 +34,47 @@ Design review of the plan
      - TX inside the 1.5 us CDS window leaves 0.4 us to settle
      - high
      - sequential readout timing: az falls, TX 1 us, then the 1.5 us window; T_cds 2.6 us
-     - settle.sp (settle_x12): 1.308 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
+     - settle.sp (settle_x12): 1.276 (ff_hot_chigh) us, limit 1.5; benches/include/readout.spice
    * - R2
      - AZ switch pole near the AZ crossover; its injection outside the trim range
      - high
      - CMOS switch with half-size dummies, Cf 300 fF, reference code centred on the corners
-     - pm_az.sp (pm_az): 75.78 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.919 (tt, sigma of 50 samples) mV
+     - pm_az.sp (pm_az): 74.59 (ff_hot) deg; mismatch.sp: untrimmed sigma 1.883 (tt, sigma of 50 samples) mV
        over 50 samples at tt
    * - R3
      - kickback travels with the signal; NMOS input fails at ss_cold
      - high
      - PMOS-input StrongARM, vdark through R_b, C_b; inputs held on their own MIM in the strobe
      - comp.sp (comp_kick): 0.003906 (tt) mV; startup_mc.sp (offset_x12_mc) at tt and
-       ss_hot, worst 2.732 (ff_hot_chigh sample 9) mV
+       ss_hot, worst 2.005 (ff_hot_chigh sample 4) mV
    * - R4
      - rounding of the mean undefined; 1.5-step error
      - high
      - held code (c1 + c2 + c3 + c4 + 2) >> 2, all four searches after the same crossing
      - rtl/tb_coltrim_ctrl.sv (ctrl_held_code): 0 held codes differ from
-       the model's rounded mean; worst residual 0.75 step (ctrl_residual)
+       the model's rounded mean; worst residual 0.4876 step (ctrl_residual)
    * - R5
      - gain or az changed while x floats rails out or corrupts a search
      - high
      - bank follows gain only while az_i is high; the ctrl owns az_i in calibration
-     - modes.sp: code change 0 (tt), out change 0 (tt) mV, bank
+     - modes.sp: code change 0 (tt), out change 0.001 (ss_hot) mV, bank
        moves 0 (tt)
    * - R6
      - column headroom at ss_cold
      - high
      - hard reset of the bench pixel; sink compliance bounded
-     - power.sp (col_dark) 1.516 V at ss_cold; ota_ol.sp (sink_compliance)
-       0.3847 V
+     - power.sp (col_dark) 1.517 V at ss_cold; ota_ol.sp (sink_compliance)
+       0.3578 V
    * - R7
      - no bench gives the comparator an offset
      - medium
      - mismatch on the whole channel in startup_mc.sp
-     - offset_x12_mc: worst 2.732 (ff_hot_chigh sample 9) mV over 5 seeds at tt and 5 at ss_hot
+     - offset_x12_mc: worst 2.005 (ff_hot_chigh sample 4) mV over 5 seeds at tt and 5 at ss_hot
    * - R8
      - the noise estimate leaves out the OTA noise frozen on x
      - high
      - the AZ term from the charge that the AZ switch moves onto x (revised after the first cut)
-     - noise.sp (noise_x12): 124.4 (ff_hot) uV rms, limit 150; at tt 109.9
+     - noise.sp (noise_x12): 124.2 (ff_hot) uV rms, limit 150; at tt 109.6
    * - R9
      - one AZ sample frozen into the code
      - medium
@@ -86,13 +87,13 @@ Design review of the plan
      - settling had no margin in its capacitance budget
      - high
      - C_Sigma budgeted with the input pair's Cgg; comparator off out in readout (first-cut item 7)
-     - settle.sp: 1.308 (ff_hot_chigh) us against the target 1.35 us
+     - settle.sp: 1.276 (ff_hot_chigh) us against the target 1.35 us
    * - R11
      - the logic's power share
      - medium
      - clock gated after ready
-     - power.sp (power_vddd) 4.393 uW, with the routed ctrl's readout power from
-       its flow (0.716 % from the include, ctrl_power_include); ctrl_gated
+     - power.sp (power_vddd) 4.071 uW, with the routed ctrl's readout power from
+       its flow (0.00297 % from the include, ctrl_power_include); ctrl_gated
        0 edges
    * - R12
      - an AC source on vcm gives no phase margin at x2
@@ -100,7 +101,7 @@ Design review of the plan
      - the core's OTA output is a pin of its own, oo, joined to out at the top level, so Tian's
        break survives the drawn core (benches/include/pm_loop.spice); the pin inp (the OTA's +
        input alone) stays
-     - pm_x2.sp 87.3 (ff_hot) deg, pm_az.sp 75.78 (ff_hot) deg on the extracted core. On the
+     - pm_x2.sp 87.04 (ff_hot) deg, pm_az.sp 74.59 (ff_hot) deg on the extracted core. On the
        schematic the break at the core's pins gives the same figures as the first cut's break
        inside the leaves to 0.001 deg (86.255 and 89.078 deg at tt, 85.603 and 89.474 at ss_hot,
        signoff sim --schematic, 2026-12-22), after which the leaf decks were removed. The
@@ -112,7 +113,7 @@ Design review of the plan
      - the shift on searches 3 and 4 only (one of each polarity), Ct/2 in the trim DAC
      - ctrl testbench around the channel model over the swept offsets (make -C rtl tb,
        2026-12-22): mean residual 0.61 mV before, 0.18 mV after; worst residual 1.00 step before,
-       0.75 after (ctrl_residual); 240 of 4207 cases hold a code one from the
+       0.4876 after (ctrl_residual); 240 of 4207 cases hold a code one from the
        nearest, which no rounding of four codes removes where the comparator's offset is not a
        whole number of half steps; 224 cases fall on a tie of the 0.1 mV grid, where either
        decision is accepted
@@ -140,7 +141,7 @@ Second review of the plan
      - the column cannot settle to x12 accuracy in 0.5 us
      - high
      - I_col 12 uA; RST 0.4 us with RS on; az rises at the previous row's sample
-     - ghost.sp (ghost_x12): 0.839 (ff_hot_chigh) mV, limit 1
+     - ghost.sp (ghost_x12): 0.0711 (ss_hot) mV, limit 1
    * - 2
      - a register between az and az_i leaves AZ on when TX opens
      - high
@@ -171,14 +172,14 @@ Review of the first cut
      - I_col kept at 12 uA (10 uA left 3.45 mV at ff_hot_chigh, doc/failures.md 43); the
        comparator off out in readout (faster settling)
      - readrow.sp, row dark_drift (out's move in the 1 us after the sample, dark row, TX pulsed):
-       0.0786 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
-       col_tail_uv; offset_x12 1.113 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
+       0.0805 (ff_hot_chigh) mV, limit 0.3; the column's tail after az falls, reported as
+       col_tail_uv; offset_x12 1.543 (ff_hot_chigh) mV (the first drawing gave 3.63 mV at
        ff_hot_chigh, items 2 and 3 below)
    * - 2
      - each search ends on the largest code above vdark: a half-step bias
      - medium
      - half step (Ct/2) on searches 3 and 4
-     - see R13; offset_x12 at tt 0.1703 mV. On the drawn core the first half step (two
+     - see R13; offset_x12 at tt 0.3385 mV. On the drawn core the first half step (two
        Ct in series) read 0.39 mV at tt; now one Ct on a divided reference, 0.77-0.87 mV at the five
        corners (searches.sp, half_step_mv, doc/failures.md 55). The divider draws about 6 uA a
        column from vtrimh into vtriml: open for the system's reference buffer, longer resistors
@@ -188,7 +189,7 @@ Review of the first cut
      - medium
      - the StrongARM's tail clamped to vss in reset (it floated and drew 2 nA from the inputs, which
        the short AZs of searches 2 to 4 stored); at base the shift was 0.21 mV at ss_hot
-     - searches.sp (search_match): 13.8 (ss_hot) uV. On the first drawing search 1 saw
+     - searches.sp (search_match): 21.4 (ss_hot) uV. On the first drawing search 1 saw
        out 0.47 mV above searches 2 to 4 at tt (up to 1.16 mV): the half step's floating node
        drifted (doc/failures.md 55). A scratch run on that drawing also found az coupling about
        2 fF each onto nbias and the OTA's cascode bias (a 3.8 mV kick on nbias at each az rise,
@@ -199,13 +200,13 @@ Review of the first cut
      - ghost 2.69 mV at ff, 3.63 V, 85 C, res and cap high
      - high
      - az rises at the previous row's sample (0.6 us of AZ recovery before RST opens)
-     - ghost_x12 at ff_hot_chigh 0.839 mV; settle_x12 there
-       1.308 us
+     - ghost_x12 at ff_hot_chigh 0.0539 mV; settle_x12 there
+       1.276 us
    * - 5
      - the sink's input diode is 20 % of the noise row; the AZ term counted x's voltage
      - medium
      - 1 pF MIM on the mirror gate (the diode's 1/gm as R); AZ term from the charge through R_on
-     - noise_x12 124.4 (ff_hot) uV rms against the 135 uV target
+     - noise_x12 124.2 (ff_hot) uV rms against the 135 uV target
    * - 6
      - nan at ss, 3.63 V, -20 C
      - medium
@@ -215,7 +216,7 @@ Review of the first cut
      - the comparator loads out with 0.37 pF in readout
      - medium
      - input cal: both swap paths open outside calibration
-     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.308 (ff_hot_chigh) us
+     - comp.sp: 22 fF from out in readout at tt (cin_ro_ff); settle_x12 1.276 (ff_hot_chigh) us
    * - 8
      - no schematic carries wire loads
      - medium
@@ -226,7 +227,7 @@ Review of the first cut
      - ghost.sp refused small true values
      - low
      - as_printed for ghost_mv (and drift_mv, vos_res_mv, s2_s1_uv)
-     - ghost_x12 at tt 0.202 mV is judged
+     - ghost_x12 at tt 0.0266 mV is judged
    * - 10
      - the bench pixel's conversion gain and noise in electrons are not stated
      - low
@@ -236,7 +237,7 @@ Review of the first cut
      - no bench reads a lit pixel through the channel at x2, x4, x8
      - medium
      - readrow.sp: lit rows at x2, x4, x8 and x12
-     - gain_error 0.1359 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
+     - gain_error 0.1415 (ff_hot) %, limit 0.5 (the drawn core first gave -0.74 % at
        ff_hot: the AZ switch's stubs put 2.1 fF more onto Cf; doc/failures.md 54)
 
 Margin
@@ -256,19 +257,19 @@ uW after the OTA's tail reference was halved, signoff sim power), offset_x12 2.4
      - worst
    * - noise_x12
      - at most 135 uV rms
-     - 124.4 (ff_hot)
+     - 124.2 (ff_hot)
    * - settle_x12
      - at most 1.35 us
-     - 1.308 (ff_hot_chigh)
+     - 1.276 (ff_hot_chigh)
    * - power
      - at most 162 uW
-     - 161.3
+     - 160.4
    * - offset_x12
      - at most 2.7 mV
-     - 1.113 (ff_hot_chigh)
+     - 1.543 (ff_hot_chigh)
    * - pm_az, pm_x2
      - at least 66 deg
-     - 75.78 (ff_hot), 87.3 (ff_hot)
+     - 74.59 (ff_hot), 87.04 (ff_hot)
 
 Crossings run once outside CI
 -----------------------------
@@ -426,7 +427,7 @@ Items on the model, the logic and the datasheet, each with its run.
      - medium
      - the model bench fits every parameter from block runs on the extracted core at the corner
        and checks the model against a separate transistor run
-     - model_agreement 0.4521 (ff_hot_chigh) mV; model_settle 0.8987 (ss_hot) us
+     - model_agreement 0.4803 (ff_hot_chigh) mV; model_settle 0.8816 (ss_hot) us
    * - M2
      - a circuit fault that slows the OTA leaves the drawing and LVS clean
      - medium
@@ -450,13 +451,13 @@ Items on the model, the logic and the datasheet, each with its run.
      - medium
      - mapped onto sky130_fd_sc_hd__dlclkp_1 (rtl/ctrl_icg.sv, rtl/ctrl_icg_map.v), their
        enables timed by OpenSTA
-     - flow_setup_slack 6.385 ns, flow_hold_slack 0.288 ns,
+     - flow_setup_slack 6.637 ns, flow_hold_slack 0.272 ns,
        flow_violations 0
    * - M6
      - the ctrl's readout power a fixed estimate (2.3 uW) without clock tree or gate cells
      - medium
      - power.sp adds the routed ctrl's readout power from its flow (include written by make flow)
-     - power 161.3 uW, power_vddd 4.393 uW; a stale include fails
+     - power 160.4 uW, power_vddd 4.071 uW; a stale include fails
        ctrl_power_include
    * - M7
      - with the routed ctrl's power the power row keeps less than the 10 % margin that the
@@ -466,7 +467,7 @@ Items on the model, the logic and the datasheet, each with its run.
        the four always-clocked flops 1.6 uW and the two gates 0.5 uW (build/flow/power.log of
        make flow, 2026-12-22); one tree level less would save about 0.6 uW, not the 1.5 uW
        needed, and the OTA's current holds the noise and settling margins
-     - power 161.3 uW at tt (limit 180): stated as a margin below target, not a miss
+     - power 160.4 uW at tt (limit 180): stated as a margin below target, not a miss
 
 Review of the drawn core, and the residual with mismatch
 --------------------------------------------------------
@@ -490,7 +491,7 @@ their run (2026-12-23).
      - high
      - the row runs 16 seeds at tt, ss_hot and ff_hot_chigh, on the power-up order
        (benches/include/powerup_run.spice); the fixes of D2 and D3
-     - offset_x12_mc 2.732 (ff_hot_chigh sample 9) mV (limit 3); another draw of 36 at ff_hot_chigh
+     - offset_x12_mc 2.005 (ff_hot_chigh sample 4) mV (limit 3); another draw of 36 at ff_hot_chigh
        (``--samples 36 --seed 2``, scratch power-up deck): 0.83 to 2.59 mV, none saturated
    * - D2
      - the column's tail after RST opens (+1.45 mV at ff_hot_chigh) is a systematic part that
@@ -498,28 +499,28 @@ their run (2026-12-23).
      - high
      - I_col 12 to 14 uA, paid for by the sink's own cascode-bias branch (2 uA), now a resistor in
        the ibias branch (failures 76); the tail left at az fall 121 to 94 uV at ff_hot_chigh
-     - offset_x12 1.113 (ff_hot_chigh) mV, target row offset_x12_target (1.5 mV):
-       met; target offset_x12_mc_target (2.5 mV): missed (stretch)
-       (2.732 (ff_hot_chigh sample 9) mV); attempts below
+     - offset_x12 1.543 (ff_hot_chigh) mV, target row offset_x12_target (1.5 mV):
+       missed, pending: project target of 1.5 mV for the inserted sample, missed at ff_hot_chigh only (1.543 mV; the locked offset row's 3 mV is met): readout there sits at least 1.4 mV above what calibration sees with the pixel in reset, and the held code's error is -0.8 to +0.4 mV, so the inserted sample lands anywhere from about 0.6 to 1.8 mV; attempts in the review table's offset stretch section (best 0.736 mV with a 16 uA sink, not adopted for the power row's margin); target offset_x12_mc_target (2.5 mV): met (stretch)
+       (2.005 (ff_hot_chigh sample 4) mV); attempts below
    * - D3
      - a first search ended 7 codes above the other three, or at code 0 with sat
      - high
      - the comparator's inputs held on vdf outside calibration (their power-up charge landed on
        out and C_b when cal rose); the first AZ 3.2 us; the AZ loop's slow return from a rail is
        D13
-     - search_match 13.8 (ss_hot) uV; seed draw 2 at ff_hot_chigh: two first searches at 0
+     - search_match 21.4 (ss_hot) uV; seed draw 2 at ff_hot_chigh: two first searches at 0
        before, none after (failures 75)
    * - D4
      - pm_az judged with the comparator on out (calibration's AZ, the heavier load)
      - medium
      - pm_loop.spice keeps the comparator off out in both phases (readout's AZ)
-     - pm_az 75.78 (ff_hot) deg (limit 60)
+     - pm_az 74.59 (ff_hot) deg (limit 60)
    * - D5
      - no bench powered the channel up from zero supplies
      - medium
      - powerup.sp: vdda, vddd, the references and ibias ramp from zero in 10 us, rst_n after, en
        2 us after ibias is full
-     - powerup_ready 23.7 (tt) us, powerup_offset 1.11 (ff_hot_chigh) mV
+     - powerup_ready 23.7 (tt) us, powerup_offset 1.539 (ff_hot_chigh) mV
    * - D6
      - scripts/results.py judged met or missed from values and limits, a second judge
      - medium
@@ -544,7 +545,7 @@ their run (2026-12-23).
      - the power row kept 9.2 % margin at tt (M7)
      - medium
      - the sink's bias branch removed (6.6 uW), which also pays for D2's 2 uA
-     - power 161.3 uW at tt (limit 180)
+     - power 160.4 uW at tt (limit 180)
    * - D10
      - the AZ loop returns out from above vcm at only 0.2 to 0.3 V/us at ff_hot_chigh, so a first
        AZ that starts with out at a rail (an operating point with x floating) can end unsettled
@@ -561,7 +562,7 @@ their run (2026-12-23).
      - below the CDS corner (the first zero of the CDS weight) every source once through the
        amplify phase's CDS weight; above it the AZ instant with col free and the sample once each;
        the terms printed apart (vn_cds_uv, vn_az_uv, vn_smp_uv, vn_ktc_uv)
-     - noise_x12 124.4 (ff_hot) uV (limit 150); noise_tran at tt, once outside CI (794 dark
+     - noise_x12 124.2 (ff_hot) uV (limit 150); noise_tran at tt, once outside CI (794 dark
        rows with seeded sources sized from noise.sp, 36 minutes): 100.5 +- 2.5 uV against the
        estimate's 101.7 uV for the same sampled terms; R17's double count would read 130.5
        (doc/benches.md, noise_tran)
@@ -573,14 +574,111 @@ their run (2026-12-23).
      - Cin/Cf at each gain and A0 from the core's own runs, each fitted value bounded against its
        block run and every read required settled (the bench fails otherwise); rows at x2, x4, x8,
        early in the step and on the settling time; the fault ota_tail_slip must fail model_agree_x4
-     - model_agree_x2 0.1406 (ff_hot_chigh), x4 0.1479 (ff_hot_chigh), x8
-       0.1611 (ff_hot) mV; model_agree_early 16.2 (ff_hot_chigh) mV;
-       model_settle_match 1.264 (ff_hot) %; the faults check of this run
+     - model_agree_x2 0.1278 (ff_hot_chigh), x4 0.1242 (ff_hot_chigh), x8
+       0.1347 (ff_hot) mV; model_agree_early 9.613 (ff_hot_chigh) mV;
+       model_settle_match 1.081 (ff_hot) %; the faults check of this run
    * - D12
      - make fpn drew its 150 columns with replacement from 50 mismatch and 20 comparator samples
      - low
      - 150 independent samples of each bench; doc/fpn.md names the commit and the run
      - not shown: make fpn (150 mismatch and 150 comparator samples) has not been run to its end; doc/fpn.md is still the record of the draw with replacement (commit 9cb8512)
+
+The six-bit held code, the third trim reference and the calibration's start
+------------------------------------------------------------------------------
+
+Findings R19, R20 and R22 to R24 of the plan's review (design-review, "Review of the revisions for
+the column array" and "Review of the revisions after the residual's review") and the review of the
+landed channel (L1 to L5), each with the run that shows its fix. Figures in braces are this
+sign-off run's; the others name their run (2026-12-23). R21 (the model's readout term and the
+150-column record at ff_hot_chigh) is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R19
+     - the half step's plate sat on a poly divider that drew 6 uA a column from vtrimh; the trim
+       lines and vcm had no budget with 150 columns on them, and a reference that settles only by
+       the sample leaves its AZ-time error in every row
+     - high
+     - a third reference, vtrimm, in place of the divider (core pin; the drawn core lost the two
+       resistors, 18,546 um2); no column draws static current from vtrimh, vtrimm, vtriml, vcm or
+       vdark; the refs bench puts 150 columns on lines of the array's length (3 mm of metal 4,
+       84 Ohm, 1 pF) from a buffer of 50 Ohm with 1 nF, which the datasheet states
+     - ref_code 0.000145 (ff_hot_chigh) mV, ref_vcm 0.06867 (ff_hot_chigh) mV (limits 0.1); the references'
+       static current at most 0.063 nA (power.sp's i_refs_na at tt, refs at five corners); a
+       source of 200 Ohm with 1 nF gave ref_vcm 2.49 mV at tt (failures 94)
+   * - R20
+     - the held code rounded (S + 2) >> 2 to a whole step: a comparator offset near a quarter step
+       left up to three quarters of a step; 0.4 mV at the comparator's input took the inserted
+       sample from 0.63 to 2.35 mV at ff_hot_chigh (startup_cmp, the previous ctrl)
+     - high
+     - the held value (S + 1)/4 rounded to a half step: code and codeh, the half step's plate on
+       vtriml in readout when codeh is set, on vtrimm in every AZ (doc/ctrl.md); the sum register
+       starts at 4 so that the code is (S + 4) >> 2 (failures 93)
+     - ctrl_residual 0.4876 (tt), ctrl_residual_pos 0.2376 (tt),
+       ctrl_residual_neg 0.4876 (tt) steps (bounds 0.5, 0.25, 0.5: the rule's own
+       range, reached within the sweep's 1/80 step from a tie); ctrl_held_code
+       0 (tt); offset_x12_cmp 1.931 (ff_hot_chigh dvt=0.0004 vins=0.003967) mV (limit 2.5): the held
+       value does not move with the comparator's offset (16 runs at ff_hot_chigh)
+   * - R22
+     - each mismatch sample of offset_x12_mc is a power-up run, and every new row adds to CI
+     - medium
+     - make test runs the sign-off with one run a core, the ctrl's benches once (as ctrl_tb);
+       each bench's run-seconds in doc/benches.md (make results); .ci/run prints make test's wall
+       and CPU time; no corner, sample or row was dropped
+     - the README's CI paragraph (make test's wall time and core-hours on a clean clone)
+   * - R23
+     - an en that rose 0.2 us after rst_n's release was dropped (no calibration, code 16, 6.2 mV
+       off); en high through reset did the same
+     - high
+     - a calibration starts while en is high and none has completed since reset or since en fell
+       (ready is that flag); az_i held high asynchronously while rst_n is low; the first AZ
+       (3.2 us) is the wait after reset
+     - ctrl_start 0 (tt) failing cases (en at every clock from 8 before to 8 after
+       the release, en high through reset, rst_n pulses at every clock of a calibration and in
+       readout); powerup_en_rst ready 23.7 (tt) us, residual
+       1.543 (ff_hot_chigh) mV; powerup_en_ramp ready 23.7 (tt) us,
+       residual 1.539 (ff_hot_chigh) mV
+   * - R24
+     - the ctrl's 200-cell budget was nearly full (198)
+     - medium
+     - the start flag is ready itself; the en edge flop is gone; the sum register's start value
+       replaces an incrementer and a clamp
+     - ctrl_cells 186 (tt) (limit 200)
+   * - L1
+     - sink_compliance was judged at ss_cold only (0.385 V), but read 0.469 V at ff_hot_chigh
+       (6 % margin)
+     - medium
+     - cascodes 3.5 um, R_c 60 um (failures 96, 97); the row at every corner
+     - sink_compliance 0.4435 (ss_hot) V (limit 0.5)
+   * - L2
+     - CI time: the project's bound of 30 minutes on 8 cores and 3 core-hours was not shown
+     - medium
+     - R22 above
+     - the README's CI paragraph
+   * - L3
+     - the configuration, this table and the README spoke of the work's history, not of the
+       project
+     - low
+     - reworded in the project's own terms
+     - read in the diff
+   * - L4
+     - the README's results came from a run whose verdict was FAIL
+     - medium
+     - make results from a passing run
+     - the README's results header names the run and its verdict
+   * - L5
+     - margin: every binding row to keep 10 % at every corner, offset_x12_mc too (2.732 mV, 8.9 %)
+     - medium
+     - the held code (R20) and the sink (L1)
+     - offset_x12_mc 2.005 (ff_hot_chigh sample 4) mV (limit 3); the README's results table gives
+       each row's margin at its worst corner
 
 Stretch row noise_x12_typ: three attempts
 -----------------------------------------
@@ -691,6 +789,52 @@ tail after RST opens, which calibration cannot see with the pixel held in reset;
 every mismatch sample needs that tail below about 1 mV at ff_hot_chigh, which costs column
 current and so the power row's margin (attempt 1), or more follower settling than the
 specification's timing gives (attempt 3).
+
+With the six-bit held code (R20) and vtrimm, three more attempts on the inserted sample,
+2026-12-23: attempt 4 is the design in this sign-off run; attempts 5 and 6 are scratch copies of
+the cells with the sink of failures 96 (before failures 98 and the OTA's fold-node clamps) and the
+inserted sample of that draw (+5.005 mV), ``signoff sim`` of startup at ff_hot_chigh and power at
+tt; the same copy without a change gave 1.088 mV at ff_hot_chigh:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 16 14 22 10
+
+   * - attempt
+     - change
+     - run
+     - residual, ff_hot_chigh / tt (mV)
+     - the endangered row
+     - verdict
+   * - 4
+     - the six-bit held code (the design, this sign-off run)
+     - startup at all five corners
+     - 1.543 / 0.3385 (ss_hot 0.9658, ss_cold
+       0.0491, ff_hot 0.5089)
+     - none
+     - missed (stretch): at ff_hot_chigh the four searches end on 19 (held 19.5),
+       and readout sits at least 1.4 mV above what calibration saw (startup_cmp's 16 runs with
+       the sink of failures 96: 1.81 mV where S is odd and the hold's error is at most +0.4 mV)
+   * - 5
+     - column sink 14 to 16 uA (8 units; with the sink of failures 96)
+     - startup at ff_hot_chigh; power at tt
+     - 0.736 / not run
+     - power 171.78 uW at tt (limit 180, 4.6 % margin)
+     - met at ff_hot_chigh; not adopted: the power row's margin
+   * - 6
+     - 0.5 pF MIM on the sink's cascode gate (the ibias pin), against col's coupling through the
+       cascodes' overlap (failures 97)
+     - startup at ff_hot_chigh
+     - 1.146 / not run
+     - none
+     - missed: worse
+
+The design keeps 1.543 mV at ff_hot_chigh, the stretch row's only miss
+(1.088 mV in the copy of attempts 5 and 6); the best figure of the three is 0.736 mV
+(attempt 5), for 10 uW of power margin. What is left is the readout's shift from
+what calibration sees, at least 1.4 mV at ff_hot_chigh; a hold biased
+against it would need a shift of the comparator's target that the swap does not cancel (a plate
+smaller than Ct moved while the comparator decides), which the plan does not have.
 
 The plan's revisions after the first cut
 ----------------------------------------

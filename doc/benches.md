@@ -257,9 +257,11 @@ power, which d_cosim cannot give: p_ctrl from benches/include/ctrl_power.spice, 
 writes from OpenSTA on the routed ctrl (tt, 1.8 V, extracted parasitics, the activity of a
 gate-level readout at 10 MHz after ready); the ctrl_power_include row fails when it is stale. The column's dark level (R6) is read at
 the first row's sample. Each reference's mean current over the same two rows (i_vtrh_na .. i_vdark_na, the largest
-i_refs_na) shows that the whole channel draws none statically: at tt (2026-12-23) at most
-0.063 nA, on vtriml, against the 6 uA that the poly divider for the half step drew from vtrimh
-before vtrimm.
+i_refs_na) shows that the whole channel draws none statically: at tt (2026-12-23, the held
+code 17 with codeh after the calibration to 16.5) at most 2.33 nA, on vtriml, which is the trim
+plates' charge moved at each row's AZ and back (about 8.6 fC a 3.7 us row), the refs bench's
+charge evidence; with the reference code held (the earlier ctrl's 16) it read 0.063 nA. The poly
+divider for the half step drew 6 uA from vtrimh before vtrimm.
 
 **ghost** (second review, case 1) reads two rows of the same column in the timing of R1: row n
 (pixel A) about 1.2 V above dark, then row n+1 (pixel B) dark. The column must climb back from
@@ -603,4 +605,40 @@ the figure that the project bounds at 3 core-hours, so that a 2-core machine fin
 CI's 120 minutes.
 
 <!-- bench-time:begin -->
+From build/signoff/coltrimamp: 32.03 hours of run spans in all. The spans overlap and include a run's wait behind the others, so they rank the benches and overstate their core-seconds:
+
+| bench | runs | span seconds | longest span (s) | share |
+|---|---|---|---|---|
+| startup_mc | 48 | 57657 | 1201 | 50.0 % |
+| startup_cmp | 16 | 19219 | 1201 | 16.7 % |
+| powerup_en_ramp | 5 | 6006 | 1201 | 5.2 % |
+| powerup_en_rst | 5 | 6006 | 1201 | 5.2 % |
+| powerup | 5 | 6006 | 1201 | 5.2 % |
+| modes | 5 | 6006 | 1201 | 5.2 % |
+| searches | 5 | 6006 | 1201 | 5.2 % |
+| startup | 5 | 6005 | 1201 | 5.2 % |
+| power | 2 | 2402 | 1201 | 2.1 % |
+| model | 5 | 0 | 0 | 0.0 % |
+| mismatch | 50 | 0 | 0 | 0.0 % |
+| noise | 5 | 0 | 0 | 0.0 % |
+| comp | 25 | 0 | 0 | 0.0 % |
+| settle | 5 | 0 | 0 | 0.0 % |
+| pm_x2 | 5 | 0 | 0 | 0.0 % |
+| pm_az | 5 | 0 | 0 | 0.0 % |
+| readrow | 5 | 0 | 0 | 0.0 % |
+| ghost | 5 | 0 | 0 | 0.0 % |
+| refs | 5 | 0 | 0 | 0.0 % |
+| ota_ol | 5 | 0 | 0 | 0.0 % |
+| inl | 1 | 0 | 0 | 0.0 % |
+| ctrl_flow | 1 | 0 | 0 | 0.0 % |
+| ctrl_tb | 1 | 0 | 0 | 0.0 % |
+| ctrl_synth | 1 | 0 | 0 | 0.0 % |
+| all | 220 | 115315 | | 100 % |
+
+From build/signoff/core: 0.00 hours of run spans in all. The spans overlap and include a run's wait behind the others, so they rank the benches and overstate their core-seconds:
+
+| bench | runs | span seconds | longest span (s) | share |
+|---|---|---|---|---|
+| core_op | 5 | 0 | 0 | 100.0 % |
+| all | 5 | 0 | | 100 % |
 <!-- bench-time:end -->
