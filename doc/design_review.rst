@@ -610,9 +610,12 @@ sign-off run's; the others name their run (2026-12-23). R21 (the model's readout
        resistors, 18,546 um2); no column draws static current from vtrimh, vtrimm, vtriml, vcm or
        vdark; the refs bench puts 150 columns on lines of the array's length (3 mm of metal 4,
        84 Ohm, 1 pF) from a buffer of 50 Ohm with 1 nF, which the datasheet states
-     - ref_code 0.000145 (ff_hot_chigh) mV, ref_vcm 0.06867 (ff_hot_chigh) mV (limits 0.1); the references'
-       static current at most 0.063 nA (power.sp's i_refs_na at tt, refs at five corners); a
-       source of 200 Ohm with 1 nF gave ref_vcm 2.49 mV at tt (failures 94)
+     - ref_code 0.000145 (ff_hot_chigh) mV, ref_vcm 0.06867 (ff_hot_chigh) mV, ref_gain 0.04879 (ff_hot_chigh)
+       mV (limits 0.1); gain_return 0.1798 (ff_hot_chigh) mV (limit 1); no static path from a
+       reference (power.sp's i_refs_na is the plates' charge a row, doc/benches.md); a source of
+       200 Ohm with 1 nF gave ref_vcm 2.49 mV at tt (failures 94); the gain change found the OTA's
+       slow return from a kick of x, 69 mV at ff_hot_chigh, fixed by fold-node clamps (failures
+       99) and the model's tanh law with them (failures 100)
    * - R20
      - the held code rounded (S + 2) >> 2 to a whole step: a comparator offset near a quarter step
        left up to three quarters of a step; 0.4 mV at the comparator's input took the inserted

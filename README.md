@@ -135,7 +135,7 @@ are missed and stay printed above; the review table's sections on them record th
 with the best figures of those scratch runs (87.66 uV at tt, at the cost of settling and area;
 0.736 mV for the inserted sample at ff_hot_chigh with a 16 uA sink, at the cost of the power
 row's margin) and why none was adopted. The target offset_x12_mc_target (2.5 mV on every
-mismatch sample) is met. Every binding row keeps at least 11 % margin at its worst corner. The
+mismatch sample) is met. Every binding row keeps at least 10.9 % margin at its worst corner (power). The
 design review table, with the run that covers each finding, is doc/design_review.rst (written by
 `make results` from its template); design failures and their fixes are in doc/failures.md.
 
